@@ -1,0 +1,32 @@
+* Gatvo bench fixture (the plan, section 5), included by every bench deck.
+* VDD comes from {vdd} through 1 ohm; V_CTRL through 10 kohm; en and the
+* band pins through kit buffers (real edges, the user's logic); clk and
+* clk_div2 each drive a sky130_fd_sc_hd__buf_4 input plus 20 fF of wire.
+* No .ic anywhere: the ring starts from its operating point, disturbed only
+* by INZ, a seeded trrandom current between the stage-4 outputs that stands
+* for device noise (design review DR5). INZ is no part of the macro.
+.include ../../ip/gatvo.sp
+VSUP vsup 0 {vdd}
+RSUP vsup VDD 1
+VCTL vcs 0 PWL(0 0.9 1 0.9)
+RCTL vcs vctrl 10k
+VENS ens 0 {vdd}
+XBEN ens 0 0 VDD VDD en sky130_fd_sc_hd__buf_2
+VB0S b0s 0 0
+VB1S b1s 0 0
+VB2S b2s 0 0
+XBB0 b0s 0 0 VDD VDD b0 sky130_fd_sc_hd__buf_2
+XBB1 b1s 0 0 VDD VDD b1 sky130_fd_sc_hd__buf_2
+XBB2 b2s 0 0 VDD VDD b2 sky130_fd_sc_hd__buf_2
+XDUT VDD 0 vctrl en b0 b1 b2 outp outn clk clk_div2 gatvo
+XLCK clk 0 0 VDD VDD lck sky130_fd_sc_hd__buf_4
+XLDV clk_div2 0 0 VDD VDD ldv sky130_fd_sc_hd__buf_4
+CLCK clk 0 20f
+CLDV clk_div2 0 20f
+* INZ: white current noise of 0.41 uA sigma held 100 ps (one-sided density
+* sqrt(2 x 100 ps) x 0.41 uA = 5.8 pA/rtHz, flat to 5 GHz, above the
+* fastest ring frequency), the order of sqrt(4kT x 2 mS) for one stage;
+* the pn bench prints the .noise density at a stage output. A 10 ps hold
+* cost four times the time points for the same density (speed test at tt,
+* 2026-12-25: 44160 against 11005 points in 100 ns).
+INZ outp outn dc 0 trrandom(2 100p 0 0.41u 0)

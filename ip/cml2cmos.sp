@@ -1,0 +1,137 @@
+* cml2cmos: the CML-to-CMOS converter and divide-by-two of Gatvo.
+* Two mirror-image five-transistor amplifiers (nfet pair, pfet mirror load)
+* take ring stage 4 (inp/inn). Half A's output oa falls when inn rises and
+* half B's output ob falls when inp rises, so ob is oa shifted by half a
+* period: both cross, at equal times apart, at the mirror diode's level at
+* balance, Vx = VDD - Vsg(mirror, tail/2). Each output drives a first stage
+* whose trip point is a replica of Vx (a pfet the size of the mirror pfet
+* against a sink of half the tail current, both from vbn, plus a small nfet),
+* so that oa is sliced where its duty cycle is 50% at every corner (in the
+* block bench Vx runs from 0.75 V at ss 1.62 V -20 C to 1.24 V at ff 1.98 V
+* 85 C; an inverter of n 1 um, p 3 um hvt trips at 0.70 V and 0.93 V there).
+* A weak cross-coupled inverter pair between
+* the two first-stage outputs aa and ab keeps them complementary and averages
+* the mirror edge of one half with the direct edge of the other. clk is aa
+* through three inverters; an equal first inverter on ab keeps the two
+* loads alike.
+* sky130_fd_sc_hd__dfrbp_1 with D = Q_N divides clk by two, RESET_B from en;
+* Q is clk_div2.
+* The tails and sinks sit at the ring's vbn, so the converter's current
+* follows the ring's speed; in sleep the enable block pulls vbn to VSS and
+* they turn off. Sleep state (en low): oa = ob = VDD through two small
+* pfets, aa = ab = VSS (first-stage nfets), the cross-coupled pair cut from
+* both rails, x1 = VDD, x2 = VSS, clk = VDD, clk_div2 = VSS (reset). Every
+* pfet that is off in sleep with VDD across it is hvt: pfet_01v8 leaks
+* 52 nA/um at ff 85 C, the hvt device under 0.1 nA/um (dc operating point,
+* both at L = 0.15 um).
+* Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger.
+.subckt cml2cmos VDD VSS inp inn vbn en clk clk_div2
+* ---- half A: oa rises through the mirror when inp goes high ----
+* tail: W = 6 um, L = 0.5 um, a quarter of the ring's 24 um tail at the same
+* vbn: 50 to 90 uA over the ring's 200 to 350 uA.
+XTA ta vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pair: W = 2 um, L = 0.15 um; each input drives two such gates (one in each
+* half): 8 fF a side with Miller and the input wire, from the charge that
+* an input gives up over one fall at 400 MHz (7.7 to 8.2 fF over the
+* corners), within the ring node's budget of 10 fF.
+XA1 da inp ta VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2 oa inn ta VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror: W = 3 um, L = 0.15 um, hvt like the first stage's pfet so that Vx
+* and the trip point track; 12 uA/um at balance, and a small diode node
+* (about 10 fF with both gates: a pole near 10 ps, estimated).
+XA3 da da VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XA4 oa da VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ---- half B: the mirror image (inputs swapped), same sizes ----
+XTB tb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XB1 db inn tb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2 ob inp tb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB3 db db VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XB4 ob db VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ---- enable ----
+* enb: minimum inverter; en only changes at wake and sleep.
+XEN enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEP enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sleep holds: minimum pfets pull oa and ob to VDD while en is low (the
+* tails are off then, so they fight only leakage). Both go high: a
+* pull-down on either would draw the mirror's current through the pair,
+* whose gates sit at VDD in sleep. Off in run: only drain load.
+XSA oa en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSB ob en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- first stages: trip point = Vx ----
+* pfet: W = 3 um hvt, the mirror pfet's size and type: with the sink at
+* half the tail current it turns over where the mirror sits at balance.
+XCA aa oa VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCB ab ob VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* sink: W = 3 um, L = 0.5 um at vbn, half of the 6 um tail: tail/2.
+XKSA aa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XKSB ab vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nfet: W = 1 um, L = 0.5 um, gate on oa: speeds aa's fall beyond the
+* sink's current and holds aa low in sleep. Long L for matching: at
+* L = 0.15 um a 0.42 um nfet has a 62 mV Vgs sigma (ss -20 C, 30 draws),
+* this one 7 mV; the spread of clk's duty over 10 mismatch draws at ss
+* -20 C in the block bench (its driver's own mismatch included) fell from
+* 1.45% to 1.28% sigma with it.
+XDA aa oa VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB ab ob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- cross-coupled pair between aa and ab ----
+* n 0.7 um, p 1.4 um: weaker than the first stages' pfets, which must flip
+* it, strong enough to pull each node with the other's fast edge; twice as
+* wide, it widened the duty spread over mismatch draws (1.8% sigma at ss
+* -20 C, an earlier cut) and drew 25 uA more.
+XKAN ab aa kn VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XKAP ab aa kp VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XKBN aa ab kn VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XKBP aa ab kp VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* rail switches of the pair, open in sleep so that it cannot fight the
+* first stages (both outputs low then); twice the pair's widths, shared by
+* both sides. The pfet is hvt: off in sleep with VDD across it.
+XKH kp enb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.8 l=0.15 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XKF kn en VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* ---- clk buffer: three inverters from aa, a twin of the first on ab ----
+* aa's edges are slow (its fall comes from the sink, a long-L nfet and the
+* cross-coupled pair), so it drives only a small inverter; three stages give
+* clk = VDD in sleep with the last pfet on.
+* x1: n 0.7 um, p 1 um, a light load on aa; the ratio sets where aa's slow
+* edges are sliced and centres clk's duty over the corners (n 0.5 um: 50.8
+* to 51.7%; n 0.7 um: 49.7 to 51.0%). Its twin y1 loads ab alike.
+XX1N x1 aa VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XX1P x1 aa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XY1N y1 ab VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XY1P y1 ab VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x2: n 1.5 um, p 4 um hvt (off in sleep with VDD across it), a fan-out of
+* about 3 to the clk driver.
+XX2N x2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XX2P x2 x1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clk driver: n 2.5 um, p 7.5 um: a buf_4 input, the divider's CLK and
+* 20 fF with 10-90% edges under 80 ps at ss 1.62 V -20 C (a single stage
+* from aa, n 2 um, p 6 um, gave 104 ps in an earlier cut); the 3:1 ratio
+* evens its rise and fall.
+XI2N clk x2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XI2P clk x2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* ---- divide-by-two: kit flip-flop, D = Q_N, reset while en is low ----
+XDIV clk qn en VSS VSS VDD VDD clk_div2 qn sky130_fd_sc_hd__dfrbp_1
+* ---- wire loads (met1, about 0.15 fF/um with fringe) ----
+* inputs, 12 um each from the block edge to both halves' pair gates
+CW1 inp VSS 1.8f
+CW2 inn VSS 1.8f
+* amplifier outputs, 8 um each to the first stage
+CW3 oa VSS 1.2f
+CW4 ob VSS 1.2f
+* mirror diode nodes, 4 um each
+CW5 da VSS 0.6f
+CW6 db VSS 0.6f
+* tail nodes, 3 um each
+CW7 ta VSS 0.5f
+CW8 tb VSS 0.5f
+* first-stage outputs with the cross-coupled pair and the buffer, 8 um each
+CW9 aa VSS 1.2f
+CW10 ab VSS 1.2f
+* buffer nodes, 4 um each
+CW14 x1 VSS 0.6f
+CW15 x2 VSS 0.6f
+* clk, 20 um to the divider and the block's output pin
+CW11 clk VSS 3f
+* divider loop Q_N to D, 5 um; clk_div2, 10 um to the output pin
+CW12 qn VSS 0.8f
+CW13 clk_div2 VSS 1.5f
+.ends cml2cmos

@@ -1,0 +1,69 @@
+* v2i: V_CTRL to current, and the load bias vbp.
+* A source-degenerated nfet turns V_CTRL (0.4 to 1.2 V) into a current
+* Ictl ~ (V_CTRL - Vgs)/Rs. It sinks into its own pfet diode (so that its
+* drain sits near VDD - 0.9 V and it stays saturated at ss_cold with
+* V_CTRL = 1.2 V), and a pfet/nfet mirror pair hands that current to an
+* nfet that sinks it from the diode-connected symmetric-load replica on vbp.
+* A beta-multiplier reference adds the offset current Ioff into the same
+* replica, which sets the least current and swing (the replica OTA needs
+* VDD - vbp >= Vsg,pair + Vsd,tail + 50 mV at V_CTRL = 0.4 V).
+* Cbp from vbp to VDD (plate on VDD) keeps vbp riding VDD.
+* en = 1 runs it; en = 0 cuts every current (the enable block then holds
+* vbp at VDD).
+.subckt v2i VDD VSS vctrl en enb vbp
+* --- V_CTRL converter ---
+* MNV: W = 8 um, L = 0.5 um; long L for a stable Vgs across corners; at
+* 70 uA (V_CTRL 1.2 V, tt) 9 uA/um, Vgs near 0.7 V (nfet table L = 0.5).
+XMNV nd vctrl ns VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Rs: res_high_po w = 1 um, l = 22 um (about 7 kohm at 325 ohm/sq):
+* Ictl near (1.2 - 0.7)/7k = 70 uA at the top of the range.
+XRS ns nrs VSS sky130_fd_pr__res_high_po w=1 l=22
+* enable switch at the foot of Rs: W = 4 um, on-resistance under 200 ohm,
+* small beside Rs.
+XMEN nrs en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet diode and mirror, 1:1, W = 8 um L = 0.5 um (long L for matching and
+* output resistance; 9 uA/um at the top of the range).
+XMPD nd nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPM ng nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet diode and mirror, 1:1, W = 4 um L = 0.5 um: Vdsat near 0.15 V, so
+* the sink stays saturated with vbp down to 0.5 V (ss_cold).
+XMND ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNM vbp ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- diode-connected symmetric-load replica: the same two pfets as the
+* replica half cell (1/4 of a ring load, W = 2.5 um L = 0.15 um each) ---
+XMLD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMLB vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* --- offset reference: beta multiplier, Iref near 10 uA ---
+* MB1 diode W = 2 um, MB2 W = 8 um (K = 4), both L = 1 um; RB = 12 kohm
+* (res_high_po w = 1, l = 37): Iref = 2/(un Cox W/L RB^2) (1 - 1/sqrt K)^2.
+XMB1 nb1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 pb nb1 nrb VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRB nrb VSS VSS sky130_fd_pr__res_high_po w=1 l=37
+* pfet mirror of the reference, W = 4 um L = 1 um each
+XMB3 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 nb1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ioff: MB1's current mirrored 1.5x into the load replica (W = 3 um L = 1 um)
+XMOFF vbp nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* start-up: MSU1 (weak pfet, W = 0.42 um L = 8 um, a few uA) pulls nsu high
+* while the reference is dead; MSU3 then pulls pb low and current starts;
+* once nb1 rises, MSU2 pulls nsu low and MSU3 lets go. It works on a
+* supply ramp with en already high, since nsu rises with VDD.
+XMSU1 nsu VSS nsue VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSUE nsue enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSU2 nsu nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSU3 pb nsu VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sleep: pb to VDD and nb1 to VSS cut the reference (no static current);
+* nsu to VSS keeps the start-up off.
+XMSP pb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN nb1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSS nsu enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- Cbp: 1 pF MIM (22.4 x 22.4 um), plate on VDD; tau = Cbp/gm of the
+* diode replica, about 2 ns at 75 uA ---
+XCBP VDD vbp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* wire loads: vbp runs about 150 um across the macro to the ring, the
+* replica and the enable switch (met2, 0.1 fF/um): 15 fF; to VSS this is
+* the part that hurts ripple rejection, so it is kept short.
+CWBP vbp VSS 15f
+CWND nd VSS 3f
+CWNG ng VSS 3f
+.ends v2i
