@@ -9,21 +9,20 @@
 * so that oa is sliced where its duty cycle is 50% at every corner (in the
 * block bench Vx runs from 0.75 V at ss 1.62 V -20 C to 1.24 V at ff 1.98 V
 * 85 C; an inverter of n 1 um, p 3 um hvt trips at 0.70 V and 0.93 V there).
-* A weak cross-coupled inverter pair between
-* the two first-stage outputs aa and ab keeps them complementary and averages
-* the mirror edge of one half with the direct edge of the other. clk is aa
-* through three inverters; an equal first inverter on ab keeps the two
-* loads alike.
+* A weak cross-coupled inverter pair between the two first-stage outputs aa
+* and ab keeps them complementary and averages the mirror edge of one half
+* with the direct edge of the other. clk is aa through three inverters; an
+* equal first inverter on ab keeps the two loads alike.
 * sky130_fd_sc_hd__dfrbp_1 with D = Q_N divides clk by two, RESET_B from en;
-* Q is clk_div2.
+* Q through two inverters is clk_div2.
 * The tails and sinks sit at the ring's vbn, so the converter's current
 * follows the ring's speed; in sleep the enable block pulls vbn to VSS and
 * they turn off. Sleep state (en low): oa = ob = VDD through two small
 * pfets, aa = ab = VSS (first-stage nfets), the cross-coupled pair cut from
-* both rails, x1 = VDD, x2 = VSS, clk = VDD, clk_div2 = VSS (reset). Every
-* pfet that is off in sleep with VDD across it is hvt: pfet_01v8 leaks
-* 52 nA/um at ff 85 C, the hvt device under 0.1 nA/um (dc operating point,
-* both at L = 0.15 um).
+* both rails, x1 = VDD, x2 = VSS, clk = VDD, Q = VSS (reset), clk_div2 = VSS.
+* Every pfet that is off in sleep with VDD across it is hvt: pfet_01v8
+* leaks 52 nA/um at ff 85 C, the hvt device under 0.1 nA/um (dc operating
+* point, both at L = 0.15 um).
 * Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger.
 .subckt cml2cmos VDD VSS inp inn vbn en clk clk_div2
 * ---- half A: oa rises through the mirror when inp goes high ----
@@ -109,7 +108,17 @@ XX2P x2 x1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XI2N clk x2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XI2P clk x2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
 * ---- divide-by-two: kit flip-flop, D = Q_N, reset while en is low ----
-XDIV clk qn en VSS VSS VDD VDD clk_div2 qn sky130_fd_sc_hd__dfrbp_1
+XDIV clk qn en VSS VSS VDD VDD q qn sky130_fd_sc_hd__dfrbp_1
+* clk_div2 buffer, two inverters from Q (Q_N, in the toggle loop, stays
+* unloaded): the cell's own Q output gave 10-90% rises of 380 ps at tt and
+* 610 ps at ss -20 C into a buf_4 input and 20 fF.
+* first: n 0.5 um, p 1 um, a light load on Q.
+XQ1N qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XQ1P qb q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second: n 1.5 um, p 4 um hvt (off in sleep with VDD across it: clk_div2
+* is low while the flip-flop is reset), a buf_4 input and 20 fF.
+XQ2N clk_div2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XQ2P clk_div2 qb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- wire loads (met1, about 0.15 fF/um with fringe) ----
 * inputs, 12 um each from the block edge to both halves' pair gates
 CW1 inp VSS 1.8f
@@ -131,7 +140,10 @@ CW14 x1 VSS 0.6f
 CW15 x2 VSS 0.6f
 * clk, 20 um to the divider and the block's output pin
 CW11 clk VSS 3f
-* divider loop Q_N to D, 5 um; clk_div2, 10 um to the output pin
+* divider loop Q_N to D, 5 um; Q and the buffer's middle node, 4 um each;
+* clk_div2, 10 um to the output pin
 CW12 qn VSS 0.8f
+CW16 q VSS 0.6f
+CW17 qb VSS 0.6f
 CW13 clk_div2 VSS 1.5f
 .ends cml2cmos

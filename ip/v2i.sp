@@ -23,16 +23,16 @@ XRS ns nrs VSS sky130_fd_pr__res_high_po w=1 l=22
 XMEN nrs en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pfet diode and mirror, 1:1, W = 8 um L = 0.5 um (long L for matching and
 * output resistance; 9 uA/um at the top of the range).
-XMPD nd nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPM ng nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPD nd nd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPM ng nd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * nfet diode and mirror, 1:1, W = 4 um L = 0.5 um: Vdsat near 0.15 V, so
 * the sink stays saturated with vbp down to 0.5 V (ss_cold).
-XMND ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNM vbp ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNM vbp ng VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * --- diode-connected symmetric-load replica: the same two pfets as the
 * replica half cell (1/4 of a ring load, W = 2.5 um L = 0.15 um each) ---
-XMLD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMLB vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMLD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLB vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * --- offset reference: beta multiplier, Iref near 10 uA ---
 * MB1 diode W = 2 um, MB2 W = 8 um (K = 4), both L = 1 um; RB = 12 kohm
 * (res_high_po w = 1, l = 37): Iref = 2/(un Cox W/L RB^2) (1 - 1/sqrt K)^2.
@@ -40,10 +40,10 @@ XMB1 nb1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMB2 pb nb1 nrb VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRB nrb VSS VSS sky130_fd_pr__res_high_po w=1 l=37
 * pfet mirror of the reference, W = 4 um L = 1 um each
-XMB3 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4 nb1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB4 nb1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Ioff: MB1's current mirrored 1.5x into the load replica (W = 3 um L = 1 um)
-XMOFF vbp nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMOFF vbp nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * start-up: MSU1 (weak pfet, W = 0.42 um L = 8 um, a few uA) pulls nsu high
 * while the reference is dead; MSU3 then pulls pb low and current starts;
 * once nb1 rises, MSU2 pulls nsu low and MSU3 lets go. It works on a

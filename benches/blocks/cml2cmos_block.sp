@@ -134,6 +134,13 @@ if $tag = 400
   let tfall = 1e12*t_fall
   echo "clk_rise_ps = $&trise"
   echo "clk_fall_ps = $&tfall"
+* the same for clk_div2, one rise and one fall after the window opens
+  meas tran td_rise trig v(clk_div2) val=$&v10 rise=1 td=$&tfirst targ v(clk_div2) val=$&v90 rise=1 td=$&tfirst
+  meas tran td_fall trig v(clk_div2) val=$&v90 fall=1 td=$&tfirst targ v(clk_div2) val=$&v10 fall=1 td=$&tfirst
+  let drise = 1e12*td_rise
+  let dfall = 1e12*td_fall
+  echo "div_rise_ps = $&drise"
+  echo "div_fall_ps = $&dfall"
 end
 end
 * ---- sleep: 400 MHz for 19 ns, then en low for 1 us ----

@@ -1,16 +1,19 @@
 * Gatvo bench fixture (the plan, section 5), included by every bench deck.
-* VDD comes from {vdd} through 1 ohm; V_CTRL through 10 kohm; en and the
+* VDD comes from {vdd} through 1 ohm (VSUP carries a sine of zero
+* amplitude that the jitter bench sets to 100 mV at 25 MHz, and VRMP in
+* series, 0 V but for the start-up bench's supply ramp); V_CTRL through 10 kohm; en and the
 * band pins through kit buffers (real edges, the user's logic); clk and
 * clk_div2 each drive a sky130_fd_sc_hd__buf_4 input plus 20 fF of wire.
 * No .ic anywhere: the ring starts from its operating point, disturbed only
 * by INZ, a seeded trrandom current between the stage-4 outputs that stands
 * for device noise (design review DR5). INZ is no part of the macro.
 .include ../../ip/gatvo.sp
-VSUP vsup 0 {vdd}
+VSUP vsup0 0 DC {vdd} SIN({vdd} 0 25MEG)
+VRMP vsup vsup0 PWL(0 0 1 0)
 RSUP vsup VDD 1
 VCTL vcs 0 PWL(0 0.9 1 0.9)
 RCTL vcs vctrl 10k
-VENS ens 0 {vdd}
+VENS ens 0 PWL(0 {vdd} 1 {vdd})
 XBEN ens 0 0 VDD VDD en sky130_fd_sc_hd__buf_2
 VB0S b0s 0 0
 VB1S b1s 0 0

@@ -55,7 +55,7 @@ let band = -1
 let vctrl_v = 0
 let f400_mhz = 0
 op
-let vhi = v(vsup)
+let vhi = v(vsup0)
 destroy all
 let bi = 0
 while bi < 8

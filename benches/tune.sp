@@ -1,0 +1,100 @@
+tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
+* 1. Both ends of all eight bands (the trim's 16 end points, 12-period
+*    windows: printed as band_f0v7_mhz_bK and band_f1v2_mhz_bK, and f at
+*    band 0 and
+*    1.2 V as fmax_b0_1v2_mhz), the band with the widest margin round
+*    380..420 MHz, and the 400 MHz setting in it (trim.ctl).
+* 2. In that band, V_CTRL as a staircase from 0.4 to 1.2 V in 17 steps of
+*    50 mV, 80 ns each, on one fixed time grid with a step of at most
+*    T/200 at the band's 1.2 V end; f of each step over 6 periods from 40 ns
+*    into it (rising crossings of v(outp) - v(outn) through 0 V).
+* f_0v7_mhz and f_1v2_mhz are that band's frequencies at 0.7 and 1.2 V,
+* kvco_min_mhz_per_v the least rise per volt between successive steps from
+* 0.7 to 1.2 V, rise_min_mhz the least rise between successive steps from
+* 0.4 to 1.2 V. repeat_diff_mhz is the bench's resolution: the 0.7 V point
+* run again on its own from its operating point, 12 periods from 75 ns.
+* No figure is printed unless every step gave a frequency.
+.include lib/fixture.inc
+.control
+let trim_full = 1
+.include lib/trim.ctl
+let fk = 0
+let fx = 0
+let k = 0
+let ok = 1
+let fs = vector(17)*0
+let tmx = 0
+let t1 = 0
+let kv = 0
+let rmin = 1e6
+let kvmin = 1e6
+let rr = 0
+let bfa = 0
+let bfb = 0
+let bi = 0
+while bi < 8
+  let bfa = fa[bi]
+  let bfb = fb[bi]
+  echo "band_f0v7_mhz_b$&bi = $&bfa"
+  echo "band_f1v2_mhz_b$&bi = $&bfb"
+  let bi = bi + 1
+end
+let bfb = fb[0]
+echo "fmax_b0_1v2_mhz = $&bfb"
+if trim_ok = 1
+  let tmx = 1/(200*fb[band]*1e6)
+  alter @vctl[pwl] = [ 0 0.4 80n 0.4 80.2n 0.45 160n 0.45 160.2n 0.5 240n 0.5 240.2n 0.55 320n 0.55 320.2n 0.6 400n 0.6 400.2n 0.65 480n 0.65 480.2n 0.7 560n 0.7 560.2n 0.75 640n 0.75 640.2n 0.8 720n 0.8 720.2n 0.85 800n 0.85 800.2n 0.9 880n 0.9 880.2n 0.95 960n 0.95 960.2n 1.0 1040n 1.0 1040.2n 1.05 1120n 1.05 1120.2n 1.1 1200n 1.1 1200.2n 1.15 1280n 1.15 1280.2n 1.2 ]
+  tran $&tmx 1360n 0 $&tmx
+  let vd = v(outp) - v(outn)
+  let k = 0
+  while k < 17
+    let t1 = 80n*k + 40n
+    let tua$&k = 0
+    let tub$&k = 0
+    meas tran tua$&k when vd=0 rise=1 td=$&t1
+    meas tran tub$&k when vd=0 rise=7 td=$&t1
+    if tub$&k > tua$&k
+      if tub$&k < t1 + 40n
+        let const.fs[k] = 6/(tub$&k - tua$&k)/1e6
+      end
+    end
+    let k = k + 1
+  end
+  destroy all
+  let k = 0
+  while k < 17
+    if fs[k] <= 0
+      let ok = 0
+    end
+    if k > 0
+      let rr = fs[k] - fs[k-1]
+      if rr < rmin
+        let rmin = rr
+      end
+      if k > 6
+        let kv = rr/0.05
+        if kv < kvmin
+          let kvmin = kv
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let k = 6
+  alter @vctl[pwl] = [ 0 0.7 1 0.7 ]
+.include lib/freq.ctl
+  let rr = abs(fx - fs[6])
+  echo "repeat_diff_mhz = $&rr"
+  if ok = 1
+    let bfa = fs[6]
+    let bfb = fs[16]
+    echo "f_0v7_mhz = $&bfa"
+    echo "f_1v2_mhz = $&bfb"
+    echo "kvco_min_mhz_per_v = $&kvmin"
+    echo "rise_min_mhz = $&rmin"
+  else
+    echo "tune_ok = 0"
+  end
+end
+.endc
+.end
