@@ -79,7 +79,7 @@ if trim_ok = 1
     while q < 2
       if q = 0
         alter @vens[pwl] = [ 0 0 20n 0 20.2n $&vhi ]
-        tran 12.5p 200n 0 12.5p
+        tran 12.5p 230n 0 12.5p
         let half = vhi/2
         let ha$&p$&q = 0
         meas tran ha$&p$&q when v(en)=half rise=1

@@ -5,9 +5,10 @@ tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
 *    1.2 V as fmax_b0_1v2_mhz), the band with the widest margin round
 *    380..420 MHz, and the 400 MHz setting in it (trim.ctl).
 * 2. In that band, V_CTRL as a staircase from 0.4 to 1.2 V in 17 steps of
-*    50 mV, 80 ns each, on one fixed time grid with a step of at most
-*    T/200 at the band's 1.2 V end; f of each step over 6 periods from 40 ns
-*    into it (rising crossings of v(outp) - v(outn) through 0 V).
+*    50 mV (the first 200 ns long, so that the start has settled; the rest
+*    80 ns), on one fixed time grid with a step of at most T/200 at the
+*    band's 1.2 V end; f of each step over 6 periods from 40 ns before its
+*    end (rising crossings of v(outp) - v(outn) through 0 V).
 * f_0v7_mhz and f_1v2_mhz are that band's frequencies at 0.7 and 1.2 V,
 * kvco_min_mhz_per_v the least rise per volt between successive steps from
 * 0.7 to 1.2 V, rise_min_mhz the least rise between successive steps from
@@ -43,12 +44,15 @@ let bfb = fb[0]
 echo "fmax_b0_1v2_mhz = $&bfb"
 if trim_ok = 1
   let tmx = 1/(200*fb[band]*1e6)
-  alter @vctl[pwl] = [ 0 0.4 80n 0.4 80.2n 0.45 160n 0.45 160.2n 0.5 240n 0.5 240.2n 0.55 320n 0.55 320.2n 0.6 400n 0.6 400.2n 0.65 480n 0.65 480.2n 0.7 560n 0.7 560.2n 0.75 640n 0.75 640.2n 0.8 720n 0.8 720.2n 0.85 800n 0.85 800.2n 0.9 880n 0.9 880.2n 0.95 960n 0.95 960.2n 1.0 1040n 1.0 1040.2n 1.05 1120n 1.05 1120.2n 1.1 1200n 1.1 1200.2n 1.15 1280n 1.15 1280.2n 1.2 ]
-  tran $&tmx 1360n 0 $&tmx
+  alter @vctl[pwl] = [ 0 0.4 200n 0.4 200.2n 0.45 280n 0.45 280.2n 0.5 360n 0.5 360.2n 0.55 440n 0.55 440.2n 0.6 520n 0.6 520.2n 0.65 600n 0.65 600.2n 0.7 680n 0.7 680.2n 0.75 760n 0.75 760.2n 0.8 840n 0.8 840.2n 0.85 920n 0.85 920.2n 0.9 1000n 0.9 1000.2n 0.95 1080n 0.95 1080.2n 1.0 1160n 1.0 1160.2n 1.05 1240n 1.05 1240.2n 1.1 1320n 1.1 1320.2n 1.15 1400n 1.15 1400.2n 1.2 ]
+  tran $&tmx 1480n 0 $&tmx
   let vd = v(outp) - v(outn)
   let k = 0
   while k < 17
-    let t1 = 80n*k + 40n
+    let t1 = 160n
+    if k > 0
+      let t1 = 200n + 80n*(k - 1) + 40n
+    end
     let tua$&k = 0
     let tub$&k = 0
     meas tran tua$&k when vd=0 rise=1 td=$&t1
@@ -80,9 +84,14 @@ if trim_ok = 1
     end
     let k = k + 1
   end
-  let k = 6
   alter @vctl[pwl] = [ 0 0.7 1 0.7 ]
 .include lib/freq.ctl
+  let k = 0
+  while k < 17
+    let rr = fs[k]
+    echo "stair_mhz_at$&k = $&rr"
+    let k = k + 1
+  end
   let rr = abs(fx - fs[6])
   echo "repeat_diff_mhz = $&rr"
   if ok = 1

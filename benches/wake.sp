@@ -1,6 +1,6 @@
 wake: from enable to a settled period (T4)
 * At V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band:
-* 1. the settled period: the macro awake from its operating point, 20
+* 1. the settled period: the macro awake from its operating point, 16
 *    periods from 100 ns (the amplitude settles to 0.1% by about 75 ns);
 * 2. a wake: en low (collapsed tails, every bias cut) for 200 ns, then high
 *    through the fixture's kit buffer; the edges are the rising crossings
@@ -40,13 +40,13 @@ if trim_ok = 1
     end
     alter @vctl[pwl] = [ 0 $&vcp 1 $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
-    tran 12.5p 160n 0 12.5p
+    tran 12.5p 180n 0 12.5p
     let vd = v(outp) - v(outn)
     let wra$&p = 0
     let wrb$&p = 0
     meas tran wra$&p when vd=0.1 rise=1 td=100n
-    meas tran wrb$&p when vd=0.1 rise=21 td=100n
-    let tref = (wrb$&p - wra$&p)/20
+    meas tran wrb$&p when vd=0.1 rise=17 td=100n
+    let tref = (wrb$&p - wra$&p)/16
     let trefns = tref*1e9
     destroy all
     alter @vens[pwl] = [ 0 0 200n 0 200.2n $&vhi ]

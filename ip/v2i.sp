@@ -1,50 +1,58 @@
 * v2i: V_CTRL to current, and the load bias vbp.
 * A source-degenerated nfet turns V_CTRL (0.4 to 1.2 V) into a current
 * Ictl ~ (V_CTRL - Vgs)/Rs. It sinks into its own pfet diode (so that its
-* drain sits near VDD - 0.9 V and it stays saturated at ss_cold with
-* V_CTRL = 1.2 V), and a pfet/nfet mirror pair hands that current to an
-* nfet that sinks it from the diode-connected symmetric-load replica on vbp.
-* A beta-multiplier reference adds the offset current Ioff into the same
-* replica, which sets the least current and swing (the replica OTA needs
-* VDD - vbp >= Vsg,pair + Vsd,tail + 50 mV at V_CTRL = 0.4 V).
+* drain sits near VDD - 0.8 V and it stays saturated at ss_cold with
+* V_CTRL = 1.2 V: design review DR3), and a pfet mirror (1:1) and an nfet
+* mirror (1:4) hand four times that current to the diode-connected
+* symmetric-load replica on vbp. A beta-multiplier reference adds an offset
+* current Ioff (6x its own) into the same replica, which sets the least
+* current and swing. The replica is four times the replica half cell's
+* load (two 10 um pfets) at four times its current: the same vbp, with
+* four times the gm and slew, so vbp comes down within about 50 ns of en
+* (the 1x first cut took about 100 ns; design notes).
+* Operating point at tt, 400 MHz setting (V_CTRL 0.80 V, scratch op runs
+* of 2026-12-25): Ictl 13 uA, reference 6.6 uA, vbp = VDD - 0.82 V.
 * Cbp from vbp to VDD (plate on VDD) keeps vbp riding VDD.
 * en = 1 runs it; en = 0 cuts every current (the enable block then holds
 * vbp at VDD).
 .subckt v2i VDD VSS vctrl en enb vbp
 * --- V_CTRL converter ---
-* MNV: W = 8 um, L = 0.5 um; long L for a stable Vgs across corners; at
-* 70 uA (V_CTRL 1.2 V, tt) 9 uA/um, Vgs near 0.7 V (nfet table L = 0.5).
+* MNV: W = 8 um, L = 0.5 um; longer than minimum for matching; at 13 uA
+* (V_CTRL 0.8 V, tt) 1.6 uA/um, Vgs near 0.7 V with its source at 0.1 V.
 XMNV nd vctrl ns VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Rs: res_high_po w = 1 um, l = 22 um (about 7 kohm at 325 ohm/sq):
-* Ictl near (1.2 - 0.7)/7k = 70 uA at the top of the range.
+* Rs: res_high_po w = 1 um, l = 22 um (about 7 kohm at 325 ohm/sq): the
+* gain (V_CTRL - Vgs)/Rs gives f(1.2 V)/f(0.7 V) near 1.7 to 2 (tune).
 XRS ns nrs VSS sky130_fd_pr__res_high_po w=1 l=22
 * enable switch at the foot of Rs: W = 4 um, on-resistance under 200 ohm,
 * small beside Rs.
 XMEN nrs en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pfet diode and mirror, 1:1, W = 8 um L = 0.5 um (long L for matching and
-* output resistance; 9 uA/um at the top of the range).
-XMPD nd nd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPM ng nd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* nfet diode and mirror, 1:1, W = 4 um L = 0.5 um: Vdsat near 0.15 V, so
-* the sink stays saturated with vbp down to 0.5 V (ss_cold).
-XMND ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNM vbp ng VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* --- diode-connected symmetric-load replica: the same two pfets as the
-* replica half cell (1/4 of a ring load, W = 2.5 um L = 0.15 um each) ---
+* pfet diode and mirror, 1:1, W = 8 um L = 0.15 um: the kit's pfet
+* threshold rises steeply with L, and at L = 0.5 um the diode's Vsg (1.1 V
+* at tt) left MNV under 70 mV of Vds - Vdsat at ss_cold with V_CTRL at
+* 1.0 V (headroom bench, DR3); lengths of 2 um cut the mirrors' supply
+* dependence little and slowed wake (supply-sensitivity attempts).
+XMPD nd nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPM ng nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet diode 4/0.5 and mirror 16/0.5 (1:4): the sink sits on vbp, 0.55 V
+* or more at ss_cold, well above its Vds,sat.
+XMND ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNM vbp ng VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* --- diode-connected symmetric-load replica: four times the replica half
+* cell's load (2 x 10 um, L = 0.15 um), at four times its current ---
 XMLD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLB vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* --- offset reference: beta multiplier, Iref near 10 uA ---
+* --- offset reference: beta multiplier, Iref = 6.6 uA at tt (op run) ---
 * MB1 diode W = 2 um, MB2 W = 8 um (K = 4), both L = 1 um; RB = 12 kohm
 * (res_high_po w = 1, l = 37): Iref = 2/(un Cox W/L RB^2) (1 - 1/sqrt K)^2.
 XMB1 nb1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 pb nb1 nrb VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRB nrb VSS VSS sky130_fd_pr__res_high_po w=1 l=37
 * pfet mirror of the reference, W = 4 um L = 1 um each
-XMB3 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMB4 nb1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Ioff: MB1's current mirrored 1.5x into the load replica (W = 3 um L = 1 um)
+XMB3 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 nb1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ioff: MB1's current mirrored 6x into the load replica (W = 12 um L = 1 um)
 XMOFF vbp nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* start-up: MSU1 (weak pfet, W = 0.42 um L = 8 um, a few uA) pulls nsu high
+* start-up: MSU1 (weak pfet, W = 0.42 um L = 8 um, near 1 uA) pulls nsu high
 * while the reference is dead; MSU3 then pulls pb low and current starts;
 * once nb1 rises, MSU2 pulls nsu low and MSU3 lets go. It works on a
 * supply ramp with en already high, since nsu rises with VDD.
@@ -58,7 +66,8 @@ XMSP pb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMSN nb1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSS nsu enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- Cbp: 1 pF MIM (22.4 x 22.4 um), plate on VDD; tau = Cbp/gm of the
-* diode replica, about 2 ns at 75 uA ---
+* diode replica, near 1 ns at 90 uA (gm near 1 mS); DR10's trade of Cbp
+* against wake: make review ---
 XCBP VDD vbp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * wire loads: vbp runs about 150 um across the macro to the ring, the
 * replica and the enable switch (met2, 0.1 fF/um): 15 fF; to VSS this is

@@ -8,7 +8,7 @@
 * by INZ, a seeded trrandom current between the stage-4 outputs that stands
 * for device noise (design review DR5). INZ is no part of the macro.
 .include ../../ip/gatvo.sp
-VSUP vsup0 0 DC {vdd} SIN({vdd} 0 25MEG)
+VSUP vsup0 0 DC {vdd} AC 0 SIN({vdd} 0 25MEG)
 VRMP vsup vsup0 PWL(0 0 1 0)
 RSUP vsup VDD 1
 VCTL vcs 0 PWL(0 0.9 1 0.9)

@@ -2,7 +2,7 @@
 * fragment of every bench's .control. It leaves the sources at the setting
 * and, in the const plot, trim_ok, band, vctrl_v, f400_mhz, and the band
 * ends fa (V_CTRL 0.7 V) and fb (1.2 V) in MHz.
-* 1. Band ends: one run a band, V_CTRL at 0.7 V for 70 ns, then 1.2 V (a
+* 1. Band ends: one run a band, V_CTRL at 0.7 V for 90 ns, then 1.2 V (a
 *    step up settles in a few ns; a step down waits on vbp's slow rise
 *    through the diode replica). Each window is 12 periods of
 *    v(outp) - v(outn) in rising zero crossings: at 0.7 V from the 3rd after
@@ -66,8 +66,8 @@ while bi < 8
     alter vb0s dc = $&v0
     alter vb1s dc = $&v1
     alter vb2s dc = $&v2
-    alter @vctl[pwl] = [ 0 0.7 70n 0.7 71n 1.2 ]
-    tran 20p 120n 0 20p
+    alter @vctl[pwl] = [ 0 0.7 90n 0.7 91n 1.2 ]
+    tran 20p 150n 0 20p
     let vd = v(outp) - v(outn)
     let tg$&bi = 0
     let th$&bi = 0
@@ -77,11 +77,11 @@ while bi < 8
     meas tran tg$&bi when vd=0.2 rise=1
     meas tran th$&bi when vd=0 rise=1 td=30n
     meas tran ti$&bi when vd=0 rise=13 td=30n
-    meas tran tj$&bi when vd=0 rise=2 td=80n
-    meas tran tk$&bi when vd=0 rise=14 td=80n
+    meas tran tj$&bi when vd=0 rise=2 td=100n
+    meas tran tk$&bi when vd=0 rise=14 td=100n
     if tg$&bi > 0
       if ti$&bi > th$&bi
-        if ti$&bi < 70n
+        if ti$&bi < 90n
           let const.fa[bi] = 12/(ti$&bi - th$&bi)/1e6
         end
       end

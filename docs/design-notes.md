@@ -53,3 +53,57 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
 - A vector made after an analysis lives in that analysis's plot and is
   gone after `destroy all`; state for a whole search is made in the const
   plot before the first analysis, where `let` then updates it.
+
+## Replica OTA: tail in triode, then a dead pair (design review DR2)
+- Seen: the headroom bench (tt, `--schematic`) gave the OTA tail's
+  |Vds| - |Vdsat| = -283 mV (80 uA in an 8/1 pfet); with a wider tail and
+  an L = 0.3 um pair still -75 mV; in a wake the OTA then passed only
+  5 uA, its pair needing about 0.9 V of Vsg.
+- Cause: the kit's pfet threshold rises steeply with L: at L = 0.3 um,
+  |Vgs| = 0.8 V passes 54 nA/um (gm/ID table, tt), against 2 uA/um at
+  L = 0.15 um at 0.6 V. The pair's Vsg ate the room under vbp.
+- Fix: pair 80/0.15 (0.25 uA/um), tail 80/0.5 at 40 uA. Margin now +86 mV
+  (ss_cold) to +299 mV (ff_hot) over V_CTRL 0.4 to 1.2 V (headroom bench
+  at each corner); loop dc gain fell from 38 to 24 dB, phase margin 75 to
+  81 deg at tt (loop bench).
+
+## v2i: out of saturation at ss_cold (design review DR3)
+- Seen: with its pfet diode at 8/0.5 (Vsg 1.1 V at tt), the V_CTRL device
+  kept only 69 mV of Vds - Vdsat at ss_cold with V_CTRL at 1.0 V, and less
+  above (headroom bench, ss_cold).
+- Cause: the same long-L pfet threshold.
+- Fix: the pfet diode and mirror at 8/0.15: 266 mV at 1.0 V even at 1.52 V
+  supply (headroom bench, ss_cold, `--at vdd=1.52,1.62`).
+
+## Wake: vbp, the OTA's bias and the reference were slow
+- Seen: in the first wake runs the ring did not restart within 220 ns of
+  en (tt, 0.7 V); then vbp took about 100 ns to come down from VDD and vbn
+  crept up at 6 mV/ns; once those were fast, the ring ran 3% fast at 66 ns
+  after en and settled with a time constant near 35 ns (t_settle 108 to
+  117 ns at tt).
+- Causes, one after the other: the v2i's diode replica at 1x current
+  (about 25 uA into 1 pF from VDD); the OTA's tail bias node charged
+  through 105 kohm; and the reference's 16/4 pfets (1.1 pF at 0.05 mS, put
+  in for supply rejection).
+- Fix: the replica and its sinks at 4x current (same vbp), the OTA bias at
+  27.5 kohm into a 1:1 mirror, and the reference back to 4/1 pfets.
+  t_settle at tt: 61.7 ns (0.7 V) and 57.2 ns (the 400 MHz setting).
+
+## Ring: tails near or in triode at low supply
+- Seen: at the balanced operating point the ring's tail node is 0.35 V at
+  tt and 42 to 74 mV at ss_cold, 1.52 to 1.62 V (headroom bench); the ring
+  with ideal tail currents moves 1.4% over 1.62 to 1.98 V, with its real
+  tails 15% (supply-sensitivity attempt 2).
+- Cause: the symmetric loads' high level stays about 0.35 V below VDD and
+  the low level at vbp, so the pair's sources, one Vgs (with body effect)
+  below, sit low; the replica's tail sits near 1.0 V and cannot copy them.
+- Open: this is what T2 and T3 miss by (signoff/pending); see
+  docs/attempts/supply_sensitivity.md.
+
+## Tune: the staircase read the start's settling as a fall
+- Seen: rise_min -0.59 and -0.43 MHz between 0.45 and 0.5 V (tune, tt),
+  where V_CTRL is below the v2i's threshold and only the offset current
+  runs the ring.
+- Cause: the first steps were measured while the ring was still settling
+  from its start.
+- Fix: the first step holds 200 ns.
