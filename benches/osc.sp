@@ -8,12 +8,18 @@ osc: the main function, the divided clock at the 400 MHz setting
 * periods from that window's start must end within 0.2% of its end, at
 * both settings, or fdiv_mhz is withheld (follow_ok = 0 is printed): a
 * converter or divider that drops edges at the fastest setting fails the
-* row too.
+* row too. follow_err_pct is the worst of those four, in % (the project's
+* row clock_follows_ring).
 .include lib/fixture.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl
 let okall = 1
+let ferr = 0
+let spanok = 1
+let c20 = 0
+let d10 = 0
+let e1 = 0
 let fr = 0
 let fd = 0
 let fc = 0
@@ -55,23 +61,34 @@ if trim_ok = 1
     meas tran of$&pass when v(clk_div2)=half rise=11 td=$&oao
     let span = ob$&pass - oa$&pass
     if span > 0
+      let c20 = 0
+      let d10 = 0
+      if od$&pass > oc$&pass
+        let c20 = 20/(od$&pass - oc$&pass)/1e6
+      end
+      if of$&pass > oe$&pass
+        let d10 = 10/(of$&pass - oe$&pass)/1e6
+      end
       if pass = 0
         let fr = 20/span/1e6
-        let fc = 20/(od$&pass - oc$&pass)/1e6
-        let fd = 10/(of$&pass - oe$&pass)/1e6
+        let fc = c20
+        let fd = d10
       else
         let ffr = 20/span/1e6
-        let ffc = 20/(od$&pass - oc$&pass)/1e6
-        let ffd = 10/(of$&pass - oe$&pass)/1e6
+        let ffc = c20
+        let ffd = d10
       end
-      if abs((od$&pass - oc$&pass)/span - 1) > 0.002
-        let okall = 0
+      let e1 = abs((od$&pass - oc$&pass)/span - 1)*100
+      if e1 > ferr
+        let ferr = e1
       end
-      if abs((of$&pass - oe$&pass)/span - 1) > 0.002
-        let okall = 0
+      let e1 = abs((of$&pass - oe$&pass)/span - 1)*100
+      if e1 > ferr
+        let ferr = e1
       end
     else
       let okall = 0
+      let spanok = 0
     end
     destroy all
     let pass = pass + 1
@@ -81,6 +98,12 @@ if trim_ok = 1
   echo "ffast_ring_mhz = $&ffr"
   echo "ffast_clk_mhz = $&ffc"
   echo "ffast_div_mhz = $&ffd"
+  if spanok = 1
+    echo "follow_err_pct = $&ferr"
+  end
+  if ferr > 0.2
+    let okall = 0
+  end
   if okall = 1
     echo "fdiv_mhz = $&fd"
   else

@@ -14,7 +14,9 @@ startup: start-up from collapsed tails and from a supply ramp
 * 100 ns after the start (en's rise at the macro pin, or the end of the
 * ramp) over the known-good swing. swing_ratio is the worst of the four,
 * printed only when all four count: a macro whose reference never starts
-* runs at another frequency and does not count.
+* runs at another frequency and does not count. ref_err_pct, the worst
+* difference of vrb from the known-good run, in %, is the project's row
+* startup_reference.
 .include lib/fixture.inc
 .control
 let trim_full = 0
@@ -34,6 +36,8 @@ let okall = 1
 let ratio = 0
 let vrbmv = 0
 let q = 0
+let rerr = 0
+let e1 = 0
 if trim_ok = 1
   while p < 2
     let vcp = 0.4
@@ -154,7 +158,11 @@ if trim_ok = 1
       if abs(send/sref - 1) > 0.02
         let okall = 0
       end
-      if abs(vend/vref - 1) > 0.02
+      let e1 = abs(vend/vref - 1)*100
+      if e1 > rerr
+        let rerr = e1
+      end
+      if e1 > 2
         let okall = 0
       end
       if ratio < worst
@@ -165,6 +173,7 @@ if trim_ok = 1
     alter @vrmp[pwl] = [ 0 0 1 0 ]
     let p = p + 1
   end
+  echo "ref_err_pct = $&rerr"
   if okall = 1
     echo "swing_ratio = $&worst"
   else

@@ -1,42 +1,31 @@
 * v2i: V_CTRL to current, and the load bias vbp.
 * A source-degenerated nfet turns V_CTRL (0.4 to 1.2 V) into a current
-* Ictl ~ (V_CTRL - Vgs)/Rs. It sinks into its own pfet diode (so that its
-* drain sits near VDD - 0.8 V and it stays saturated at ss_cold with
-* V_CTRL = 1.2 V: design review DR3), and a pfet mirror (1:1) and an nfet
-* mirror (1:4) hand four times that current to the diode-connected
-* symmetric-load replica on vbp. A beta-multiplier reference adds an offset
-* current Ioff (6x its own) into the same replica, which sets the least
-* current and swing. The replica is four times the replica half cell's
-* load (two 10 um pfets) at four times its current: the same vbp, with
-* four times the gm and slew, so vbp comes down within about 50 ns of en
-* (the 1x first cut took about 100 ns; design notes).
-* Operating point at tt, 400 MHz setting (V_CTRL 0.80 V, scratch op runs
-* of 2026-12-25): Ictl 13 uA, reference 6.6 uA, vbp = VDD - 0.82 V.
+* Ictl ~ (V_CTRL - Vgs)/Rs and sinks it straight from the diode-connected
+* symmetric-load replica on vbp. A beta-multiplier reference adds an
+* offset current Ioff (6x its own) into the same replica, which sets the
+* least current and swing. The replica is four times the replica half
+* cell's load (two 10 um pfets) at four times its current: the same vbp,
+* with four times the gm and slew, so vbp comes down within about 50 ns of
+* en (the 1x first cut took about 100 ns; design notes).
 * Cbp from vbp to VDD (plate on VDD) keeps vbp riding VDD.
 * en = 1 runs it; en = 0 cuts every current (the enable block then holds
 * vbp at VDD).
 .subckt v2i VDD VSS vctrl en enb vbp
 * --- V_CTRL converter ---
-* MNV: W = 8 um, L = 0.5 um; longer than minimum for matching; at 13 uA
-* (V_CTRL 0.8 V, tt) 1.6 uA/um, Vgs near 0.7 V with its source at 0.1 V.
-XMNV nd vctrl ns VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Rs: res_high_po w = 1 um, l = 22 um (about 7 kohm at 325 ohm/sq): the
-* gain (V_CTRL - Vgs)/Rs gives f(1.2 V)/f(0.7 V) near 1.7 to 2 (tune).
-XRS ns nrs VSS sky130_fd_pr__res_high_po w=1 l=22
-* enable switch at the foot of Rs: W = 4 um, on-resistance under 200 ohm,
+* MNV: W = 32 um, L = 0.5 um, sinking straight from the diode replica on
+* vbp: at 50 uA (V_CTRL 0.8 V, tt) 1.6 uA/um. A first cut sank into its
+* own pfet diode and a pfet/nfet mirror pair; at L = 0.5 um that diode's
+* Vsg (1.1 V) starved MNV of Vds at ss_cold, and at L = 0.15 um the pfet
+* mirror's output, at twice the diode's Vsd, multiplied the current 9x at
+* tt and 15x at ff_hot instead of 4x (operating-point runs, design notes).
+* Its Vds here is vbp - (V_CTRL - Vgs): the headroom bench prints it.
+XMNV vbp vctrl ns VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Rs: res_high_po w = 4 um, l = 22 um (about 1.8 kohm at 325 ohm/sq): the
+* gain (V_CTRL - Vgs)/Rs sets f(1.2 V)/f(0.7 V) (tune).
+XRS ns nrs VSS sky130_fd_pr__res_high_po w=4 l=22
+* enable switch at the foot of Rs: W = 16 um, on-resistance near 50 ohm,
 * small beside Rs.
-XMEN nrs en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pfet diode and mirror, 1:1, W = 8 um L = 0.15 um: the kit's pfet
-* threshold rises steeply with L, and at L = 0.5 um the diode's Vsg (1.1 V
-* at tt) left MNV under 70 mV of Vds - Vdsat at ss_cold with V_CTRL at
-* 1.0 V (headroom bench, DR3); lengths of 2 um cut the mirrors' supply
-* dependence little and slowed wake (supply-sensitivity attempts).
-XMPD nd nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPM ng nd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* nfet diode 4/0.5 and mirror 16/0.5 (1:4): the sink sits on vbp, 0.55 V
-* or more at ss_cold, well above its Vds,sat.
-XMND ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNM vbp ng VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMEN nrs en VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * --- diode-connected symmetric-load replica: four times the replica half
 * cell's load (2 x 10 um, L = 0.15 um), at four times its current ---
 XMLD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -73,6 +62,5 @@ XCBP VDD vbp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * replica and the enable switch (met2, 0.1 fF/um): 15 fF; to VSS this is
 * the part that hurts ripple rejection, so it is kept short.
 CWBP vbp VSS 15f
-CWND nd VSS 3f
-CWNG ng VSS 3f
+
 .ends v2i
