@@ -92,8 +92,10 @@ if trim_ok = 1
     echo "stair_mhz_at$&k = $&rr"
     let k = k + 1
   end
-  let rr = abs(fx - fs[6])
-  echo "repeat_diff_mhz = $&rr"
+  if fx > 0
+    let rr = abs(fx - fs[6])
+    echo "repeat_diff_mhz = $&rr"
+  end
   if ok = 1
     let bfa = fs[6]
     let bfb = fs[16]

@@ -7,9 +7,9 @@
 * whose trip point is a replica of Vx (a pfet the size of the mirror pfet
 * against a sink of half the tail current, both from vbn, plus a small nfet),
 * so that oa is sliced where its duty cycle is 50% at every corner (dc
-* operating point with inp = inn and the bench's 300 uA bias: Vx is 0.43 V
-* at ss 1.62 V -20 C, 0.71 V at tt and 1.02 V at ff 1.98 V 85 C; a plain
-* inverter of n 1 um, p 3 um trips at 0.76, 0.89 and 1.03 V there).
+* operating point with inp = inn and the bench's 300 uA bias: Vx is 0.39 V
+* at ss 1.62 V -20 C, 0.67 V at tt and 0.97 V at ff 1.98 V 85 C; a plain
+* inverter of n 1 um, p 3 um trips at 0.76, 0.89 and 1.02 V there).
 * A weak cross-coupled inverter pair between the two first-stage outputs aa
 * and ab keeps them complementary and averages the mirror edge of one half
 * with the direct edge of the other. clk is aa through three inverters; an
@@ -25,7 +25,7 @@
 * VDD across them: the first stages' XCA and XCB (gate oa/ob = VDD, drain
 * aa/ab = VSS), the pair's rail switch XKH (kp falls to VSS through the
 * pair), XX2P (x2 = VSS) and XQ2P (clk_div2 = VSS). They have L = 0.2 um:
-* off with VDD across it, pfet_01v8 leaks 57 nA/um at L = 0.15 um, 1.4 nA/um
+* off with VDD across it, pfet_01v8 leaks 56 nA/um at L = 0.15 um, 1.4 nA/um
 * at 0.18 um, 0.13 nA/um at 0.2 um and 0.005 nA/um at 0.25 um (dc operating
 * point, ff 1.98 V 85 C, Vgs = 0), while at 0.2 um it still gives 123 uA/um
 * on (Vsg = Vsd = 1.8 V, tt; 183 uA/um at 0.15 um). Every other pfet is on in
@@ -33,27 +33,30 @@
 * the off tails (da, db near VDD; oa, ob = VDD), and the cross-coupled
 * pfets have kp and their drains at VSS. Asleep at ff 1.98 V 85 C (dc
 * operating point) the block draws 1.1 nA, 0.35 nA of it through the five
-* L = 0.2 um pfets and 0.15 nA through the clk driver's nfet.
+* L = 0.2 um pfets and 0.14 nA through the clk driver's nfet.
 * Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger.
 .subckt cml2cmos VDD VSS inp inn vbn en clk clk_div2
 * ---- half A: oa rises through the mirror when inp goes high ----
-* tail: W = 6 um, L = 0.5 um, a quarter of the ring's 24 um tail at the same
-* vbn: 50 to 90 uA over the ring's 200 to 350 uA.
-XTA ta vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail: W = 8 um, L = 0.5 um, a third of the ring's 24 um tail at the same
+* vbn, so a third of its current (93 uA with 300 uA in the ring, tt,
+* dc). At 6 um the L = 0.2 um mirror's slower edges made clk's duty at
+* 2 GHz (tt) move 0.36% per mV of offset on the mirror's output gate;
+* 8 um brings that to 0.13%/mV for 48 uA more at 400 MHz (block bench).
+XTA ta vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pair: W = 2 um, L = 0.15 um; each input drives two such gates (one in each
 * half): 8 fF a side with Miller and the input wire, from the charge that
-* an input gives up over one fall at 400 MHz (7.7 to 8.2 fF over the
+* an input gives up over one fall at 400 MHz (7.8 to 8.4 fF over the
 * corners), within the ring node's budget of 10 fF.
 XA1 da inp ta VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA2 oa inn ta VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror: W = 3 um, L = 0.2 um, the first stage's pfet in size and length so
-* that Vx and the trip point track; 12 uA/um at balance, Vsg 1.09 V at tt
+* that Vx and the trip point track; 15 uA/um at balance, Vsg 1.13 V at tt
 * (dc); a small diode node, both gates 1.2 um2. In sleep it carries only
 * the off tail's leakage.
 XA3 da da VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XA4 oa da VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ---- half B: the mirror image (inputs swapped), same sizes ----
-XTB tb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTB tb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XB1 db inn tb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB2 ob inp tb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB3 db db VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -76,9 +79,9 @@ XSB ob en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * sleep with VDD across it (gate oa = VDD, aa = VSS): L = 0.2 um.
 XCA aa oa VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCB ab ob VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* sink: W = 3 um, L = 0.5 um at vbn, half of the 6 um tail: tail/2.
-XKSA aa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XKSB ab vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* sink: W = 4 um, L = 0.5 um at vbn, half of the 8 um tail: tail/2.
+XKSA aa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKSB ab vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet: W = 1 um, L = 0.5 um, gate on oa: speeds aa's fall beyond the
 * sink's current and holds aa low in sleep. Long L for matching: at
 * L = 0.15 um a 0.42 um nfet has a 62 mV Vgs sigma (ss -20 C, 30 draws),
@@ -107,14 +110,14 @@ XKF kn en VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 p
 * aa's edges are slow (its fall comes from the sink, a long-L nfet and the
 * cross-coupled pair), so it drives only a small inverter; three stages give
 * clk = VDD in sleep with the last pfet on.
-* x1: n 0.6 um, p 1 um, a light load on aa; the ratio sets where aa's slow
+* x1: n 0.7 um, p 1 um, a light load on aa; the ratio sets where aa's slow
 * edges are sliced and centres clk's duty over the corners (block bench,
-* no mismatch: n 0.7 um, 49.3 to 50.2%; n 0.65 um, 49.6 to 50.4%; n 0.6 um,
-* 49.9 to 50.6%). Its pfet is on in sleep (aa = VSS). Its twin y1 loads ab
+* no mismatch: n 0.5 um, 50.9 to 51.1%; n 0.6 um, 50.2 to 50.5%; n 0.7 um,
+* 49.5 to 50.1%). Its pfet is on in sleep (aa = VSS). Its twin y1 loads ab
 * alike.
-XX1N x1 aa VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XX1N x1 aa VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XX1P x1 aa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XY1N y1 ab VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XY1N y1 ab VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XY1P y1 ab VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * x2: n 1.5 um, p 4.4 um at L = 0.2 um (off in sleep with VDD across it,
 * x2 = VSS), a fan-out of about 3 to the clk driver; at 0.2 um, 4.4 um
