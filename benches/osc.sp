@@ -37,7 +37,7 @@ if trim_ok = 1
       alter vb2s dc = 0
       alter @vctl[pwl] = [ 0 1.2 1 1.2 ]
       let tw = 40n
-      tran 5p 70n 0 2p
+      tran 5p 100n 0 2p
     else
       let tw = 75n
       tran 12.5p 135n 0 12.5p

@@ -18,13 +18,15 @@ if trim_ok = 1
   alter @vsup[acmag] = 1
   op
   destroy all
-  ac lin 2 1k 25meg
-  let a1 = abs(v(xdut.vbn)[1])
-  let a2 = abs(v(vdd)[1] - v(xdut.vbp)[1])
-  let a3 = abs(v(xdut.xrep.rep)[1] - v(xdut.vbp)[1])
-  let d1 = abs(v(xdut.vbn)[0])
-  let d2 = abs(v(vdd)[0] - v(xdut.vbp)[0])
-  let d3 = abs(v(xdut.xrep.rep)[0] - v(xdut.vbp)[0])
+  ac lin 1 25meg 25meg
+  let a1 = abs(v(xdut.vbn))
+  let a2 = abs(v(vdd) - v(xdut.vbp))
+  let a3 = abs(v(xdut.xrep.rep) - v(xdut.vbp))
+  destroy all
+  ac lin 1 1k 1k
+  let d1 = abs(v(xdut.vbn))
+  let d2 = abs(v(vdd) - v(xdut.vbp))
+  let d3 = abs(v(xdut.xrep.rep) - v(xdut.vbp))
   destroy all
   echo "vbn_per_v_25mhz = $&a1"
   echo "swing_per_v_25mhz = $&a2"

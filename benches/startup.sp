@@ -7,7 +7,8 @@ startup: start-up from collapsed tails and from a supply ramp
 * Each is compared with a known-good run at the same band, V_CTRL and
 * supply: the macro awake from its operating point, its least stage swing
 * (peak to peak of v(o_kp) - v(o_kn) over the four stages, 130 to 150 ns),
-* its frequency (12 periods from 100 ns) and the voltage across the offset
+* its frequency (12 periods from 100 ns, in a 180 ns run) and the voltage
+* across the offset
 * reference's resistor (vrb_mv, the reference current times RB). The start
 * counts only if, at its end, frequency, swing and vrb agree with the
 * known-good run within 2%; its figure is its least stage swing 90 to
@@ -47,7 +48,7 @@ if trim_ok = 1
     alter @vctl[pwl] = [ 0 $&vcp 1 $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
     alter @vrmp[pwl] = [ 0 0 1 0 ]
-    tran 12.5p 150n 0 12.5p
+    tran 12.5p 180n 0 12.5p
     let vd = v(outp) - v(outn)
     let u1 = v(xdut.o1p) - v(xdut.o1n)
     let u2 = v(xdut.o2p) - v(xdut.o2n)
@@ -78,6 +79,8 @@ if trim_ok = 1
     let vref = gv$&p
     let vrbmv = vref*1000
     echo "known_good_vrb_mv_point$&p = $&vrbmv"
+    echo "known_good_f_mhz_point$&p = $&fref"
+    echo "known_good_swing_v_point$&p = $&sref"
     destroy all
     let q = 0
     while q < 2
@@ -148,6 +151,7 @@ if trim_ok = 1
       echo "swing_ratio_case$&p$&q = $&ratio"
       echo "vrb_mv_case$&p$&q = $&vrbmv"
       echo "f_end_mhz_case$&p$&q = $&fend"
+      echo "swing_end_v_case$&p$&q = $&send"
       if fref <= 0
         let okall = 0
       else

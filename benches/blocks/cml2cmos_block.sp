@@ -8,6 +8,12 @@ cml2cmos block bench: the converter behind one ring stage, 400 MHz to 2 GHz, and
 * 0.96 GHz at ss -20 C, 1.31 GHz at tt and 1.70 GHz at ff 85 C); sleep, en
 * low for 1 us, current averaged from 200 ns to 1 us after en falls.
 * Figures with no suffix are at 400 MHz; _1200 and _2000 are the fast runs.
+* Run: signoff sim signoff/gatvo.toml cml_block --corner C [--samples 10].
+* The driver's bias is a 300 uA tail; the macro's ring runs near 90 uA a
+* tail at the 400 MHz setting at tt and 223 uA at V_CTRL 1.2 V (operating-
+* point runs of 2026-12-25), so this bench stands for the upper part of
+* that range; the whole-macro benches (osc, duty) judge the rows.
+.include ../../ip/delay_cell.sp
 .param fin=400e6 ibias=300u cnode=70f tsl=1
 VBLK vblk 0 {vdd}
 RBLK vblk VDD 1

@@ -107,3 +107,33 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
 - Cause: the first steps were measured while the ring was still settling
   from its start.
 - Fix: the first step holds 200 ns.
+
+## cml2cmos (block bench: `signoff sim signoff/gatvo.toml cml_block`)
+- Sleep current of 120 uA: pulling one amplifier output low in sleep drew
+  the mirror's current through the pair, whose gates sit at VDD in sleep.
+  Fix: both outputs held high, the cross-coupled pair cut from both rails.
+- Sleep leakage at ff_hot: pfet_01v8 at L = 0.15 um leaks 56 nA/um off at
+  ff, 85 C, 1.98 V. A first fix used hvt pfets, which the specification's
+  device list does not allow. Fix: the pfets that are off in sleep with VDD
+  across them at L = 0.2 um (0.13 nA/um; 1.4 nA/um at 0.18 um), the mirror
+  at the same L so that its level tracks the first stage; sleep current
+  3.9 nA at ff_hot.
+- The L = 0.2 um swap alone lost the fast margin: in one tt mismatch draw
+  clk stuck between 1.0 and 1.85 V at 2 GHz. Cause: slower amplifier
+  edges, and duty at 2 GHz moving 0.36% per mV of mirror offset. Fix: tail
+  8 um and sinks 4 um (0.13%/mV); every draw follows.
+- Duty drift to 52.4% at ff_hot: the amplifiers' crossing level moves from
+  0.75 to 1.24 V over the corners, far more than a plain inverter's trip
+  point. Fix: a first stage whose trip point tracks that level.
+- Mismatch: a 0.42/0.15 nfet has 62 mV of Vgs sigma; at 1/0.5 the ss_cold
+  duty sigma fell from 1.45% to 1.28%, then re-centred by the first
+  buffer inverter.
+- Slow edges: clk one inverter from a slow node rose in 104 ps at ss_cold,
+  clk_div2 straight from the flip-flop in 380 to 610 ps. Fix: a three-stage
+  buffer to clk, two inverters after Q.
+- Scratch decks run without signoff's start-up file drew other mismatch
+  samples than signoff does; with its .spiceinit (SPICE_USERINIT_DIR) they
+  reproduce signoff's samples.
+- Block-bench figures (10 samples each): duty 49.19 to 51.60% (tt), 48.24
+  to 51.95% (ss_cold), 49.62 to 51.73% (ff_hot) at 400 MHz; current 303 uA
+  at tt with the bench's 300 uA ring bias.
