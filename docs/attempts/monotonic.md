@@ -18,3 +18,22 @@ The row stands unmet at ss_cold. Figures are from
   under the bench's resolution (the design review's DR8 asks for a rise of
   ten times the resolution at every step). The cure is in the v2i: a
   current that V_CTRL moves from 0.4 V at every corner.
+
+## Attempt 2: a longer first step, to tell settling from noise (a copy)
+- Run: `signoff sim signoff/gatvo.toml tune --corner ss_cold` on a copy
+  whose staircase holds 0.4 V for 400 ns instead of 200 ns (every later
+  step 200 ns later), 2026-12-25; the unchanged bench at ss_cold the same
+  day gave -0.286 MHz (stairs 244.228, 243.942, 244.860 MHz at 0.40, 0.45,
+  0.50 V; repeat_diff 0.063 MHz) after a change to the converter.
+- Gave: +0.120 MHz (stairs 244.322, 244.442, 244.795 MHz). The 0.40 and
+  0.50 V readings moved by 0.09 and 0.07 MHz between the two runs, the
+  0.45 V reading by 0.50 MHz; and the 0.40 V reading rose with the longer
+  wait, so a start still settling would have made the first step read
+  low, not high.
+- Left: the fall is the noise of a 6-period reading (the fixture's seeded
+  noise current), not settling, so the longer step is not adopted: its
+  pass is one draw of that noise. repeat_diff_mhz, one sample at 0.7 V,
+  understates the bench's resolution at 0.45 V. The row needs a true rise
+  per step well above about 0.5 MHz at ss_cold below 0.5 V, that is a
+  V_CTRL device that conducts from 0.4 V at every corner (v2i), and a
+  reading over more periods.
