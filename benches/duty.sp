@@ -1,15 +1,13 @@
 duty: duty cycle of clk at the 400 MHz setting (T5)
-* One mismatch sample a run (the row draws 10 at each corner). After the
-* trim, 60 ns of clk from 75 ns are written to duty.dat in the run's folder;
-* the post script (gatvo.measure duty) prints duty_pct at VDD/2, the
-* high time over whole periods.
+* One mismatch sample a run (the row draws 10 at each corner). The trim's
+* run that met 400 MHz (120 ns from the operating point at the setting)
+* leaves clk in trim_setting.dat in the run's folder; the post script
+* (gatvo.measure duty) prints duty_pct at VDD/2 from 75 ns, the high time
+* over whole periods (18 periods). No file is written when the trim fails.
 .include lib/fixture.inc
 .control
 let trim_full = 0
+set trim_save
 .include lib/trim.ctl
-if trim_ok = 1
-  tran 12.5p 140n 0 12.5p
-  wrdata duty.dat v(clk)
-end
 .endc
 .end

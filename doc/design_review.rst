@@ -30,9 +30,11 @@ can differ from the band that tune judges for T1.
 State: handled in the first circuit. Every bench includes the same trim
 (benches/lib/trim.ctl), which measures the band ends and picks the band
 with the widest margin round 380..420 MHz, min(380/f(0.7 V), f(1.2 V)/420)
-(tune's rule), then trims only V_CTRL; every bench prints ``band``. Bands
-that the shorter benches skip are those whose 1.2 V end is under 420 MHz,
-which the rule can never pick, so the choice is tune's. At tt every bench
+(tune's rule), then trims only V_CTRL; every bench prints ``band``. The other
+benches run only the bands that the rule needs: f falls with the band
+code at both ends, so the best band is next to the first band whose low
+end is the tighter side, found by bisection; a band not run can never be
+picked, and the choice is tune's. At tt every bench
 printed the same band (runs of 2026-12-25).
 
 3. The start-up row passes when the offset reference never starts

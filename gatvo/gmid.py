@@ -37,6 +37,7 @@ Usage: python3 gatvo/gmid.py --out build/tables [--work build/gmid]
 """
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import subprocess
@@ -565,22 +566,30 @@ def main(argv=None):
     (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
     t_start = time.monotonic()
+    # The three gm/ID corners and the delay table are independent ngspice
+    # runs on one thread each, with their own files in the work folder:
+    # they run side by side, and the tables are written in a fixed order.
     try:
-        if args.part in ("all", "gmid"):
-            results = {}
-            for corner in args.corners:
-                results[corner] = run_gmid(corner, work)
-                for dev in DEVICES:
-                    write_gmid_csv(args.out / f"gmid_{dev}_{corner}.csv", dev,
-                                   corner, results[corner][dev], cmd)
-            rows = density_figures(results)
-            summary_gmid(rows, args.corners)
-            if args.summary:
-                write_summary_csv(args.summary, rows, cmd)
-        if args.part in ("all", "delay"):
-            table = run_delay_table(cell, work)
-            write_delay_csv(args.out / "delay_cell_tt.csv", table, cell, cmd)
-            summary_delay(table)
+        with ThreadPoolExecutor(max_workers=len(args.corners) + 1) as pool:
+            gm_jobs = ({c: pool.submit(run_gmid, c, work) for c in args.corners}
+                       if args.part in ("all", "gmid") else {})
+            delay_job = (pool.submit(run_delay_table, cell, work)
+                         if args.part in ("all", "delay") else None)
+            if gm_jobs:
+                results = {}
+                for corner, job in gm_jobs.items():
+                    results[corner] = job.result()
+                    for dev in DEVICES:
+                        write_gmid_csv(args.out / f"gmid_{dev}_{corner}.csv", dev,
+                                       corner, results[corner][dev], cmd)
+                rows = density_figures(results)
+                summary_gmid(rows, args.corners)
+                if args.summary:
+                    write_summary_csv(args.summary, rows, cmd)
+            if delay_job is not None:
+                table = delay_job.result()
+                write_delay_csv(args.out / "delay_cell_tt.csv", table, cell, cmd)
+                summary_delay(table)
     except SimError as err:
         sys.exit(f"gmid.py: {err}")
     print(f"tables in {args.out} ({time.monotonic() - t_start:.0f} s)")
