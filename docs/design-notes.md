@@ -137,3 +137,35 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
 - Block-bench figures (10 samples each): duty 49.19 to 51.60% (tt), 48.24
   to 51.95% (ss_cold), 49.62 to 51.73% (ff_hot) at 400 MHz; current 303 uA
   at tt with the bench's 300 uA ring bias.
+
+## Ring: no start at ss_cold near the setting under mismatch (open)
+- Seen: in 9 of 10 ss_cold mismatch samples of the duty bench (the first
+  CI run of 2026-12-25; 8 of 10 in the second) the trim's run at the
+  interpolated V_CTRL, 0.92 to 1.02 V, showed no oscillation in 120 ns
+  from the operating point: v(outp) - v(outn) never reached 0.2 V, or
+  never crossed 0 after 75 ns. In the second run, 7 of the 8 grew out of
+  their operating point within 30 ns at 0.7 V and, once running, kept
+  running when V_CTRL stepped to 1.2 V (the band-end runs); sample 2
+  started in no band until the step to 1.2 V at 91 ns. Without mismatch the macro starts at the same setting
+  (osc, startup at ss_cold).
+- Cause, as far as the logs show: the operating point printed in one
+  sample's log (sample 5, V_CTRL 0.7 V) has the ring's tail nodes at 56 to
+  69 mV (VDD 1.62 V, -20 C), so the tails are deep in triode; more current
+  near the setting pulls the outputs' common mode lower still, and what is
+  left of the ring's loop gain at its balanced point no longer carries it
+  out of its offsets. Not yet shown by a small-signal run.
+- Open: the same headroom that T2 and T3 miss by (previous note); the
+  cure is in the ring cell's common mode. The duty row stands in
+  signoff/pending with this reason.
+
+## Benches: the trim cost more than the figures
+- Seen: the first whole CI run took 44.5 minutes on 8 cores (2026-12-25);
+  of its 284 core-minutes, most went into the trims' band-end runs: eight
+  at ff_hot and six or seven at tt in each of about 50 trims.
+- Cause: the trim ran the bands in order until one was too slow.
+- Fix: f falls with the band code at both ends, so the rule's best band is
+  found by bisection in three to five runs (trim.ctl), and the duty bench
+  reads the trim's run at the setting instead of running again. The
+  chosen bands came out as before (tune at tt, the ten duty samples at
+  tt, osc at ss_cold and ff_hot, runs of 2026-12-25); the settings moved
+  within the trim's 0.1% (osc at ss_cold: 400.20 against 399.97 MHz).
