@@ -85,9 +85,10 @@ in `signoff/pending` with its figure and reason.
 In short: the macro runs at 400 MHz at all three corners (the divided
 clock at 200.0 to 200.1 MHz), its tuning range (T1 ends and K_VCO), supply
 current, power-down current, replica-loop phase margin and start-up
-(without mismatch) are met; the stretch rows S1 and S2 are missed; not yet met are T1's monotonic rise at ss_cold, supply sensitivity
-(T2), period jitter (T3), wake at ss_cold (T4), and duty (T5) at ss_cold,
-where the ring fails to start at the setting in 8 of 10 mismatch samples
+(without mismatch) are met; the stretch rows S1 and S2 are missed; not yet
+met are T1's monotonic rise at ss_cold, supply sensitivity (T2), period
+jitter (T3), wake at ss_cold (T4), and duty (T5) at ss_cold, where the
+ring fails to start at the setting in 8 of 10 mismatch samples
 (docs/design-notes.md). The model, logic and flow rows are not built yet.
 
 ## Set-up and the two commands
