@@ -34,8 +34,9 @@ with the widest margin round 380..420 MHz, min(380/f(0.7 V), f(1.2 V)/420)
 benches run only the bands that the rule needs: f falls with the band
 code at both ends, so the best band is next to the first band whose low
 end is the tighter side, found by bisection; a band not run can never be
-picked, and the choice is tune's. At tt every bench
-printed the same band (runs of 2026-12-25).
+picked, and the choice is tune's. In the CI runs of 2026-12-25 (``.ci/run``
+on a fresh clone) every bench without mismatch printed tune's band: 3 at
+tt, 1 at ss_cold, 7 at ff_hot.
 
 3. The start-up row passes when the offset reference never starts
 -----------------------------------------------------------------

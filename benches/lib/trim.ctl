@@ -21,9 +21,12 @@
 *    widest margin is at the first band k where 380/fa >= fb/420 or at
 *    k - 1. Without trim_full that k is found by bisection over 0..8 (8:
 *    no such band), and then k and k - 1 are run if not yet run: at most
-*    five runs instead of eight. A band not run keeps fa = fb = 0, margin
-*    0, and is never picked. A band slower than a window (fa = 0) counts
-*    as 380/fa beyond every fb/420.
+*    five runs instead of eight. The margin of each band run is kept in
+*    mg; a band not run keeps margin 0 and is never picked. A band slower
+*    than its 0.7 V window (fa = 0 after the ring grew) counts as 380/fa
+*    beyond every fb/420; a band in which the ring never grew out of its
+*    operating point at 0.7 V has no known low end: margin 0, never
+*    picked (the bisection then looks at faster bands).
 * 3. V_CTRL by regula falsi (Illinois) inside that band's bracket
 *    [0.7, 1.2] V to 400 MHz +- 0.1%, at most 8 runs of 120 ns, each
 *    measured over 12 periods from 75 ns (settled to 0.1%).
@@ -63,6 +66,8 @@ let fup = 0
 let side = 0
 let fa = vector(8)*0
 let ran = vector(8)*0
+let mg = vector(8)*0
+let grew = 0
 let lo = 0
 let hi = 8
 let nxt = 0
@@ -108,19 +113,29 @@ while nxt >= 0
   if tk$&bi > tj$&bi
     let const.fb[bi] = 12/(tk$&bi - tj$&bi)/1e6
   end
+  let const.grew = 0
+  if tg$&bi > 0
+    let const.grew = 1
+  end
   destroy all
   let const.ran[bi] = 1
+  let mlo = 1000
+  if fa[bi] > 0
+    let mlo = 380/fa[bi]
+  end
+  let mhi = fb[bi]/420
+  if grew = 1
+    let const.mg[bi] = mlo
+    if mhi < mlo
+      let const.mg[bi] = mhi
+    end
+  end
   let nxt = -1
   if trim_full = 1
     if bi < 7
       let nxt = bi + 1
     end
   else
-    let mlo = 1000
-    if fa[bi] > 0
-      let mlo = 380/fa[bi]
-    end
-    let mhi = fb[bi]/420
     if mlo >= mhi
       let hi = bi
     else
@@ -146,17 +161,8 @@ while nxt >= 0
 end
 let bi = 0
 while bi < 8
-  let mlo = 1000
-  if fa[bi] > 0
-    let mlo = 380/fa[bi]
-  end
-  let mhi = fb[bi]/420
-  let m = mlo
-  if mhi < mlo
-    let m = mhi
-  end
-  if m > best
-    let best = m
+  if mg[bi] > best
+    let best = mg[bi]
     let band = bi
   end
   let bi = bi + 1

@@ -1,14 +1,18 @@
 # Design notes
 
 Each design failure met while building Gatvo: what was seen, its cause, and
-the fix. Figures name the run that gave them (all `signoff sim` runs of
-2026-12-25 unless stated).
+the fix. Figures name the run that gave them; all runs are of 2026-12-25.
+A run named as a bench is `signoff sim signoff/gatvo.toml BENCH --corner C`
+on the design of its day. Scratch runs were plain `ngspice -b` on decks in
+`benches/scratch/` or on decks not kept; where the record does not name
+the deck, the note says so.
 
 ## Ring: band bank too fine for the corner spread
 - Seen: with a 32 fF band unit, band 7 ran at 0.21 of band 0 at tt, far
   slower than needed; with 12.5 fF units the ff_hot band 7 still ran at
   0.38 of band 0, leaving ff_hot only 1.18 of margin at 0.7 V (scratch
-  sweep of the core, bands 0..7 at V_CTRL 0.7 and 1.2 V, all corners).
+  sweep of the core, bands 0..7 at V_CTRL 0.7 and 1.2 V, all corners:
+  `benches/scratch/sweep0.sp` as it then stood).
 - Cause: the fixed node capacitance is only about 45 to 60 fF (the cell is
   small and fast), and the MIM is at its low corner at ff_hot.
 - Fix: a 2.85 x 2.85 um unit (about 16 fF): ss_cold uses band 0 (margin
@@ -17,8 +21,8 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
 ## Ring: off band units pumped their own bottom plates
 - Seen: at tt, band 2, V_CTRL 0.80 V, the ring ran at 400 MHz over its
   first 30 ns and drifted to 390 MHz by 100 ns; in band 7 (every unit
-  switched on) the same run held within 0.15% (drift runs of the core in
-  the bench fixture, 400 ns).
+  switched on) the same run held within 0.15% (scratch drift runs of the
+  core in the bench fixture, 400 ns; the deck was not kept).
 - Cause: an off unit's bottom plate floated; the switch's drain junction
   rectified the node's swing and moved the plate's charge, and with it the
   junction capacitance, over about 100 ns. Wake (T4) would have read it.
@@ -28,7 +32,8 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
 ## Every bench: frequency read before the amplitude had settled
 - Seen: a 12-period window opened 3 periods after the ring grew out of the
   noise read 4.4% high; the same ring settled within 1% by about 30 ns and
-  within 0.1% by about 75 ns (band 2 and band 7 at tt).
+  within 0.1% by about 75 ns (band 2 and band 7 at tt; scratch runs of
+  the macro in the bench fixture, the deck not kept).
 - Cause: the symmetric-load ring's amplitude settles slowly after start, and
   a growing ring runs fast.
 - Fix: every 400 MHz window opens at 75 ns (trim.ctl, freq.ctl, osc, power,
@@ -36,14 +41,17 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
 
 ## Trim: a 0.7 V end measured after a step down read far too high
 - Seen: band ends measured in one run, 1.2 V then 0.7 V, gave f(0.7 V) of
-  1000 MHz in band 0 at tt against 575 MHz from a run at 0.7 V alone.
+  1000 MHz in band 0 at tt against 575 MHz from a run at 0.7 V alone
+  (the first cut's osc bench at tt, and a scratch run at 0.7 V whose deck
+  was not kept).
 - Cause: when V_CTRL falls, vbp must rise, and only the diode replica's
   falling current pulls it up: a slow tail.
 - Fix: 0.7 V first, then a step up to 1.2 V, which vbp follows in a few ns.
 
 ## Benches: trrandom's hold time set the time step
 - Seen: a 100 ns run of the macro took 44160 time points with a 10 ps noise
-  hold, 11005 with 100 ps (same noise density).
+  hold, 11005 with 100 ps (same noise density; scratch runs of the macro
+  in the bench fixture at tt, the deck not kept).
 - Cause: each new random value is a breakpoint.
 - Fix: 0.41 uA held 100 ps (5.8 pA/rtHz, flat to 5 GHz).
 
@@ -76,8 +84,8 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
   supply (headroom bench, ss_cold, `--at vdd=1.52,1.62`).
 
 ## Wake: vbp, the OTA's bias and the reference were slow
-- Seen: in the first wake runs the ring did not restart within 220 ns of
-  en (tt, 0.7 V); then vbp took about 100 ns to come down from VDD and vbn
+- Seen: in the first wake runs (wake bench, tt) the ring did not restart
+  within 220 ns of en (0.7 V); then vbp took about 100 ns to come down from VDD and vbn
   crept up at 6 mV/ns; once those were fast, the ring ran 3% fast at 66 ns
   after en and settled with a time constant near 35 ns (t_settle 108 to
   117 ns at tt).
@@ -87,7 +95,9 @@ the fix. Figures name the run that gave them (all `signoff sim` runs of
   in for supply rejection).
 - Fix: the replica and its sinks at 4x current (same vbp), the OTA bias at
   27.5 kohm into a 1:1 mirror, and the reference back to 4/1 pfets.
-  t_settle at tt: 61.7 ns (0.7 V) and 57.2 ns (the 400 MHz setting).
+  t_settle at tt: 61.7 ns (0.7 V) and 57.2 ns (the 400 MHz setting) on
+  that day's design (wake bench, tt); 75.0 and 69.1 ns in the CI run of
+  2026-12-25, after the v2i came to sink straight from the replica.
 
 ## Ring: tails near or in triode at low supply
 - Seen: at the balanced operating point the ring's tail node is 0.35 V at
