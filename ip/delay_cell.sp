@@ -1,38 +1,23 @@
-* delay_cell: one stage of the Gatvo ring, a source-coupled pair with
+* delay_cell: one stage of the Gatvo ring, a source-coupled nfet pair with
 * Maneatis symmetric loads (a diode-connected pfet beside a pfet biased at
 * vbp on each side). The low level of each output sits at vbp, so the swing
 * is VDD - vbp and the replica-bias loop holds it to the load's own bias.
-* Operating point at the 400 MHz setting (tt, 1.8 V, 27 C, band 2): tail
-* near 90 uA, VDD - vbp near 0.82 V (operating-point runs of the macro,
-* 2026-12-25). The plan budgeted 250 to 360 uA a tail; the cell is small
-* enough that 400 MHz needs far less (power bench: 0.65 mA for the macro).
-* Tables behind the sizes: `make tables` (gatvo/gmid.py) writes
-* build/tables/gmid_*.csv and build/tables/delay_cell_tt.csv.
-* Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger.
+* Every element is referenced to VDD but the tail, which is a current
+* source in saturation over the whole cycle; the reasons are in
+* doc/design-notes.md (ring: what made the frequency follow VDD).
+* Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger; the
+* drawn ring's extraction replaces them.
 .subckt delay_cell VDD VSS vbp vbn inp inn outp outn
-* input pair: W = 6 um, L = 0.15 um; at 45 uA a side it runs near
-* 7.5 uA/um (nfet table, L = 0.15: Vgs about 0.72 V); 0.8 V of input swing
-* steers the whole tail, and its gate load on the previous stage stays
-* near 9 fF.
-XMN1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* tail: W = 24 um, L = 0.5 um: about 4 uA/um at 90 uA (nfet table: gm/ID
-* near 14 /V, moderate inversion), with its node at 0.30 to 0.38 V at tt
-* (headroom bench); a 72/1.5 tail followed VDD a little less (op runs) but
-* put 4 pF on vbn and slowed wake (design notes).
-XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* symmetric loads: W = 10 um, L = 0.15 um (the lowest pfet threshold of
-* the kit; longer L raises it steeply); at the low level both pfets of a
-* side share the 90 uA, 4.5 uA/um, Vsg near 0.82 V (pfet table), which is
-* the swing.
+* pair: 24/0.15, weak inversion at the crossing, so its Vgs leaves the tail room
+XMN1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMN2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* tail: 100/0.5 at about 3 uA/um, saturated down to its lowest point in the cycle
+XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* tail capacitor to VDD (top plate on the tail): holds the tail's Vds over the cycle
+XCT tail VDD sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+* symmetric loads: 10/0.15, the kit's lowest pfet threshold
 XMPD1 outn outn VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPB1 outn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPD2 outp outp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPB2 outp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* wire loads: each output runs about 25 um of met1/met2 to the next stage
-* and its band bank (0.12 fF/um plus fringe): 4 fF each; the tail node is a
-* 5 um stub: 1 fF.
-CW1 outp VSS 4f
-CW2 outn VSS 4f
-CW3 tail VSS 1f
 .ends delay_cell
