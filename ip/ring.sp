@@ -20,14 +20,15 @@ XB4P VDD VSS vbp o4p b0 b1 b2 band_bank
 XB4N VDD VSS vbp o4n b0 b1 b2 band_bank
 .ends ring
 
-* band_bank: the three binary MIM units of one ring node (top plate on the
+* band_bank: the three binary MIM units of one ring node, drawn as 1, 2 and
+* 4 equal unit capacitors (top plate on the
 * node, bottom plate with its parasitic on the switch). An off unit's bottom
 * plate is biased at VDD through a pfet gated by vbp, whose resistance then
 * does not follow VDD (doc/design-notes.md, ring: band bank).
 .subckt band_bank VDD VSS vbp node b0 b1 b2
 XC0 node s0 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-XC1 node s1 sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-XC2 node s2 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+XC1 node s1 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=2
+XC2 node s2 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4
 * switches scaled with their units; on-resistance a few % of the unit's reactance
 XS0 s0 b0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1 s1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
