@@ -8,9 +8,10 @@
 * Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger; the
 * drawn ring's extraction replaces them.
 .subckt delay_cell VDD VSS vbp vbn inp inn outp outn
-* pair: 24/0.15, weak inversion at the crossing, so its Vgs leaves the tail room
-XMN1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMN2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* pair: 24/0.15, body on the tail (isolated p-well in deep n-well): no body
+* effect, so its Vgs follows no absolute voltage and leaves the tail room
+XMN1 outn inp tail tail sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMN2 outp inn tail tail sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * tail: 100/0.5 at about 3 uA/um, saturated down to its lowest point in the cycle
 XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 * tail capacitor to VDD (top plate on the tail): holds the tail's Vds over the cycle
