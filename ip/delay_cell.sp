@@ -7,13 +7,16 @@
 * doc/design-notes.md (ring: what made the frequency follow VDD).
 * Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger; the
 * drawn ring's extraction replaces them.
-.subckt delay_cell VDD VSS vbp vbn inp inn outp outn
+.subckt delay_cell VDD VSS vbp vbn vcas inp inn outp outn
 * pair: 24/0.15, body on the tail (isolated p-well in deep n-well): no body
 * effect, so its Vgs follows no absolute voltage and leaves the tail room
 XMN1 outn inp tail tail sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMN2 outp inn tail tail sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* tail: 100/0.5 at about 3 uA/um, saturated down to its lowest point in the cycle
-XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* tail cascode: 100/0.15 at vcas, so the tail sees neither the ripple nor
+* the swing of the tail node (VDD reaches vbn through no tail Cgd)
+XMC tail vcas tc VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+* tail: 100/0.5 at about 3 uA/um
+XMT tc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 * tail capacitor to VDD (top plate on the tail): holds the tail's Vds over the cycle
 XCT tail VDD sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * symmetric loads: 10/0.15, the kit's lowest pfet threshold

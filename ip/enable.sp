@@ -1,20 +1,45 @@
-* enable: sleep switches of the Gatvo core. While en = 0 they collapse the
-* ring tails (vbn to VSS) and hold the loads off (vbp to VDD); every bias
-* current is cut inside its own block by en/enb, so sleep draws only
-* leakage. enb is made here by a kit inverter and serves the other blocks.
+* enable: sleep switches and wake preset of the Gatvo core.
+* While en = 0 the switches collapse the ring tails (vbn to VSS) and hold
+* the loads off (vbp to VDD); every bias current is cut inside its own block
+* by en/enb, so sleep draws only leakage. enb is made here by a kit inverter
+* and serves the other blocks.
+* Wake preset (the plan's budgets, Cbp against wake): pre is high for
+* about 20 ns after en rises, timed here by an RC on en. While it is high,
+* the v2i switches in a 4x copy of its converter and diode replica beside
+* them (vbp reaches its own final value about five times sooner), and this
+* block drives vbn from a 4x copy of the replica's load into a 4x copy of
+* its tail, diode-connected: vbn starts near its final value instead of
+* waiting on the OTA. No static current in sleep or after the window.
 * en comes in through the macro's port from a kit buffer in the user's
 * logic (real edges).
-.subckt enable VDD VSS en enb vbp vbn
-* enb: a kit inverter (drives six switch gates, about 10 fF)
+.subckt enable VDD VSS en enb pre vbp vbn
+* enb: a kit inverter (drives the switch gates of all blocks)
 XIENB en VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_2
-* vbn to VSS: W = 4 um, L = 0.15 um; discharges Cbn (1 pF plus the tails'
-* 0.4 pF) in under 5 ns after en falls, and holds the tails off.
+* ---- preset window: en through RW (about 150 kohm) into CW (0.25 pF);
+* pre = en and not(delayed en): high for about 0.7 RC = 25 ns ----
+XRW en rw VSS sky130_fd_pr__res_high_po w=0.35 l=160
+XCW rw VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XIW rw VSS VSS VDD VDD rwb sky130_fd_sc_hd__inv_1
+XAW en rwb VSS VSS VDD VDD pre sky130_fd_sc_hd__and2_1
+XIP pre VSS VSS VDD VDD preb sky130_fd_sc_hd__inv_1
+* ---- sleep switches ----
+* vbn to VSS: 4/0.15; discharges vbn (Cbn and the tails' gates, about
+* 2.5 pF) within a few ns after en falls, and holds the tails off
 XMNS vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vbp to VDD: W = 4 um, L = 0.15 um; turns the loads and the band of the
-* replica off and keeps the ring nodes at VDD in sleep.
+* vbp to VDD: 4/0.15; turns the loads off and keeps the ring nodes at VDD
 XMPS vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- vbn preset ----
+* load copy: 20/0.15 at vbp, four times the replica half's two 2.5 um loads
+XMPP dpp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* its switch, on only during pre
+XMPSW vn preb dpp VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail copy, diode-connected: 100/0.5, four times the replica's tail
+XMND vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* vn onto vbn during pre
+XMNSW vbn pre vn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wire loads: en and enb each run about 200 um to the switches of all
-* blocks (met1/met2, 0.1 fF/um): 20 fF
+* blocks (met1/met2, 0.1 fF/um): 20 fF; pre about 100 um: 10 fF
 CWEN en VSS 20f
 CWENB enb VSS 20f
+CWPRE pre VSS 10f
 .ends enable

@@ -12,18 +12,28 @@
 * kept for the block's interface: vbp at VDD (enable block) turns it off.
 * The two halves are subcircuits of their own so that the loop bench can
 * break the loop between them with the loop's own impedances kept.
-.subckt replica_bias VDD VSS vbp en enb vbn
+.subckt replica_bias VDD VSS vbp en enb vbn vcas
 XOTA VDD VSS rep vbp vbp vbn replica_ota
-XHALF VDD VSS vbp vbn rep replica_half
+XHALF VDD VSS vbp vbn vcas rep replica_half
+* vcas for the tail cascodes: a pfet at vbp (about 50 uA, following the
+* loads' current) into an nfet diode of the tails' length at about four
+* times their current density: the cascodes leave the tails about 0.2 V
+XMVP vcas vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XMVN vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sleep: vcas to VSS
+XMVS vcas enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 pF MIM on vcas against the cascodes' Cgd from the tails, which ride VDD
+XCVC vcas VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ends replica_bias
 
 * replica_half: one half delay cell at 1/4 of a ring half cell's widths,
 * its input device's body on its source like the ring's pair.
-.subckt replica_half VDD VSS vbp vbn rep
+.subckt replica_half VDD VSS vbp vbn vcas rep
 XMRL1 rep rep VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMRL2 rep vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMRI rep VDD rtail rtail sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRT rtail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMRC rtail vcas rtc VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMRT rtc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * wire load: the replica output is local, 5 um: 1 fF
 CWREP rep VSS 1f
 .ends replica_half
@@ -41,8 +51,9 @@ XMO2 out inn cs cs sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58
 * nfet mirror load, 4/1: its Vgs near the tails' vbn, little systematic offset
 XMO3 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO4 out nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Cbn: 0.5 pF MIM (15.8 x 15.8 um) from vbn to VSS, beside the tails' gates
-XCBN out VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* Cbn: 5 pF MIM (50 x 50 um, drawn over the blocks) from vbn to VSS: it
+* holds vbn against the replica's own 25 MHz error, which the OTA passes on
+XCBN out VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * wire loads: vbn runs about 150 um to the four ring tails and the
 * cml2cmos tail (met2, 0.1 fF/um): 15 fF; the tail node is local: 3 fF
 CWBN out VSS 15f

@@ -5,11 +5,11 @@
 * on the static band pins b0..b2; band code 0 (no bank) is the fastest and
 * band code 7 the slowest.
 .include delay_cell.sp
-.subckt ring VDD VSS vbp vbn b0 b1 b2 o1p o1n o2p o2n o3p o3n o4p o4n
-X1 VDD VSS vbp vbn o4n o4p o1p o1n delay_cell
-X2 VDD VSS vbp vbn o1p o1n o2p o2n delay_cell
-X3 VDD VSS vbp vbn o2p o2n o3p o3n delay_cell
-X4 VDD VSS vbp vbn o3p o3n o4p o4n delay_cell
+.subckt ring VDD VSS vbp vbn vcas b0 b1 b2 o1p o1n o2p o2n o3p o3n o4p o4n
+X1 VDD VSS vbp vbn vcas o4n o4p o1p o1n delay_cell
+X2 VDD VSS vbp vbn vcas o1p o1n o2p o2n delay_cell
+X3 VDD VSS vbp vbn vcas o2p o2n o3p o3n delay_cell
+X4 VDD VSS vbp vbn vcas o3p o3n o4p o4n delay_cell
 XB1P VDD VSS vbp o1p b0 b1 b2 band_bank
 XB1N VDD VSS vbp o1n b0 b1 b2 band_bank
 XB2P VDD VSS vbp o2p b0 b1 b2 band_bank
