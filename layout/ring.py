@@ -1,0 +1,548 @@
+#!/usr/bin/env python3
+"""Layout of the Gatvo ring (ip/ring.sp with ip/delay_cell.sp) in sky130A.
+
+Draws the ring flat in one cell "ring" with gdstk, from the kit's layers
+and rules, and writes build/gds/ring.gds. Every position follows from the
+size table below; nothing is placed by hand.
+
+Floorplan, bottom to top, each band across the four stage columns:
+  substrate tap rail; the four tails in one row, interdigitated
+  (1234 4321 ..., dummies at both ends), under their tracks t1..t4;
+  the four tail capacitors on one VDD bottom plate; a substrate tap rail;
+  per column the input pair (dummy, A B B A, dummy) and the symmetric
+  loads (dummy, D1 B1 B2 D2, dummy) in their n-well under a VDD tap rail;
+  the link channel on metal3, where the crossed link 4 -> 1 is drawn;
+  the band switches and their vbp-gated pfets; the eight band banks.
+Layers: li and metal1 inside the rows, metal2 horizontal tracks, metal4
+(and metal3 for the bank plates) vertical risers, metal3 link tracks and
+supply spines, the MIM between metal3 (bottom) and metal4 (top plate).
+"""
+import argparse
+import pathlib
+
+import gdstk
+
+# ---- Size table (um), as in ip/delay_cell.sp and ip/ring.sp --------------
+# nf: fingers of one device; the pair, load and tail come in units of two
+# fingers that share a drain.
+PAIR = dict(w=24, l=0.15, nf=4)      # XMN1, XMN2: A B B A in units
+LOAD = dict(w=10, l=0.15, nf=2)      # XMPD1, XMPB1, XMPB2, XMPD2
+TAIL = dict(w=100, l=0.5, nf=20)     # XMT of each stage, in the tail row
+CTAIL = dict(w=11.2, l=11.2)         # XCT, tail to VDD
+UNIT = dict(w=2.85, l=2.85)          # one band unit capacitor
+UNITS = (1, 2, 4)                    # units of XC0, XC1, XC2 (their m)
+SWITCH = (dict(w=2, l=0.15, nf=1),   # XS0, XS1, XS2
+          dict(w=4, l=0.15, nf=2),
+          dict(w=8, l=0.15, nf=4))
+BIAS = dict(w=0.42, l=1, nf=1)       # XPB0, XPB1, XPB2
+DUMMIES = 1                          # dummy fingers at each end of a row
+
+# The link from each stage's outputs to the next stage's inputs (inp, inn),
+# as in ip/ring.sp: stage 1 takes stage 4 crossed.
+INPUTS = {1: ("o4n", "o4p"), 2: ("o1p", "o1n"), 3: ("o2p", "o2n"), 4: ("o3p", "o3n")}
+
+# ---- Kit layers (GDS layer, datatype) and grid ----------------------------
+LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
+             licon=(66, 44), npc=(95, 20), nsdm=(93, 44), psdm=(94, 20),
+             li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44),
+             m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44),
+             m4=(71, 20), capm=(89, 44))
+TEXT = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
+GRID = 5  # nm; every coordinate below is in nm
+
+# Cut size and spacing (nm): licon, mcon, via1, via2, via3.
+CUT = dict(licon=(170, 170), mcon=(170, 190), via1=(150, 170),
+           via2=(200, 200), via3=(200, 200))
+TRACK = 320      # metal2 track: a via1 with 0.085 um on two sides
+RAIL = 800       # metal2 supply rail over a tap row
+SPACE = 200      # between metal2 tracks
+BAR0, BAR1 = 170, 500  # gate bar from the diffusion's edge: its contact 0.25 um off (licon.9)
+BARZONE = 700    # diffusion edge to the first track
+RISER = 600      # metal4 riser width
+LINK = 500       # metal3 link track width
+MIM_KEEP = 1400  # unrelated metal3 to a MIM (capm.11, Magic 1.34 um)
+MIM_GAP = 1600   # capm to capm on different bottom plates (capm.2b)
+MIM_SAME = 840   # capm to capm on one bottom plate (capm.2a)
+
+CELL = gdstk.Cell("ring")
+TARGET = [CELL]  # where box() and label() draw; a scratch cell while planning
+
+
+def nm(um):
+    return int(round(um * 1000 / GRID)) * GRID
+
+
+def snap(v):
+    return (v // GRID) * GRID
+
+
+def box(layer, x0, y0, x1, y1):
+    lay, dt = LAYER[layer]
+    TARGET[0].add(gdstk.rectangle((x0 / 1e3, y0 / 1e3), (x1 / 1e3, y1 / 1e3), layer=lay, datatype=dt))
+
+
+def label(text, layer, x, y):
+    lay, tt = TEXT[layer]
+    TARGET[0].add(gdstk.Label(text, (x / 1e3, y / 1e3), layer=lay, texttype=tt))
+
+
+def cuts(layer, x0, y0, x1, y1):
+    """As many cuts as fit in the box, centred on the grid."""
+    size, space = CUT[layer]
+
+    def fit(a, b):
+        n = max(1, (b - a + space) // (size + space))
+        start = a + ((b - a - n * size - (n - 1) * space) // (2 * GRID)) * GRID
+        return [start + i * (size + space) for i in range(n)]
+
+    for x in fit(x0, x1):
+        for y in fit(y0, y1):
+            box(layer, x, y, x + size, y + size)
+
+
+# ---- Multi-finger MOS row ------------------------------------------------
+def plan(devices):
+    """Diffusion segments of a row: each device (d, g, s, nf) goes on from
+    the strip its neighbour ended on (a shared source or drain), or starts a
+    new diffusion; a device with an odd finger count starts on its drain, so
+    that it ends on its source."""
+    segs = []
+    for d, g, s, nf in devices:
+        if segs and segs[-1]["strips"][-1] in (s, d):
+            seg, a = segs[-1], segs[-1]["strips"][-1]
+        else:
+            a = d if nf % 2 else s
+            seg = {"strips": [a], "gates": []}
+            segs.append(seg)
+        b = d if a == s else s
+        for i in range(nf):
+            seg["gates"].append(g)
+            seg["strips"].append(b if i % 2 == 0 else a)
+    return segs
+
+
+def geometry(devices, l):
+    """Strip centres, fingers (left edge, gate, left and right strip) and
+    diffusion spans from x = 0: contact 0.17 um, 0.055 um to the gate,
+    0.06 um to the diffusion's end, 0.27 um between diffusions."""
+    strips, fingers, diffs, x = [], [], [], 0
+    for seg in plan(devices):
+        c = x + 145
+        strips.append(dict(x=c, net=seg["strips"][0], end=True))
+        for g, net in zip(seg["gates"], seg["strips"][1:]):
+            fingers.append(dict(x=c + 140, gate=g, lo=len(strips) - 1, hi=len(strips)))
+            c += 280 + l
+            strips.append(dict(x=c, net=net, end=False))
+        strips[-1]["end"] = True
+        diffs.append((x, c + 145))
+        x = c + 145 + 270
+    return strips, fingers, diffs, x - 270
+
+
+def gate_runs(strips, fingers, l, up, prefer):
+    """Group fingers into runs of one gate net and give each run a side
+    (top or bottom) and the strips where its poly bar is contacted: a strip
+    of the gate's own net that leaves on that side, else one whose metal1
+    leaves on the other side. Bars on one side keep 0.21 um apart."""
+    side = lambda net: "top" if net in up else "bot"
+    runs = []
+    for i, f in enumerate(fingers):
+        if runs and runs[-1]["gate"] == f["gate"] and runs[-1]["last"] == i - 1:
+            runs[-1]["last"] = i
+        else:
+            runs.append(dict(gate=f["gate"], first=i, last=i))
+    bars = {"top": [], "bot": []}
+    sides = (prefer, "bot" if prefer == "top" else "top")
+    for r in runs:
+        lo, hi = fingers[r["first"]]["lo"], fingers[r["last"]]["hi"]
+        poly = (fingers[r["first"]]["x"], fingers[r["last"]]["x"] + l)
+        inner = list(range(lo + 1, hi))
+        outer = [k for k in (lo, hi) if strips[k]["end"]]
+        other = [k for k in (lo, hi) if not strips[k]["end"]]
+        same = lambda ks, s: [k for k in ks if strips[k]["net"] == r["gate"] and side(r["gate"]) == s]
+        free = lambda ks, s: [k for k in ks if side(strips[k]["net"]) != s]
+        options = []
+        for pick in (same, free):
+            for ks in (inner, outer, other):
+                options += [(s, pick(ks, s)) for s in sides]
+        for s, pads in options:
+            if not pads:
+                continue
+            b0 = min(poly[0], strips[pads[0]]["x"] - 165)
+            b1 = max(poly[1], strips[pads[-1]]["x"] + 165)
+            if all(b0 >= c1 + 210 or b1 + 210 <= c0 for c0, c1 in bars[s]):
+                break
+        else:
+            raise ValueError(f"no room for the gate contact of {r['gate']}")
+        bars[s].append((b0, b1))
+        r.update(side=s, pads=pads, bar=(b0, b1), own=bool(same(pads, s)))
+    return runs
+
+
+def mos(x, y, kind, w, l, devices, up, prefer="top"):
+    """One row of fingers, its diffusion's lower left at (x, y). up: the nets
+    whose metal1 leaves upward (the rest leave downward). Returns the stubs
+    (x, net, y) that the channels above and below connect."""
+    l = nm(l)
+    strips, fingers, diffs, width = geometry(devices, l)
+    runs = gate_runs(strips, fingers, l, up, prefer)
+    y1 = y + w
+    for d0, d1 in diffs:
+        box("diff", x + d0, y, x + d1, y1)
+    box("nsdm" if kind == "n" else "psdm", x - 125, y - 125, x + width + 125, y1 + 125)
+    stubs = []
+    for s in strips:
+        c = x + s["x"]
+        cuts("licon", c - 85, y + 60, c + 85, y1 - 60)
+        box("li", c - 85, y - 20, c + 85, y1 + 20)
+        cuts("mcon", c - 85, y + 60, c + 85, y1 - 60)
+        box("m1", c - 115, y, c + 115, y1)
+        stubs.append((c, s["net"], y1 if s["net"] in up else y))
+    for r in runs:
+        top = r["side"] == "top"
+        for f in fingers[r["first"]:r["last"] + 1]:
+            box("poly", x + f["x"], y - (130 if top else BAR1), x + f["x"] + l, y1 + (BAR1 if top else 130))
+        p0, p1 = (y1 + BAR0, y1 + BAR1) if top else (y - BAR1, y - BAR0)
+        box("poly", x + r["bar"][0], p0, x + r["bar"][1], p1)
+        xs = [x + strips[k]["x"] for k in r["pads"]]
+        box("li", xs[0] - 165, p0 + 80, xs[-1] + 165, p1 - 80)
+        for c in xs:
+            box("licon", c - 85, p0 + 80, c + 85, p1 - 80)
+            box("mcon", c - 85, p0 + 80, c + 85, p1 - 80)
+            if r["own"]:  # the strip's own metal1 passes over its gate bar
+                box("m1", c - 115, min(p0 + 20, y), c + 115, max(p1 - 20, y1))
+            else:
+                box("m1", c - 115, p0 + 20, c + 115, p1 - 20)
+                stubs.append((c, r["gate"], p1 - 20 if top else p0 + 20))
+    for s in ("top", "bot"):
+        bars = [r["bar"] for r in runs if r["side"] == s]
+        if bars:
+            n0, n1 = (y1 + BAR0 - 20, y1 + BAR1 + 20) if s == "top" else (y - BAR1 - 20, y - BAR0 + 20)
+            box("npc", x + min(b[0] for b in bars) - 100, n0, x + max(b[1] for b in bars) + 100, n1)
+    return stubs
+
+
+def row_width(devices, l):
+    return geometry(devices, nm(l))[3]
+
+
+# ---- Taps, tracks and vias -------------------------------------------------
+def tap_rail(yc, x0, x1, kind):
+    """A substrate (p) or n-well (n) tap under a metal2 supply rail."""
+    box("tap", x0, yc - 205, x1, yc + 205)
+    box("psdm" if kind == "p" else "nsdm", x0 - 125, yc - 330, x1 + 125, yc + 330)
+    cuts("licon", x0 + 120, yc - 85, x1 - 120, yc + 85)
+    box("li", x0 + 40, yc - 85, x1 - 40, yc + 85)
+    cuts("mcon", x0 + 120, yc - 85, x1 - 120, yc + 85)
+    box("m1", x0 + 90, yc - 160, x1 - 90, yc + 160)
+    cuts("via1", x0 + 150, yc - 75, x1 - 150, yc + 75)
+    box("m2", x0, yc - RAIL // 2, x1, yc + RAIL // 2)
+
+
+def land(xs, yfrom, yc, rail=False):
+    """Metal1 from stubs' ends (x, y) to a track at yc, with a via1 on it;
+    pads closer than the metal1 spacing are joined. A rail's own metal1 and
+    vias take the stubs that reach it."""
+    for x, y in zip(xs, yfrom):
+        box("m1", x - 115, min(y, yc), x + 115, max(y, yc))
+    if rail:
+        return
+    xs = sorted(xs)
+    for x in xs:
+        box("via1", x - 75, yc - 75, x + 75, yc + 75)
+    start = xs[0]
+    for a, b in zip(xs, xs[1:] + [None]):
+        if b is None or b - a > 320 + 300:
+            box("m1", start - 160, yc - 160, a + 160, yc + 160)
+            start = b
+
+
+def stack(x0, x1, ys, top="m4"):
+    """Via2 (and via3 to metal4) from metal2 tracks at ys up to a riser
+    [x0, x1]; one metal3 pad spans the tracks."""
+    for yc in ys:
+        cuts("via2", x0 + 90, yc - 100, x1 - 90, yc + 100)
+    if top == "m4":
+        box("m3", x0, min(ys) - 250, x1, max(ys) + 250)
+        for yc in ys:
+            cuts("via3", x0 + 90, yc - 160, x1 - 90, yc + 160)
+
+
+def channel(y, roles, widths=None):
+    """Tracks stacked upward from y, in the order given: {role: yc}, end y."""
+    out = {}
+    for role in roles:
+        t = (widths or {}).get(role, TRACK)
+        out[role] = y + t // 2
+        y += t + SPACE
+    return out, y - SPACE
+
+
+# ---- A band: one kind of row repeated over the columns ---------------------
+GLOBAL = {"VDD", "VSS", "vbp", "vbn", "b0", "b1", "b2", "t1", "t2", "t3", "t4"}
+
+
+class Band:
+    """Rows of one template at one height, one an instance; the channel of
+    metal2 tracks below and above, a tap rail outermost where given.
+    Local roles get a track piece over each instance's span; global ones
+    one track over the whole core."""
+
+    def __init__(self, y, kind, w, l, devices, instances, up, prefer, rail_bot=None, rail_top=None, well=False):
+        self.w, self.l = nm(w), l
+        # plan once on the template's nets to learn which roles go where
+        TARGET[0] = gdstk.Cell("plan")  # only planning: nothing of it is kept
+        stubs = mos(0, 0, kind, self.w, l, devices, up, prefer)
+        TARGET[0] = CELL
+        order = []
+        for _, net, _ in stubs:
+            if net not in order:
+                order.append(net)
+        bot = [n for n in order if any(s[1] == n and s[2] <= 0 for s in stubs) and n != rail_bot]
+        top = [n for n in order if any(s[1] == n and s[2] > 0 for s in stubs) and n != rail_top]
+        y_rail_bot = None
+        if rail_bot:
+            y_rail_bot = y + RAIL // 2
+            y += RAIL + SPACE
+        self.bot, y = channel(y, bot[::-1])
+        if rail_bot:
+            self.bot[rail_bot] = y_rail_bot
+        self.y0 = y + BARZONE
+        self.y1 = self.y0 + self.w
+        self.top, y = channel(self.y1 + BARZONE, top)
+        if rail_top:
+            self.top[rail_top] = y + SPACE + RAIL // 2
+            y += SPACE + RAIL
+        self.y_end = y
+        self.kind, self.devices, self.instances, self.up, self.prefer = kind, devices, instances, up, prefer
+        self.rails = (rail_bot, rail_top)
+        self.well = well
+
+    def draw(self, x_lo, x_hi, span_of):
+        """Draw every instance, its tracks and the rails over [x_lo, x_hi]."""
+        for side, rail in zip((self.bot, self.top), self.rails):
+            for role, yc in side.items():
+                if role == rail:
+                    tap_rail(yc, x_lo, x_hi, "p" if rail == "VSS" else "n")
+                elif role in GLOBAL:
+                    box("m2", GLOBAL_X0, yc - TRACK // 2, GLOBAL_X1, yc + TRACK // 2)
+        for x, nets in self.instances:
+            rename = lambda n: nets.get(n, n)
+            devs = [(rename(d), rename(g), rename(s), nf) for d, g, s, nf in self.devices]
+            up = {rename(n) for n in self.up}
+            stubs = mos(x, self.y0, self.kind, self.w, self.l, devs, up, self.prefer)
+            s0, s1 = span_of(x)
+            for side in (self.bot, self.top):
+                for role, yc in side.items():
+                    if role not in GLOBAL:
+                        box("m2", s0, yc - TRACK // 2, s1, yc + TRACK // 2)
+            roles = {rename(n): n for n in list(self.bot) + list(self.top)}
+            ends = {}
+            for sx, net, sy in stubs:
+                side = self.top if sy >= self.y1 else self.bot
+                ends.setdefault((side[roles[net]], roles[net]), []).append((sx, sy))
+            for (yc, role), xy in ends.items():
+                land([p[0] for p in xy], [p[1] for p in xy], yc, rail=role in self.rails)
+        if self.well:
+            top_rail = self.top.get(self.rails[1], self.y1)
+            box("nwell", x_lo - 400, self.y0 - BARZONE, x_hi + 400, top_rail + 400)
+
+    def has(self, role):
+        return role in self.bot or role in self.top
+
+    def where(self, role):
+        """The centre of the track of a role, in either channel."""
+        return self.bot[role] if role in self.bot else self.top[role]
+
+
+GLOBAL_X0 = GLOBAL_X1 = 0
+
+
+def templates():
+    """The rows' devices (d, g, s, nf) on the nets of ip/delay_cell.sp and
+    band_bank; "tail", "outn" and so on are renamed per instance."""
+    dummy = lambda net: [(net, net, net, DUMMIES)] if DUMMIES else []
+    pair = dummy("tail")
+    for i in range(PAIR["nf"] // 2):
+        for a in ("AB" if i % 2 == 0 else "BA"):
+            pair.append(("outn", "inp", "tail", 2) if a == "A" else ("outp", "inn", "tail", 2))
+    pair += dummy("tail")
+    u = LOAD["nf"] // 2
+    load = dummy("VDD") + [("outn", "outn", "VDD", 2)] * u + [("outn", "vbp", "VDD", 2)] * u \
+        + [("outp", "vbp", "VDD", 2)] * u + [("outp", "outp", "VDD", 2)] * u + dummy("VDD")
+    tail = dummy("VSS")
+    for i in range(TAIL["nf"] // 2):
+        for k in ((1, 2, 3, 4) if i % 2 == 0 else (4, 3, 2, 1)):
+            tail.append((f"t{k}", "vbn", "VSS", 2))
+    tail += dummy("VSS")
+    switch = [(f"s{i}", f"b{i}", "VSS", SWITCH[i]["nf"]) for i in range(3)]
+    bias = [(f"s{i}", "vbp", "VDD", BIAS["nf"]) for i in range(3)]
+    return pair, load, tail, switch, bias
+
+
+def build():
+    global GLOBAL_X0, GLOBAL_X1
+    pair, load, tail, switch, bias = templates()
+    finger = {s["w"] / s["nf"] for s in SWITCH}
+    if len(finger) != 1 or len({s["l"] for s in SWITCH}) != 1:
+        raise ValueError("the three switches share one row: give them one finger width and length")
+    for name, dev in (("PAIR", PAIR), ("LOAD", LOAD), ("TAIL", TAIL)):
+        if dev["nf"] % 2:
+            raise ValueError(f"{name}: the finger count must be even (units of two fingers)")
+
+    # widths: a stage column holds two banks, the pair or the load, a tail
+    # capacitor, or a quarter of the tail row
+    unit_w, unit_l = nm(UNIT["w"]), nm(UNIT["l"])
+    ct_w, ct_l = nm(CTAIL["w"]), nm(CTAIL["l"])
+    bank_w = 250 + 500 + MIM_KEEP + unit_w + MIM_KEEP + 500 + 250
+    tail_w = row_width(tail, TAIL["l"])
+    col_w = snap(max(2 * bank_w + 1000, ct_w + 2 * MIM_KEEP + 2000,
+                     row_width(pair, PAIR["l"]) + 2000, row_width(load, LOAD["l"]) + 2000,
+                     tail_w // 4 + 500) + 2 * GRID)
+    x_core = 2600                          # VSS spine and vbp spine to its left
+    cols = [x_core + k * col_w for k in range(4)]
+    x_end = x_core + 4 * col_w
+    x_hi = x_end + 1500                    # VDD spine to the right
+    GLOBAL_X0, GLOBAL_X1 = 1400, x_end
+    banks = []
+    for k in range(4):
+        banks += [(cols[k], f"o{k + 1}n"), (cols[k] + col_w - bank_w, f"o{k + 1}p")]
+    centred = lambda width, x0, span: snap(x0 + (span - width) // 2)
+    col_span = lambda x: next((c + 300, c + col_w - 300) for c in cols if c <= x < c + col_w)
+    bank_span = lambda x: next((b + 250, b + bank_w - 250) for b, _ in banks if b <= x < b + bank_w)
+    stage = lambda k: dict(outn=f"o{k + 1}n", outp=f"o{k + 1}p", inp=INPUTS[k + 1][0],
+                           inn=INPUTS[k + 1][1], tail=f"t{k + 1}")
+
+    # ---- tails, tail capacitors, pairs, loads ----
+    tail_band = Band(0, "n", TAIL["w"] / TAIL["nf"], TAIL["l"], tail, [(centred(tail_w, x_core, 4 * col_w), {})],
+                     up={"t1", "t2", "t3", "t4"}, prefer="top", rail_bot="VSS")
+    tail_band.draw(0, x_hi, lambda x: (x_core, x_end))
+    cap_y0 = tail_band.y_end + MIM_KEEP + 300
+    cap_y1 = cap_y0 + ct_l
+    pw, lw = row_width(pair, PAIR["l"]), row_width(load, LOAD["l"])
+    pair_band = Band(cap_y1 + MIM_KEEP + 300, "n", PAIR["w"] / PAIR["nf"], PAIR["l"], pair,
+                     [(centred(pw, cols[k], col_w), stage(k)) for k in range(4)],
+                     up={"outn", "outp"}, prefer="bot", rail_bot="VSS")
+    pair_band.draw(0, x_hi, col_span)
+    load_band = Band(pair_band.y_end + SPACE, "p", LOAD["w"] / LOAD["nf"], LOAD["l"], load,
+                     [(centred(lw, cols[k], col_w), stage(k)) for k in range(4)],
+                     up={"VDD"}, prefer="top", rail_top="VDD", well=True)
+    load_band.draw(0, x_hi, col_span)
+
+    # ---- link channel: one metal3 track per ring node ----
+    nodes = [f"o{k}{p}" for k in range(1, 5) for p in "pn"]
+    y = load_band.y_end + 600
+    link, link_x = {}, {n: [] for n in nodes}
+    for n in nodes:
+        link[n] = y + LINK // 2
+        y += LINK + 400
+
+    # ---- band switches and their bias pfets, one row each per bank ----
+    bank_nets = lambda node: {f"s{i}": f"s{i}_{node}" for i in range(3)}
+    fw = SWITCH[0]["w"] / SWITCH[0]["nf"]
+    sw_band = Band(y + 400, "n", fw, SWITCH[0]["l"], switch,
+                   [(centred(row_width(switch, SWITCH[0]["l"]), b, bank_w), bank_nets(n)) for b, n in banks],
+                   up={"s0", "s1", "s2"}, prefer="top", rail_bot="VSS")
+    sw_band.draw(0, x_hi, bank_span)
+    bias_band = Band(sw_band.y_end + SPACE, "p", BIAS["w"] / BIAS["nf"], BIAS["l"], bias,
+                     [(centred(row_width(bias, BIAS["l"]), b, bank_w), bank_nets(n)) for b, n in banks],
+                     up={"VDD"}, prefer="top", rail_top="VDD", well=True)
+    bias_band.draw(0, x_hi, bank_span)
+
+    # ---- band banks: C0, C1 and C2 stacked, one bottom plate each ----
+    bank_y0 = bias_band.y_end + MIM_KEEP + 300
+    for b, node in banks:
+        cx0 = b + 250 + 500 + MIM_KEEP
+        cx1 = cx0 + unit_w
+        xc = snap((cx0 + cx1) // 2)
+        yy, plates = bank_y0, []
+        for n in UNITS:
+            y_lo = yy
+            for _ in range(n):
+                box("capm", cx0, yy, cx1, yy + unit_l)
+                box("m4", cx0, yy, cx1, yy + unit_l)
+                cuts("via3", cx0 + 140, yy + 140, cx1 - 140, yy + unit_l - 140)
+                yy += unit_l + MIM_SAME
+            box("m3", cx0 - 140, y_lo - 140, cx1 + 140, yy - MIM_SAME + 140)
+            plates.append((y_lo - 140, yy - MIM_SAME + 140))
+            yy += MIM_GAP - MIM_SAME
+        y_top = yy - MIM_GAP
+        # bottom plates down to the switches: s0 a tongue of C0's plate,
+        # s1 on the left and s2 on the right, clear of the other units
+        risers = ((cx0, cx0 + 500, plates[0][0]), (b + 250, b + 750, plates[1][1]),
+                  (b + bank_w - 750, b + bank_w - 250, plates[2][1]))
+        for i, (r0, r1, r_top) in enumerate(risers):
+            ys = [band_.where(f"s{i}") for band_ in (sw_band, bias_band)]
+            box("m3", r0, min(ys) - 250, r1, r_top)
+            stack(r0, r1, ys, top="m3")
+        box("m3", b + 250, plates[1][0], cx0, plates[1][1])
+        box("m3", cx1, plates[2][0], b + bank_w - 250, plates[2][1])
+        # the node: a metal4 spine over the units, down to the pair's outputs
+        role = "outn" if node.endswith("n") else "outp"
+        box("m4", xc - RISER // 2, pair_band.where(role) - 250, xc + RISER // 2, y_top)
+        stack(xc - RISER // 2, xc + RISER // 2, [band_.where(role) for band_ in (pair_band, load_band)])
+        cuts("via3", xc - RISER // 2 + 90, link[node] - 160, xc + RISER // 2 - 90, link[node] + 160)
+        link_x[node].append(xc)
+
+    # ---- per column: the inputs from the link channel, the tail capacitor ----
+    for k in range(4):
+        cx = cols[k] + col_w // 2
+        for role, xr in (("inp", cx - 1500), ("inn", cx + 1500)):
+            net, yc = INPUTS[k + 1][role == "inn"], pair_band.where(role)
+            box("m4", xr - RISER // 2, yc - 250, xr + RISER // 2, link[net] + LINK // 2)
+            stack(xr - RISER // 2, xr + RISER // 2, [yc])
+            cuts("via3", xr - RISER // 2 + 90, link[net] - 160, xr + RISER // 2 - 90, link[net] + 160)
+            link_x[net].append(xr)
+        c0 = snap(cx - ct_w // 2)
+        box("capm", c0, cap_y0, c0 + ct_w, cap_y1)
+        box("m4", c0, cap_y0, c0 + ct_w, cap_y1)
+        cuts("via3", c0 + 140, cap_y0 + 140, c0 + ct_w - 140, cap_y1 - 140)
+        t_lo, t_hi = tail_band.where(f"t{k + 1}"), pair_band.where("tail")
+        box("m4", cx - 500, t_lo - 250, cx + 500, t_hi + 250)
+        stack(cx - 500, cx + 500, [t_lo])
+        stack(cx - 500, cx + 500, [t_hi])
+    # the tail capacitors' bottom plate, on VDD
+    box("m3", snap(cols[0] + col_w // 2 - ct_w // 2) - 140, cap_y0 - 140, x_hi, cap_y1 + 140)
+
+    # link tracks, each from its node's riser to the riser of the input it feeds
+    for n in nodes:
+        xs = link_x[n]
+        box("m3", min(xs) - RISER // 2, link[n] - LINK // 2, max(xs) + RISER // 2, link[n] + LINK // 2)
+        label(n, "m3", min(xs), link[n])
+
+    # ---- spines: VSS (metal3) and vbp (metal4) left, VDD (metal3) right ----
+    y_lo = tail_band.where("VSS") - RAIL // 2
+    y_hi = bias_band.where("VDD") + RAIL // 2
+    box("m3", 0, y_lo, 1000, y_hi)
+    box("m3", x_hi - 1000, y_lo, x_hi, y_hi)
+    for band_, net in ((tail_band, "VSS"), (pair_band, "VSS"), (load_band, "VDD"),
+                       (sw_band, "VSS"), (bias_band, "VDD")):
+        x0 = 0 if net == "VSS" else x_hi - 1000
+        yc = band_.where(net)
+        cuts("via2", x0 + 90, yc - 300, x0 + 910, yc + 300)
+    vbp = [band_.where("vbp") for band_ in (load_band, bias_band) if band_.has("vbp")]
+    box("m4", 1400, min(vbp) - 250, 2000, max(vbp) + 250)
+    for yc in vbp:
+        stack(1400, 2000, [yc])
+    label("VSS", "m3", 500, y_lo + 500)
+    label("VDD", "m3", x_hi - 500, y_lo + 500)
+    label("vbp", "m4", 1700, vbp[0])
+    label("vbn", "m2", GLOBAL_X0 + 300, tail_band.where("vbn"))
+    for i in range(3):
+        label(f"b{i}", "m2", GLOBAL_X0 + 300, sw_band.where(f"b{i}"))
+    return CELL
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/gds/ring.gds")
+    args = ap.parse_args()
+    lib = gdstk.Library("gatvo", unit=1e-6, precision=1e-9)
+    lib.add(build())
+    pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(args.out)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
