@@ -268,13 +268,12 @@ def stack(x0, x1, ys, top="m4"):
             cuts("via3", x0 + 90, yc - 160, x1 - 90, yc + 160)
 
 
-def channel(y, roles, widths=None):
+def channel(y, roles):
     """Tracks stacked upward from y, in the order given: {role: yc}, end y."""
     out = {}
     for role in roles:
-        t = (widths or {}).get(role, TRACK)
-        out[role] = y + t // 2
-        y += t + SPACE
+        out[role] = y + TRACK // 2
+        y += TRACK + SPACE
     return out, y - SPACE
 
 
@@ -283,69 +282,33 @@ GLOBAL = {"VDD", "VSS", "vbp", "vbn", "b0", "b1", "b2", "t1", "t2", "t3", "t4"}
 
 
 class Band:
-    """Rows of one template at one height, one an instance; the channel of
-    metal2 tracks below and above, a tap rail outermost where given.
-    Local roles get a track piece over each instance's span; global ones
-    one track over the whole core."""
+    """Rows of one template at one height, one for each instance (x, nets);
+    below and above, a channel of metal2 tracks, with a tap rail outermost
+    where given. A global role's track spans the core; a local one spans
+    what its instance reaches. order: roles nearest the row first."""
 
-    def __init__(self, y, kind, w, l, devices, instances, up, prefer, rail_bot=None, rail_top=None, well=False):
-        self.w, self.l = nm(w), l
-        # plan once on the template's nets to learn which roles go where
+    def __init__(self, y, kind, w, l, devices, instances, up, prefer, rails=(None, None), order=(), well=False):
+        self.kind, self.w, self.l, self.devices = kind, nm(w), l, devices
+        self.instances, self.up, self.prefer, self.rails, self.well = instances, up, prefer, rails, well
+        # plan once on the template's nets, to learn which roles leave where
         TARGET[0] = gdstk.Cell("plan")  # only planning: nothing of it is kept
         stubs = mos(0, 0, kind, self.w, l, devices, up, prefer)
         TARGET[0] = CELL
-        order = []
-        for _, net, _ in stubs:
-            if net not in order:
-                order.append(net)
-        bot = [n for n in order if any(s[1] == n and s[2] <= 0 for s in stubs) and n != rail_bot]
-        top = [n for n in order if any(s[1] == n and s[2] > 0 for s in stubs) and n != rail_top]
-        y_rail_bot = None
-        if rail_bot:
-            y_rail_bot = y + RAIL // 2
+        rank = lambda n: (list(order).index(n) if n in order else len(order), [s[1] for s in stubs].index(n))
+        side = lambda top: sorted({n for _, n, sy in stubs if (sy > 0) == top} - set(rails), key=rank)
+        if rails[0]:
+            self.rail_bot = y + RAIL // 2
             y += RAIL + SPACE
-        self.bot, y = channel(y, bot[::-1])
-        if rail_bot:
-            self.bot[rail_bot] = y_rail_bot
+        self.bot, y = channel(y, side(False)[::-1])
         self.y0 = y + BARZONE
         self.y1 = self.y0 + self.w
-        self.top, y = channel(self.y1 + BARZONE, top)
-        if rail_top:
-            self.top[rail_top] = y + SPACE + RAIL // 2
+        self.top, y = channel(self.y1 + BARZONE, side(True))
+        if rails[0]:
+            self.bot[rails[0]] = self.rail_bot
+        if rails[1]:
+            self.top[rails[1]] = y + SPACE + RAIL // 2
             y += SPACE + RAIL
         self.y_end = y
-        self.kind, self.devices, self.instances, self.up, self.prefer = kind, devices, instances, up, prefer
-        self.rails = (rail_bot, rail_top)
-        self.well = well
-
-    def draw(self, x_lo, x_hi, span_of):
-        """Draw every instance, its tracks and the rails over [x_lo, x_hi]."""
-        for side, rail in zip((self.bot, self.top), self.rails):
-            for role, yc in side.items():
-                if role == rail:
-                    tap_rail(yc, x_lo, x_hi, "p" if rail == "VSS" else "n")
-                elif role in GLOBAL:
-                    box("m2", GLOBAL_X0, yc - TRACK // 2, GLOBAL_X1, yc + TRACK // 2)
-        for x, nets in self.instances:
-            rename = lambda n: nets.get(n, n)
-            devs = [(rename(d), rename(g), rename(s), nf) for d, g, s, nf in self.devices]
-            up = {rename(n) for n in self.up}
-            stubs = mos(x, self.y0, self.kind, self.w, self.l, devs, up, self.prefer)
-            s0, s1 = span_of(x)
-            for side in (self.bot, self.top):
-                for role, yc in side.items():
-                    if role not in GLOBAL:
-                        box("m2", s0, yc - TRACK // 2, s1, yc + TRACK // 2)
-            roles = {rename(n): n for n in list(self.bot) + list(self.top)}
-            ends = {}
-            for sx, net, sy in stubs:
-                side = self.top if sy >= self.y1 else self.bot
-                ends.setdefault((side[roles[net]], roles[net]), []).append((sx, sy))
-            for (yc, role), xy in ends.items():
-                land([p[0] for p in xy], [p[1] for p in xy], yc, rail=role in self.rails)
-        if self.well:
-            top_rail = self.top.get(self.rails[1], self.y1)
-            box("nwell", x_lo - 400, self.y0 - BARZONE, x_hi + 400, top_rail + 400)
 
     def has(self, role):
         return role in self.bot or role in self.top
@@ -353,6 +316,34 @@ class Band:
     def where(self, role):
         """The centre of the track of a role, in either channel."""
         return self.bot[role] if role in self.bot else self.top[role]
+
+    def draw(self, x_lo, x_hi, reach=lambda x, role: []):
+        """Draw every instance, its tracks and the rails over [x_lo, x_hi];
+        reach(x, role): the spans [x0, x1] of the risers that the local
+        track of the instance at x must reach too."""
+        for role in list(self.bot) + list(self.top):
+            yc = self.where(role)
+            if role in self.rails:
+                tap_rail(yc, x_lo, x_hi, "p" if role == "VSS" else "n")
+            elif role in GLOBAL:
+                box("m2", GLOBAL_X0, yc - TRACK // 2, GLOBAL_X1, yc + TRACK // 2)
+        for x, nets in self.instances:
+            rename = lambda n: nets.get(n, n)
+            devs = [(rename(d), rename(g), rename(s), nf) for d, g, s, nf in self.devices]
+            stubs = mos(x, self.y0, self.kind, self.w, self.l, devs, {rename(n) for n in self.up}, self.prefer)
+            role_of = {rename(n): n for n in list(self.bot) + list(self.top)}
+            ends = {}
+            for sx, net, sy in stubs:
+                ends.setdefault(role_of[net], []).append((sx, sy))
+            for role, xy in ends.items():
+                yc = self.where(role)
+                land([p[0] for p in xy], [p[1] for p in xy], yc, rail=role in self.rails)
+                if role not in GLOBAL:
+                    spans = [(p[0] - 200, p[0] + 200) for p in xy] + reach(x, role)
+                    box("m2", min(a for a, _ in spans), yc - TRACK // 2, max(b for _, b in spans), yc + TRACK // 2)
+        if self.well:
+            top = self.where(self.rails[1]) if self.rails[1] else self.y1
+            box("nwell", x_lo - 400, self.y0 - BARZONE, x_hi + 400, top + 400)
 
 
 GLOBAL_X0 = GLOBAL_X1 = 0
@@ -380,11 +371,48 @@ def templates():
     return pair, load, tail, switch, bias
 
 
+def bank(xb, y0, node, mirror, bank_w, s_tracks, spine_low, link_y):
+    """One node's band bank in [xb, xb + bank_w]: C0, C1 and C2 stacked
+    from y0, each group on its own metal3 bottom plate; the s1 and s2
+    risers on the outer side (s2 outermost) clear of the other groups, s0 a
+    tongue of C0's plate; the node's metal4 spine over every unit and down
+    to the pair's outputs. mirror: the outer side is the right."""
+    unit_w, unit_l = nm(UNIT["w"]), nm(UNIT["l"])
+    # x as if the outer side were the left; flip() mirrors within the bank
+    flip = (lambda a, b: (xb + bank_w - b, xb + bank_w - a)) if mirror else (lambda a, b: (xb + a, xb + b))
+    cap = flip(bank_w - 800 - unit_w, bank_w - 800)
+    s2r, s1r = flip(250, 750), flip(1250, 1750)
+    yy, plates = y0, []
+    for n in UNITS:
+        y_lo = yy
+        for _ in range(n):
+            box("capm", cap[0], yy, cap[1], yy + unit_l)
+            box("m4", cap[0], yy, cap[1], yy + unit_l)
+            cuts("via3", cap[0] + 140, yy + 140, cap[1] - 140, yy + unit_l - 140)
+            yy += unit_l + MIM_SAME
+        plates.append((y_lo - 140, yy - MIM_SAME + 140))
+        box("m3", cap[0] - 140, plates[-1][0], cap[1] + 140, plates[-1][1])
+        yy += MIM_GAP - MIM_SAME
+    tongue = flip(bank_w - 800 - unit_w, bank_w - 800 - unit_w + 500) if not mirror else (cap[1] - 500, cap[1])
+    for i, (r0, r1), top in ((0, tongue, plates[0][0]), (1, s1r, plates[1][1]), (2, s2r, plates[2][1])):
+        ys = s_tracks[i]
+        box("m3", r0, min(ys) - 250, r1, top)
+        stack(r0, r1, ys, top="m3")
+    inner = lambda r: (min(r[0], cap[0]), max(r[1], cap[1]))
+    lo, hi = inner(s1r)
+    box("m3", lo, plates[1][0], hi, plates[1][1])
+    lo, hi = inner(s2r)
+    box("m3", lo, plates[2][0], hi, plates[2][1])
+    xc = snap((cap[0] + cap[1]) // 2)
+    box("m4", xc - RISER // 2, spine_low, xc + RISER // 2, yy - MIM_GAP)
+    cuts("via3", xc - RISER // 2 + 90, link_y - 160, xc + RISER // 2 - 90, link_y + 160)
+    return dict(spine=xc, tongue=tongue, s1=s1r, s2=s2r)
+
+
 def build():
     global GLOBAL_X0, GLOBAL_X1
     pair, load, tail, switch, bias = templates()
-    finger = {s["w"] / s["nf"] for s in SWITCH}
-    if len(finger) != 1 or len({s["l"] for s in SWITCH}) != 1:
+    if len({s["w"] / s["nf"] for s in SWITCH}) != 1 or len({s["l"] for s in SWITCH}) != 1:
         raise ValueError("the three switches share one row: give them one finger width and length")
     for name, dev in (("PAIR", PAIR), ("LOAD", LOAD), ("TAIL", TAIL)):
         if dev["nf"] % 2:
@@ -392,119 +420,107 @@ def build():
 
     # widths: a stage column holds two banks, the pair or the load, a tail
     # capacitor, or a quarter of the tail row
-    unit_w, unit_l = nm(UNIT["w"]), nm(UNIT["l"])
+    unit_w = nm(UNIT["w"])
     ct_w, ct_l = nm(CTAIL["w"]), nm(CTAIL["l"])
-    bank_w = 250 + 500 + MIM_KEEP + unit_w + MIM_KEEP + 500 + 250
+    bank_w = 250 + 500 + 500 + 500 + MIM_KEEP + unit_w + 800
     tail_w = row_width(tail, TAIL["l"])
-    col_w = snap(max(2 * bank_w + 1000, ct_w + 2 * MIM_KEEP + 2000,
-                     row_width(pair, PAIR["l"]) + 2000, row_width(load, LOAD["l"]) + 2000,
-                     tail_w // 4 + 500) + 2 * GRID)
+    col_w = snap(max(2 * bank_w, ct_w + 2 * MIM_KEEP + 2000, row_width(pair, PAIR["l"]) + 2000,
+                     row_width(load, LOAD["l"]) + 2000, tail_w // 4 + 500) + 2 * GRID)
     x_core = 2600                          # VSS spine and vbp spine to its left
     cols = [x_core + k * col_w for k in range(4)]
     x_end = x_core + 4 * col_w
     x_hi = x_end + 1500                    # VDD spine to the right
     GLOBAL_X0, GLOBAL_X1 = 1400, x_end
-    banks = []
-    for k in range(4):
-        banks += [(cols[k], f"o{k + 1}n"), (cols[k] + col_w - bank_w, f"o{k + 1}p")]
     centred = lambda width, x0, span: snap(x0 + (span - width) // 2)
-    col_span = lambda x: next((c + 300, c + col_w - 300) for c in cols if c <= x < c + col_w)
-    bank_span = lambda x: next((b + 250, b + bank_w - 250) for b, _ in banks if b <= x < b + bank_w)
+    col_of = lambda x: next(k for k in range(4) if cols[k] <= x < cols[k] + col_w)
+    mid = [c + col_w // 2 for c in cols]
+    # risers of each column, metal4: the node spines of its two banks (n on
+    # the left, p on the right), the inputs from the link channel, the tail
+    spine = lambda k, n: snap(mid[k] + (1 if n == "p" else -1) * (800 + unit_w // 2))
+    riser = lambda k, role: {"outn": (spine(k, "n") - RISER // 2, spine(k, "n") + RISER // 2),
+                             "outp": (spine(k, "p") - RISER // 2, spine(k, "p") + RISER // 2),
+                             "inp": (mid[k] - 1200 - RISER // 2, mid[k] - 1200 + RISER // 2),
+                             "inn": (mid[k] + 1200 - RISER // 2, mid[k] + 1200 + RISER // 2),
+                             "tail": (mid[k] - 500, mid[k] + 500)}[role]
     stage = lambda k: dict(outn=f"o{k + 1}n", outp=f"o{k + 1}p", inp=INPUTS[k + 1][0],
                            inn=INPUTS[k + 1][1], tail=f"t{k + 1}")
 
     # ---- tails, tail capacitors, pairs, loads ----
     tail_band = Band(0, "n", TAIL["w"] / TAIL["nf"], TAIL["l"], tail, [(centred(tail_w, x_core, 4 * col_w), {})],
-                     up={"t1", "t2", "t3", "t4"}, prefer="top", rail_bot="VSS")
-    tail_band.draw(0, x_hi, lambda x: (x_core, x_end))
+                     up={"t1", "t2", "t3", "t4"}, prefer="top", rails=("VSS", None))
+    tail_band.draw(0, x_hi)
     cap_y0 = tail_band.y_end + MIM_KEEP + 300
     cap_y1 = cap_y0 + ct_l
     pw, lw = row_width(pair, PAIR["l"]), row_width(load, LOAD["l"])
     pair_band = Band(cap_y1 + MIM_KEEP + 300, "n", PAIR["w"] / PAIR["nf"], PAIR["l"], pair,
                      [(centred(pw, cols[k], col_w), stage(k)) for k in range(4)],
-                     up={"outn", "outp"}, prefer="bot", rail_bot="VSS")
-    pair_band.draw(0, x_hi, col_span)
+                     up={"outn", "outp"}, prefer="bot", rails=("VSS", None), order=("inp", "inn", "tail"))
+    pair_band.draw(0, x_hi, lambda x, role: [riser(col_of(x), role)])
     load_band = Band(pair_band.y_end + SPACE, "p", LOAD["w"] / LOAD["nf"], LOAD["l"], load,
                      [(centred(lw, cols[k], col_w), stage(k)) for k in range(4)],
-                     up={"VDD"}, prefer="top", rail_top="VDD", well=True)
-    load_band.draw(0, x_hi, col_span)
+                     up={"VDD"}, prefer="top", rails=(None, "VDD"), well=True)
+    load_band.draw(0, x_hi, lambda x, role: [riser(col_of(x), role)])
 
-    # ---- link channel: one metal3 track per ring node ----
-    nodes = [f"o{k}{p}" for k in range(1, 5) for p in "pn"]
+    # ---- link channel: one metal3 track per ring node, p and n apart ----
+    nodes = [f"o{k}p" for k in range(1, 5)] + [f"o{k}n" for k in range(1, 5)]
     y = load_band.y_end + 600
-    link, link_x = {}, {n: [] for n in nodes}
+    link = {}
     for n in nodes:
         link[n] = y + LINK // 2
-        y += LINK + 400
+        y += LINK + 800
 
     # ---- band switches and their bias pfets, one row each per bank ----
+    banks = []
+    for k in range(4):
+        banks += [(mid[k] - bank_w, f"o{k + 1}n", False), (mid[k], f"o{k + 1}p", True)]
     bank_nets = lambda node: {f"s{i}": f"s{i}_{node}" for i in range(3)}
-    fw = SWITCH[0]["w"] / SWITCH[0]["nf"]
-    sw_band = Band(y + 400, "n", fw, SWITCH[0]["l"], switch,
-                   [(centred(row_width(switch, SWITCH[0]["l"]), b, bank_w), bank_nets(n)) for b, n in banks],
-                   up={"s0", "s1", "s2"}, prefer="top", rail_bot="VSS")
-    sw_band.draw(0, x_hi, bank_span)
+    under = lambda width, b, m: snap(b + (800 if m else bank_w - 800 - width))  # under the units
+    sw_row = row_width(switch, SWITCH[0]["l"])
+    sw_band = Band(y, "n", SWITCH[0]["w"] / SWITCH[0]["nf"], SWITCH[0]["l"], switch,
+                   [(under(sw_row, b, m), bank_nets(n)) for b, n, m in banks],
+                   up={"s0", "s1", "s2"}, prefer="top", rails=("VSS", None))
+    bias_row = row_width(bias, BIAS["l"])
     bias_band = Band(sw_band.y_end + SPACE, "p", BIAS["w"] / BIAS["nf"], BIAS["l"], bias,
-                     [(centred(row_width(bias, BIAS["l"]), b, bank_w), bank_nets(n)) for b, n in banks],
-                     up={"VDD"}, prefer="top", rail_top="VDD", well=True)
-    bias_band.draw(0, x_hi, bank_span)
-
-    # ---- band banks: C0, C1 and C2 stacked, one bottom plate each ----
+                     [(under(bias_row, b, m), bank_nets(n)) for b, n, m in banks],
+                     up={"VDD"}, prefer="top", rails=(None, "VDD"), well=True)
     bank_y0 = bias_band.y_end + MIM_KEEP + 300
-    for b, node in banks:
-        cx0 = b + 250 + 500 + MIM_KEEP
-        cx1 = cx0 + unit_w
-        xc = snap((cx0 + cx1) // 2)
-        yy, plates = bank_y0, []
-        for n in UNITS:
-            y_lo = yy
-            for _ in range(n):
-                box("capm", cx0, yy, cx1, yy + unit_l)
-                box("m4", cx0, yy, cx1, yy + unit_l)
-                cuts("via3", cx0 + 140, yy + 140, cx1 - 140, yy + unit_l - 140)
-                yy += unit_l + MIM_SAME
-            box("m3", cx0 - 140, y_lo - 140, cx1 + 140, yy - MIM_SAME + 140)
-            plates.append((y_lo - 140, yy - MIM_SAME + 140))
-            yy += MIM_GAP - MIM_SAME
-        y_top = yy - MIM_GAP
-        # bottom plates down to the switches: s0 a tongue of C0's plate,
-        # s1 on the left and s2 on the right, clear of the other units
-        risers = ((cx0, cx0 + 500, plates[0][0]), (b + 250, b + 750, plates[1][1]),
-                  (b + bank_w - 750, b + bank_w - 250, plates[2][1]))
-        for i, (r0, r1, r_top) in enumerate(risers):
-            ys = [band_.where(f"s{i}") for band_ in (sw_band, bias_band)]
-            box("m3", r0, min(ys) - 250, r1, r_top)
-            stack(r0, r1, ys, top="m3")
-        box("m3", b + 250, plates[1][0], cx0, plates[1][1])
-        box("m3", cx1, plates[2][0], b + bank_w - 250, plates[2][1])
-        # the node: a metal4 spine over the units, down to the pair's outputs
+    # the banks first: their risers are what the s tracks must reach
+    s_tracks = [[band_.where(f"s{i}") for band_ in (sw_band, bias_band)] for i in range(3)]
+    reach = {}
+    for b, node, m in banks:
         role = "outn" if node.endswith("n") else "outp"
-        box("m4", xc - RISER // 2, pair_band.where(role) - 250, xc + RISER // 2, y_top)
-        stack(xc - RISER // 2, xc + RISER // 2, [band_.where(role) for band_ in (pair_band, load_band)])
-        cuts("via3", xc - RISER // 2 + 90, link[node] - 160, xc + RISER // 2 - 90, link[node] + 160)
-        link_x[node].append(xc)
+        r = bank(b, bank_y0, node, m, bank_w, s_tracks, pair_band.where(role) - 250, link[node])
+        reach[b] = dict(s0=[r["tongue"]], s1=[r["s1"]], s2=[r["s2"]])
+        stack(r["spine"] - RISER // 2, r["spine"] + RISER // 2, [pair_band.where(role), load_band.where(role)])
+    bank_of = lambda x: next(b for b, _, _ in banks if b <= x < b + bank_w)
+    sw_band.draw(0, x_hi, lambda x, role: reach[bank_of(x)][role])
+    bias_band.draw(0, x_hi, lambda x, role: reach[bank_of(x)][role])
 
     # ---- per column: the inputs from the link channel, the tail capacitor ----
+    link_x = {n: [] for n in nodes}
     for k in range(4):
-        cx = cols[k] + col_w // 2
-        for role, xr in (("inp", cx - 1500), ("inn", cx + 1500)):
+        link_x[f"o{k + 1}n"].append(spine(k, "n"))
+        link_x[f"o{k + 1}p"].append(spine(k, "p"))
+        for role in ("inp", "inn"):
             net, yc = INPUTS[k + 1][role == "inn"], pair_band.where(role)
-            box("m4", xr - RISER // 2, yc - 250, xr + RISER // 2, link[net] + LINK // 2)
-            stack(xr - RISER // 2, xr + RISER // 2, [yc])
-            cuts("via3", xr - RISER // 2 + 90, link[net] - 160, xr + RISER // 2 - 90, link[net] + 160)
-            link_x[net].append(xr)
-        c0 = snap(cx - ct_w // 2)
+            x0, x1 = riser(k, role)
+            box("m4", x0, yc - 250, x1, link[net] + LINK // 2)
+            stack(x0, x1, [yc])
+            cuts("via3", x0 + 90, link[net] - 160, x1 - 90, link[net] + 160)
+            link_x[net].append((x0 + x1) // 2)
+        c0 = snap(mid[k] - ct_w // 2)
         box("capm", c0, cap_y0, c0 + ct_w, cap_y1)
         box("m4", c0, cap_y0, c0 + ct_w, cap_y1)
         cuts("via3", c0 + 140, cap_y0 + 140, c0 + ct_w - 140, cap_y1 - 140)
         t_lo, t_hi = tail_band.where(f"t{k + 1}"), pair_band.where("tail")
-        box("m4", cx - 500, t_lo - 250, cx + 500, t_hi + 250)
-        stack(cx - 500, cx + 500, [t_lo])
-        stack(cx - 500, cx + 500, [t_hi])
+        x0, x1 = riser(k, "tail")
+        box("m4", x0, t_lo - 250, x1, t_hi + 250)
+        stack(x0, x1, [t_lo])
+        stack(x0, x1, [t_hi])
     # the tail capacitors' bottom plate, on VDD
-    box("m3", snap(cols[0] + col_w // 2 - ct_w // 2) - 140, cap_y0 - 140, x_hi, cap_y1 + 140)
+    box("m3", snap(mid[0] - ct_w // 2) - 140, cap_y0 - 140, x_hi, cap_y1 + 140)
 
-    # link tracks, each from its node's riser to the riser of the input it feeds
+    # link tracks, each from its node's spine to the riser of the input it feeds
     for n in nodes:
         xs = link_x[n]
         box("m3", min(xs) - RISER // 2, link[n] - LINK // 2, max(xs) + RISER // 2, link[n] + LINK // 2)
