@@ -4,10 +4,12 @@
 #                 each configuration in signoff/, then the pending list
 #   make tables   gm/ID and delay tables from the kit (build/tables/)
 #   make review   the design-review runs that stand outside CI (docs/review.md)
+#   make layout   the drawn ring, build/gds/ring.gds (layout/ring.py, gdstk)
+#   make layout-png  doc/ring_layout.png from that GDS (KLayout's Python)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim tables pytest signoff pending test review lock clean
+.PHONY: all sim tables pytest layout layout-png signoff pending test review lock clean
 
 all: sim
 
@@ -20,7 +22,14 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The ring's GDS is built, never committed; signoff/ring.toml checks it.
+layout:
+	$(PYTHON) layout/ring.py --out build/gds/ring.gds
+
+layout-png: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/ring_png.py build/gds/ring.gds doc/ring_layout.png
+
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
