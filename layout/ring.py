@@ -241,7 +241,7 @@ def tap_rail(yc, x0, x1, kind):
 
 def land(xs, yfrom, yc, rail=False):
     """Metal1 from stubs' ends (x, y) to a track at yc, with a via1 on it;
-    pads closer than the metal1 spacing are joined. A rail's own metal1 and
+    landing pads less than 0.3 um apart are joined. A rail's own metal1 and
     vias take the stubs that reach it."""
     for x, y in zip(xs, yfrom):
         box("m1", x - 115, min(y, yc), x + 115, max(y, yc))
@@ -371,7 +371,7 @@ def templates():
     return pair, load, tail, switch, bias
 
 
-def bank(xb, y0, node, mirror, bank_w, s_tracks, spine_low, link_y):
+def bank(xb, y0, node, mirror, bank_w, s_tracks, spine_low, link):
     """One node's band bank in [xb, xb + bank_w]: C0, C1 and C2 stacked
     from y0, each group on its own metal3 bottom plate; the s1 and s2
     risers on the outer side (s2 outermost) clear of the other groups, s0 a
@@ -393,7 +393,7 @@ def bank(xb, y0, node, mirror, bank_w, s_tracks, spine_low, link_y):
         plates.append((y_lo - 140, yy - MIM_SAME + 140))
         box("m3", cap[0] - 140, plates[-1][0], cap[1] + 140, plates[-1][1])
         yy += MIM_GAP - MIM_SAME
-    tongue = flip(bank_w - 800 - unit_w, bank_w - 800 - unit_w + 500) if not mirror else (cap[1] - 500, cap[1])
+    tongue = (cap[1] - 500, cap[1]) if mirror else (cap[0], cap[0] + 500)
     for i, (r0, r1), top in ((0, tongue, plates[0][0]), (1, s1r, plates[1][1]), (2, s2r, plates[2][1])):
         ys = s_tracks[i]
         box("m3", r0, min(ys) - 250, r1, top)
@@ -405,7 +405,7 @@ def bank(xb, y0, node, mirror, bank_w, s_tracks, spine_low, link_y):
     box("m3", lo, plates[2][0], hi, plates[2][1])
     xc = snap((cap[0] + cap[1]) // 2)
     box("m4", xc - RISER // 2, spine_low, xc + RISER // 2, yy - MIM_GAP)
-    cuts("via3", xc - RISER // 2 + 90, link_y - 160, xc + RISER // 2 - 90, link_y + 160)
+    cuts("via3", xc - RISER // 2 + 90, link[node] - 160, xc + RISER // 2 - 90, link[node] + 160)
     return dict(spine=xc, tongue=tongue, s1=s1r, s2=s2r)
 
 
@@ -489,7 +489,7 @@ def build():
     reach = {}
     for b, node, m in banks:
         role = "outn" if node.endswith("n") else "outp"
-        r = bank(b, bank_y0, node, m, bank_w, s_tracks, pair_band.where(role) - 250, link[node])
+        r = bank(b, bank_y0, node, m, bank_w, s_tracks, pair_band.where(role) - 250, link)
         reach[b] = dict(s0=[r["tongue"]], s1=[r["s1"]], s2=[r["s2"]])
         stack(r["spine"] - RISER // 2, r["spine"] + RISER // 2, [pair_band.where(role), load_band.where(role)])
     bank_of = lambda x: next(b for b, _, _ in banks if b <= x < b + bank_w)
