@@ -100,17 +100,21 @@ On a machine of the project's kind (ngspice 45, the SKY130 kit under
     make test     # what CI runs (.ci/run): tables, pytest, signoff run, pending list
 
 `.ci/run` installs what the project uses (`pip install -e '.[test]'`:
-numpy and pytest; `make` and `patch` from Debian if missing) and calls
-`make test`. `make review` runs the design-review benches that stand
-outside CI; `make tables` writes the gm/ID and delay tables to
-`build/tables/`.
+numpy, gdstk and pytest; `make` and `patch` from Debian if missing; it
+checks that Magic, netgen and KLayout are there) and calls `make test`.
+`make layout` draws the ring (`build/gds/ring.gds`); `make review` runs the
+design-review benches that stand outside CI; `make tables` writes the
+gm/ID and delay tables to `build/tables/`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace
 (`signoff help`). `make test` runs `signoff run` whole on each
-configuration in `signoff/` (here `signoff/gatvo.toml`, which includes an
-unchanged copy of the locked limits, `signoff/gatvo.limits.toml`). The last
+configuration in `signoff/`: `signoff/gatvo.toml`, which includes an
+unchanged copy of the locked limits, `signoff/gatvo.limits.toml`, and
+simulates the ring's extracted layout with the other blocks as schematic;
+and `signoff/ring.toml`, the drawn ring's DRC (Magic and KLayout), LVS
+(netgen), one row on the ring alone and its planted layout fault. The last
 line of its output is the verdict: only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 each row with its figure and reason; the project is at SIGNOFF OPEN.
@@ -128,6 +132,7 @@ each row with its figure and reason; the project is at SIGNOFF OPEN.
 | `signoff/` | configuration, the locked limits' copy, the pending list |
 | `docs/` | design notes, the review table, attempt records |
 | `tables/` | a small generated table (its first line names its generator) |
+| `layout/` | `ring.py`, the ring's gdstk layout; `ring_png.py`, its picture (doc/layout-notes.md) |
 
 ## Bench costs
 
