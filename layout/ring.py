@@ -59,6 +59,9 @@ SPACE = 200      # between metal2 tracks
 BAR0, BAR1 = 170, 500  # gate bar from the diffusion's edge: its contact 0.25 um off (licon.9)
 BARZONE = 700    # diffusion edge to the first track
 RISER = 600      # metal4 riser width
+TAILR = 1000     # metal4 tail riser width, at the column's middle
+INPUT = TAILR // 2 + 300 + RISER // 2   # input risers, from the column's middle
+SPINE = INPUT + RISER + 300             # node spines, at least this far out
 LINK = 500       # metal3 link track width
 MIM_KEEP = 1400  # unrelated metal3 to a MIM (capm.11, Magic 1.34 um)
 MIM_GAP = 1600   # capm to capm on different bottom plates (capm.2b)
@@ -371,25 +374,26 @@ def templates():
     return pair, load, tail, switch, bias
 
 
-def bank(xb, y0, node, mirror, bank_w, s_tracks, spine_low, link):
+def bank(xb, y0, node, mirror, bank_w, inner, s_tracks, spine_low, link):
     """One node's band bank in [xb, xb + bank_w]: C0, C1 and C2 stacked
     from y0, each group on its own metal3 bottom plate; the s1 and s2
     risers on the outer side (s2 outermost) clear of the other groups, s0 a
     tongue of C0's plate; the node's metal4 spine over every unit and down
-    to the pair's outputs. mirror: the outer side is the right."""
+    to the pair's outputs. mirror: the outer side is the right; inner: the
+    units' distance from the inner side."""
     unit_w, unit_l = nm(UNIT["w"]), nm(UNIT["l"])
     # x as if the outer side were the left; flip() mirrors within the bank
     flip = (lambda a, b: (xb + bank_w - b, xb + bank_w - a)) if mirror else (lambda a, b: (xb + a, xb + b))
-    cap = flip(bank_w - 800 - unit_w, bank_w - 800)
+    cap = flip(bank_w - inner - unit_w, bank_w - inner)
     s2r, s1r = flip(250, 750), flip(1250, 1750)
     yy, plates = y0, []
     for n in UNITS:
         y_lo = yy
         for _ in range(n):
             box("capm", cap[0], yy, cap[1], yy + unit_l)
-            box("m4", cap[0], yy, cap[1], yy + unit_l)
             cuts("via3", cap[0] + 140, yy + 140, cap[1] - 140, yy + unit_l - 140)
             yy += unit_l + MIM_SAME
+        box("m4", cap[0], y_lo, cap[1], yy - MIM_SAME)  # one top plate a group
         plates.append((y_lo - 140, yy - MIM_SAME + 140))
         box("m3", cap[0] - 140, plates[-1][0], cap[1] + 140, plates[-1][1])
         yy += MIM_GAP - MIM_SAME
@@ -422,7 +426,11 @@ def build():
     # capacitor, or a quarter of the tail row
     unit_w = nm(UNIT["w"])
     ct_w, ct_l = nm(CTAIL["w"]), nm(CTAIL["l"])
-    bank_w = 250 + 500 + 500 + 500 + MIM_KEEP + unit_w + 800
+    # a bank, from its outer side: s2 and s1 risers, the units, then the
+    # room that keeps its node spine clear of the column's input risers
+    inner = max(800, SPINE - unit_w // 2)
+    sw_row, bias_row = row_width(switch, SWITCH[0]["l"]), row_width(bias, BIAS["l"])
+    bank_w = max(250 + 500 + 500 + 500 + MIM_KEEP + unit_w + inner, max(sw_row, bias_row) + inner + 400)
     tail_w = row_width(tail, TAIL["l"])
     col_w = snap(max(2 * bank_w, ct_w + 2 * MIM_KEEP + 2000, row_width(pair, PAIR["l"]) + 2000,
                      row_width(load, LOAD["l"]) + 2000, tail_w // 4 + 500) + 2 * GRID)
@@ -436,12 +444,12 @@ def build():
     mid = [c + col_w // 2 for c in cols]
     # risers of each column, metal4: the node spines of its two banks (n on
     # the left, p on the right), the inputs from the link channel, the tail
-    spine = lambda k, n: snap(mid[k] + (1 if n == "p" else -1) * (800 + unit_w // 2))
+    spine = lambda k, n: snap(mid[k] + (1 if n == "p" else -1) * (inner + unit_w // 2))
     riser = lambda k, role: {"outn": (spine(k, "n") - RISER // 2, spine(k, "n") + RISER // 2),
                              "outp": (spine(k, "p") - RISER // 2, spine(k, "p") + RISER // 2),
-                             "inp": (mid[k] - 1200 - RISER // 2, mid[k] - 1200 + RISER // 2),
-                             "inn": (mid[k] + 1200 - RISER // 2, mid[k] + 1200 + RISER // 2),
-                             "tail": (mid[k] - 500, mid[k] + 500)}[role]
+                             "inp": (mid[k] - INPUT - RISER // 2, mid[k] - INPUT + RISER // 2),
+                             "inn": (mid[k] + INPUT - RISER // 2, mid[k] + INPUT + RISER // 2),
+                             "tail": (mid[k] - TAILR // 2, mid[k] + TAILR // 2)}[role]
     stage = lambda k: dict(outn=f"o{k + 1}n", outp=f"o{k + 1}p", inp=INPUTS[k + 1][0],
                            inn=INPUTS[k + 1][1], tail=f"t{k + 1}")
 
@@ -474,12 +482,10 @@ def build():
     for k in range(4):
         banks += [(mid[k] - bank_w, f"o{k + 1}n", False), (mid[k], f"o{k + 1}p", True)]
     bank_nets = lambda node: {f"s{i}": f"s{i}_{node}" for i in range(3)}
-    under = lambda width, b, m: snap(b + (800 if m else bank_w - 800 - width))  # under the units
-    sw_row = row_width(switch, SWITCH[0]["l"])
+    under = lambda width, b, m: snap(b + (inner if m else bank_w - inner - width))  # under the units
     sw_band = Band(y, "n", SWITCH[0]["w"] / SWITCH[0]["nf"], SWITCH[0]["l"], switch,
                    [(under(sw_row, b, m), bank_nets(n)) for b, n, m in banks],
                    up={"s0", "s1", "s2"}, prefer="top", rails=("VSS", None))
-    bias_row = row_width(bias, BIAS["l"])
     bias_band = Band(sw_band.y_end + SPACE, "p", BIAS["w"] / BIAS["nf"], BIAS["l"], bias,
                      [(under(bias_row, b, m), bank_nets(n)) for b, n, m in banks],
                      up={"VDD"}, prefer="top", rails=(None, "VDD"), well=True)
@@ -489,7 +495,7 @@ def build():
     reach = {}
     for b, node, m in banks:
         role = "outn" if node.endswith("n") else "outp"
-        r = bank(b, bank_y0, node, m, bank_w, s_tracks, pair_band.where(role) - 250, link)
+        r = bank(b, bank_y0, node, m, bank_w, inner, s_tracks, pair_band.where(role) - 250, link)
         reach[b] = dict(s0=[r["tongue"]], s1=[r["s1"]], s2=[r["s2"]])
         stack(r["spine"] - RISER // 2, r["spine"] + RISER // 2, [pair_band.where(role), load_band.where(role)])
     bank_of = lambda x: next(b for b, _, _ in banks if b <= x < b + bank_w)
