@@ -10,7 +10,7 @@ and KLayout (DRC) and netgen (LVS) and simulates the extracted ring alone.
 
 `doc/ring_layout.png` is written by `make layout-png`
 (`$PYTHON_EXE layout/ring_png.py build/gds/ring.gds doc/ring_layout.png`,
-KLayout's standalone view) from the layout of commit 8efed6c, 2026-12-25.
+KLayout's standalone view) from the layout of commit cdcb74a, 2026-12-25.
 
 ## Floorplan
 
@@ -102,12 +102,15 @@ not kept, the entry says so.
   netlists, was 4 fF a node. After the fixes below: o1n 33.1, o1p 30.7,
   o2n 33.0, o2p 30.7, o3n 33.5, o3p 31.3, o4n 37.0, o4p 36.3 fF; o1n to
   o1p 3.2 fF (`signoff extract signoff/ring.toml ring`, summed over the
-  netlist's Cw elements). The ring alone at the bench's fixed bias (200 uA
-  a tail): band 0 287 MHz extracted against 427 MHz on the schematic at
-  tt, and the band span f(band 0)/f(band 7) falls from 1.91 to 1.64 at
-  tt, 2.20 to 1.86 at ss_cold and 1.76 to 1.50 at ff_hot
-  (`signoff sim signoff/ring.toml ring_alone --corner C`, with and without
-  `--schematic`).
+  netlist's Cw elements); with the input risers 0.1 um nearer the column's
+  middle and one top plate a unit group: o1n 32.6, o1p 30.3, o2n 32.5,
+  o2p 30.3, o3n 33.0, o3p 30.9, o4n 36.5, o4p 35.9 fF, o1n to o1p 3.4 fF.
+  The ring alone at the bench's fixed bias (200 uA a tail), extracted
+  against schematic: band 0 at 288 against 427 MHz at tt, 239 against 358
+  at ss_cold, 410 against 593 at ff_hot; the band span f(band 0)/f(band 7)
+  1.64 against 1.91 at tt, 1.86 against 2.20 at ss_cold, 1.49 against 1.76
+  at ff_hot (`signoff run signoff/ring.toml` and
+  `signoff sim signoff/ring.toml ring_alone --corner C --schematic`).
 - Cause: every node runs from its bank (above the bank rows and the link
   channel) down to its pair and loads, and along a link track to the next
   stage's pair gates (three columns for stage 4); its multi-finger strips
@@ -117,6 +120,29 @@ not kept, the entry says so.
 - Fix so far: local tracks only as long as their strips and risers need,
   the link tracks in the order o1p..o4p, o1n..o4n with 0.8 um between,
   the banks' units at the column's middle. Still open: the remaining
-  31 to 37 fF a node slows the ring and narrows the band bank's span; the
+  30 to 37 fF a node slows the ring and narrows the band bank's span; the
   bank units over the rows (MIM over the devices) and a folded column order
   would shorten the node runs further.
+
+### Ring layout: the size table moved, the script broke
+The script was run on copies with other sizes in its table (1: pair
+30/0.18 in 8 fingers, tail 80/0.6 in 16, unit 3.2 um; 2: switches 3, 6 and
+12 um, tail capacitor 8 x 14 um, loads 12 um in 4 fingers, bias pfets
+0.42/3; 3: pair 16 um, tail 150/1, unit 2 um, two dummies at each end),
+then `signoff run signoff/ring.toml --only drc,lvs` on each.
+- Seen: copy 3, LVS found every ring node shorted to every other; copy 2,
+  the script stopped (a bias row wider than its bank), then KLayout psdm.1
+  between the bias rows of two banks; copy 1, Magic met4.5a where the
+  unit's metal4 plates, wider than 3 um, met the node spine.
+- Cause: with a 2 um unit the node spines, placed from the unit's centre,
+  ran into the input risers (metal4 touching metal4 is no DRC error, but a
+  short); a bank's width followed its MIM units alone, and a row wider than
+  those ran out of the bank and to 0.25 um from the next bank's row; each
+  unit had its own metal4 plate, so the spine bridged 0.84 um notches.
+- Fix: the input risers stand at a fixed distance from the column's middle
+  and the node spines at least a riser and a space beyond them, the units'
+  distance from the bank's inner side following from that; a bank is as
+  wide as its widest row plus 0.4 um outside; one metal4 plate covers each
+  unit group. All three copies then passed DRC, and LVS differed only in the
+  sizes; copy 1 with the same sizes written into `ip/delay_cell.sp` and
+  `ip/ring.sp` passed LVS too.
