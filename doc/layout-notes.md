@@ -146,3 +146,25 @@ then `signoff run signoff/ring.toml --only drc,lvs` on each.
   unit group. All three copies then passed DRC, and LVS differed only in the
   sizes; copy 1 with the same sizes written into `ip/delay_cell.sp` and
   `ip/ring.sp` passed LVS too.
+
+## The extracted ring in the macro's benches
+
+With the ring's `layout` key in `signoff/gatvo.toml`, every bench of the
+macro simulates the extracted ring (Magic's flat netlist, capacitance only:
+431 devices and 426 capacitors) with the other blocks as schematic.
+`signoff sim signoff/gatvo.toml osc --corner tt` took 127 s against 69 s
+with `--schematic` (both run side by side, one ngspice thread each, on the
+layout of commit cdcb74a, 2026-12-25): 1.85 times the cost for the same
+three band runs. In both the trim found no 400 MHz setting (trim_ok = 0,
+so osc printed no fdiv_mhz): even band 7 ran at 829 MHz at V_CTRL 0.7 V
+and 1064 MHz at 1.2 V on the schematic, 673 and 889 MHz extracted (bands
+4 and 6: 1034 and 888 MHz at 0.7 V on the schematic, 790 and 706 MHz
+extracted), all above T1's 380 MHz at 0.7 V.
+
+The extracted netlist keeps the schematic's net names, flattened: the ring's
+ports are unchanged (`v(xdut.o1p)` and the like reach them), but an inner
+net such as stage 1's tail is `x1_tail`, so `v(xdut.xring.x1.tail)` (the
+headroom bench) does not exist there and `v(xdut.xring.x1_tail)` does
+(an operating point of the osc run's deck, printed by ngspice). The
+headroom bench runs with `--schematic` in `make review`, where the old name
+holds; device parameters (`@m...`) need `--schematic` in any case.
