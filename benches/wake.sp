@@ -40,7 +40,7 @@ if trim_ok = 1
     end
     alter @vctl[pwl] = [ 0 $&vcp 1 $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
-    tran 12.5p 180n 0 12.5p
+    tran 12.5p 240n 0 12.5p
     let vd = v(outp) - v(outn)
     let wra$&p = 0
     let wrb$&p = 0

@@ -4,9 +4,9 @@
 * by en/enb, so sleep draws only leakage. enb is made here by a kit inverter
 * and serves the other blocks.
 * Wake preset (the plan's budgets, Cbp against wake): pre is high for
-* about 20 ns after en rises, timed here by an RC on en. While it is high,
-* the v2i switches in a 4x copy of its converter and diode replica beside
-* them (vbp reaches its own final value about five times sooner), and this
+* about 50 ns after en rises, timed here by an RC on en. While it is high,
+* the v2i switches in a copy of its converter and diode replica beside
+* them (vbp reaches its own final value about three times sooner), and this
 * block drives vbn from a 4x copy of the replica's load into a 4x copy of
 * its tail, diode-connected: vbn starts near its final value instead of
 * waiting on the OTA. No static current in sleep or after the window.
@@ -15,9 +15,9 @@
 .subckt enable VDD VSS en enb pre vbp vbn
 * enb: a kit inverter (drives the switch gates of all blocks)
 XIENB en VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_2
-* ---- preset window: en through RW (about 150 kohm) into CW (0.25 pF);
-* pre = en and not(delayed en): high for about 0.7 RC = 25 ns ----
-XRW en rw VSS sky130_fd_pr__res_high_po w=0.35 l=160
+* ---- preset window: en through RW (about 280 kohm) into CW (0.25 pF);
+* pre = en and not(delayed en): high for about 0.7 RC = 50 ns ----
+XRW en rw VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCW rw VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XIW rw VSS VSS VDD VDD rwb sky130_fd_sc_hd__inv_1
 XAW en rwb VSS VSS VDD VDD pre sky130_fd_sc_hd__and2_1
@@ -33,8 +33,9 @@ XMPS vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMPP dpp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * its switch, on only during pre
 XMPSW vn preb dpp VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tail copy, diode-connected: 100/0.5, four times the replica's tail
-XMND vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* tail copy, diode-connected: 60/0.5, four times the replica's tail less
+* the current its larger Vds (the diode's own Vgs) adds, so vn lands on vbn
+XMND vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * vn onto vbn during pre
 XMNSW vbn pre vn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wire loads: en and enb each run about 200 um to the switches of all

@@ -22,8 +22,7 @@ XMVP vcas vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.
 XMVN vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sleep: vcas to VSS
 XMVS vcas enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 pF MIM on vcas against the cascodes' Cgd from the tails, which ride VDD
-XCVC vcas VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+CWVC vcas VSS 15f
 .ends replica_bias
 
 * replica_half: one half delay cell at 1/4 of a ring half cell's widths,
@@ -41,9 +40,9 @@ CWREP rep VSS 1f
 * replica_ota: the five-transistor OTA and Cbn. inp is the non-inverting
 * input (the mirror's diode side), inn the inverting one; vb is its tail bias.
 .subckt replica_ota VDD VSS inp inn vb out
-* tail: 10/0.3 at Vsg = VDD - vbp, the loads' own bias; L = 0.3 um so that
-* its current holds while VDD moves its drain
-XMOT cs vb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tail: 10/0.15 at Vsg = VDD - vbp, the loads' own bias and length: 10 to
+* 60 uA, following the ring's current, never VDD
+XMOT cs vb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * input pair: 80/0.15, weak inversion (the kit's pfet threshold rises
 * steeply with L); n-well on the common source; separate instances for mismatch
 XMO1 nm inp cs cs sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -51,9 +50,9 @@ XMO2 out inn cs cs sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58
 * nfet mirror load, 4/1: its Vgs near the tails' vbn, little systematic offset
 XMO3 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO4 out nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Cbn: 5 pF MIM (50 x 50 um, drawn over the blocks) from vbn to VSS: it
-* holds vbn against the replica's own 25 MHz error, which the OTA passes on
-XCBN out VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Cbn: 2 pF MIM (31.6 x 31.6 um) from vbn to VSS: it holds vbn against the
+* replica's own 25 MHz error, which the OTA passes on
+XCBN out VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * wire loads: vbn runs about 150 um to the four ring tails and the
 * cml2cmos tail (met2, 0.1 fF/um): 15 fF; the tail node is local: 3 fF
 CWBN out VSS 15f

@@ -9,8 +9,8 @@
 * (doc/design-notes.md, converter). The replica is twice the
 * replica half cell's load at twice its current: the same vbp.
 * en = 1 runs it; en = 0 cuts every current (the enable block then holds
-* vbp at VDD). pre (from the enable block, about 20 ns after en rises)
-* switches in a 2x copy of the converter and the replica beside them.
+* vbp at VDD). pre (from the enable block, about 50 ns after en rises)
+* switches in a copy of the converter and the replica beside them.
 .subckt v2i VDD VSS vctrl en enb pre vbp
 * ---- V_CTRL converter ----
 * MNV 80/1 below MNVC 320/0.5, both on V_CTRL: MNV sets the current, MNVC
@@ -40,40 +40,40 @@ XMB3 x3 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XMB3C pb pb x3 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=9.28 as=9.28 pd=40 ps=40
 XMB4 x4 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB4C nb1 pb x4 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=9.28 as=9.28 pd=40 ps=40
-* 1 pF MIMs hold pb to VDD and nb1 to VSS at 25 MHz: in weak inversion
-* 1 mV on nb1 moves the reference's current by 3%
-XCRP VDD pb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCRN nb1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* Ioff: MB1's current times 4 onto vbp, self-cascoded like the converter
-XMO yo nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOC vbp nb1 yo VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=7 as=7 pd=32 ps=32
-* start-up: MSU1 (0.42/20, weak) pulls nsu high while the reference is dead;
-* MSU3 then pulls pb low and current starts; once nb1 rises, MSU2 (8 um,
-* strong against MSU1) pulls nsu low and MSU3 lets go. It works on a
+* Ioff: MB1's current times 2 onto vbp, self-cascoded like the converter
+XMO yo nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOC vbp nb1 yo VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=3.5 as=3.5 pd=16 ps=16
+* start-up: MSU1 (0.42/4) pulls nsu high while the reference is dead;
+* MSU3 (2/0.5) then pulls pb low and current starts within a few ns; once
+* nb1 rises, MSU2 (8 um, strong against MSU1) pulls nsu low and MSU3 lets go. It works on a
 * supply ramp with en already high, since nsu rises with VDD.
-XMSU1 nsu VSS nsue VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU1 nsu VSS nsue VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSUE nsue enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSU2 nsu nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSU3 pb nsu VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSU3 pb nsu VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sleep: pb to VDD and nb1 to VSS cut the reference; nsu to VSS keeps the
 * start-up off
 XMSP pb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN nb1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSS nsu enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- wake preset: a 2x copy of the converter and of the replica, each
-* joined to vbp through a switch that is on only while pre is high (the
-* switches keep the copies' drains off vbp the rest of the time) ----
-XMNVP yvp vctrl nsp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 ad=23.2 as=23.2 pd=90 ps=90
-XMNVCP dvp vctrl yvp VSS sky130_fd_pr__nfet_01v8 w=640 l=0.5 ad=46.4 as=46.4 pd=180 ps=180
-XRSP nsp nrs VSS sky130_fd_pr__res_high_po w=16 l=30
-XMSWV vbp pre dvp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMLDP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLBP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSWL vbp pre dlp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- Cbp: 8 pF MIM (63 x 63 um, drawn over the blocks), plate on VDD:
-* with the replica's gm it holds vbp to VDD at 25 MHz against the sinks'
-* Cgd and junctions (about 0.2 pF to other nodes) ----
-XCBP VDD vbp sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* ---- wake preset: while pre is high, a copy of the converter at about
+* four times its current (a short device, little gate load on V_CTRL; its exact
+* current does not matter, since vbp settles from there in a few ns) and a
+* 4.4x copy of the replica (so that vbp lands within a few mV) join vbp through switches that keep their drains
+* off vbp the rest of the time ----
+XMNVP dvp vctrl nsp VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=96.58 ps=96.58
+XRSP nsp nrs VSS sky130_fd_pr__res_high_po w=32 l=30
+XMSWV vbp pre dvp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the offset's copy at about four times (short: little charge on nb1 at release)
+XMOP dop nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWO vbp pre dop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLDP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMLBP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMSWL vbp pre dlp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* ---- Cbp: 2 pF MIM (31.6 x 31.6 um), plate on VDD: with the replica's gm
+* it holds vbp to VDD at 25 MHz against the sinks' Cgd and junctions;
+* larger, it slows wake and every step of V_CTRL (doc/design-notes.md) ----
+XCBP VDD vbp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * wire loads: vbp runs about 150 um across the macro to the ring, the
 * replica and the enable switch (met2, 0.1 fF/um): 15 fF to VSS
 CWBP vbp VSS 15f
