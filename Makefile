@@ -3,11 +3,14 @@
 #   make test     everything CI runs: sizing tables, pytest, signoff run on
 #                 each configuration in signoff/, then the pending list
 #   make tables   gm/ID and delay tables from the kit (build/tables/)
-#   make review   the design-review runs that stand outside CI (docs/review.md)
+#   make review   the design-review runs that stand outside CI (docs/review.md);
+#                 make review-bias runs its bias benches alone (doc/crossings.md)
+#   make crossings  each block's shortest bench at the four crossings, outside
+#                 CI (benches/crossings.toml), and doc/crossings.md's table
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim tables pytest signoff pending test review lock clean
+.PHONY: all sim tables pytest signoff pending test review review-bias crossings crossings-table lock clean
 
 all: sim
 
@@ -43,18 +46,66 @@ review-copy = rm -rf $(REVIEW)/$(1) && mkdir -p $(REVIEW)/$(1) && \
 	signoff sim signoff/gatvo.toml $(2) --corner $(3) > ../$(1).log 2>&1; \
 	tail -n 3 $(CURDIR)/$(REVIEW)/$(1).log
 
-review:
-	mkdir -p $(REVIEW)
-	for c in tt ss_cold ff_hot; do signoff sim signoff/gatvo.toml headroom --schematic --corner $$c --out $(REVIEW)/headroom.$$c; done
+review: review-bias
 	signoff sim signoff/gatvo.toml headroom --schematic --corner ss_cold --at vdd=1.52,1.62 --out $(REVIEW)/headroom.trough
 	signoff sim signoff/gatvo.toml startnum --corner tt --out $(REVIEW)/startnum
-	signoff sim signoff/gatvo.toml ripple --corner tt --out $(REVIEW)/ripple
 	$(call review-copy,dr4_unit_x3,osc,ss_cold)
 	$(call review-copy,dr4_unit_third,osc,ff_hot)
 	$(call review-copy,dr6_no_startup,startup,ss_cold)
 	$(call review-copy,dr10_cbp_2pf,wake,tt)
 	$(call review-copy,dr10_cbp_4pf,wake,tt)
 	$(call review-copy,dr10_cbp_10pf,wake,tt)
+
+# The bias benches of the design review (R1 to R3) at every corner, with
+# the schematic for device currents: tails (R1), ripple (R2), headroom
+# (R3; also DR2, DR3). Two runs at a time; each run's folder is
+# build/review/BENCH.CORNER, and its stdout BENCH.CORNER.out beside it.
+# doc/crossings.md ("Bias runs") records what they gave.
+BIAS_BENCHES := tails ripple headroom
+BIAS_RUNS := $(foreach b,$(BIAS_BENCHES),$(foreach c,tt ss_cold ff_hot,$(REVIEW)/$(b).$(c).out))
+
+review-bias:
+	signoff validate signoff/gatvo.toml
+	mkdir -p $(REVIEW)
+	$(call stamp-design,$(REVIEW)/design.txt)
+	rm -f $(BIAS_RUNS)
+	$(MAKE) -j2 $(BIAS_RUNS)
+	$(PYTHON) tools/crossings_table.py bias $(REVIEW) doc/crossings.md
+
+$(REVIEW)/%.out:
+	-signoff sim signoff/gatvo.toml $(firstword $(subst ., ,$*)) --schematic --corner $(lastword $(subst ., ,$*)) --out $(REVIEW)/$* > $@ 2>&1
+
+# The crossings (the specification, section 3; the plan, section 4): each
+# block's shortest bench once at each of the four corners that
+# benches/crossings.toml adds to the project's configuration; outside CI,
+# which runs only signoff/*.toml. The benches and why each was chosen:
+# doc/crossings.md. A run that misses a row does not stop the others; the
+# table says what each gave. Two runs at a time.
+CROSS := build/crossings
+CROSS_BENCHES := headroom loop osc cml_block pd
+CROSS_CORNERS := ss_hot ff_low ss_cold_rcl ff_hot_rch
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CROSS)/$(b).$(c).out))
+# headroom reads device quantities (@m...[vds]), which need the schematic
+cross-flags = $(if $(filter headroom,$(1)),--schematic)
+# the design that a run was made on: the last commit of ip/, and any change
+# to ip/ not yet committed
+stamp-design = { date +%F; git log -1 --format='%h %cs' -- ip/; git status --porcelain -- ip/; } > $(1)
+
+crossings:
+	signoff validate signoff/gatvo.toml
+	signoff validate benches/crossings.toml
+	rm -rf $(CROSS)
+	mkdir -p $(CROSS)
+	$(call stamp-design,$(CROSS)/design.txt)
+	$(MAKE) -j2 $(CROSS_RUNS)
+	$(PYTHON) tools/crossings_table.py crossings $(CROSS) doc/crossings.md
+
+# the table again from the runs already made
+crossings-table:
+	$(PYTHON) tools/crossings_table.py crossings $(CROSS) doc/crossings.md
+
+$(CROSS)/%.out:
+	-signoff sim benches/crossings.toml $(firstword $(subst ., ,$*)) $(call cross-flags,$(firstword $(subst ., ,$*))) --corner $(lastword $(subst ., ,$*)) --out $(CROSS)/$* > $@ 2>&1
 
 clean:
 	rm -rf build
