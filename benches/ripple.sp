@@ -4,7 +4,8 @@ ripple: supply ripple to the biases and the ring's tail at 25 MHz (design review
 * (the tails' gate), of VDD - vbp (the swing the loads set), of the
 * replica output less vbp (what the loop leaves), and of stage 1's tail
 * current (tail_ua_per_v). At dc (1 kHz) the same, for comparison.
-* ngspice's .ac gives no device current, so the tail current is the tail
+* ngspice's .ac holds no small-signal device current (a device's [id] there
+* is the operating point's value), so the tail current is the tail
 * device's own linearisation at the operating point: its drain current
 * moves by gm v(vbn) + gds v(tail) (source and body on VSS), with gm and
 * gds read from the operating point. tail_ua is that device's dc current,

@@ -102,8 +102,10 @@ On a machine of the project's kind (ngspice 45, the SKY130 kit under
 `.ci/run` installs what the project uses (`pip install -e '.[test]'`:
 numpy and pytest; `make` and `patch` from Debian if missing) and calls
 `make test`. `make review` runs the design-review benches that stand
-outside CI; `make tables` writes the gm/ID and delay tables to
-`build/tables/`.
+outside CI (`make review-bias` its bias benches alone); `make crossings`
+runs each block's shortest bench at the four crossings, outside CI
+(`benches/crossings.toml`), and writes the table of `doc/crossings.md`;
+`make tables` writes the gm/ID and delay tables to `build/tables/`.
 
 ## Sign-off
 
