@@ -103,8 +103,11 @@ On a machine of the project's kind (ngspice 45, the SKY130 kit under
 numpy, gdstk and pytest; `make` and `patch` from Debian if missing; it
 checks that Magic, netgen and KLayout are there) and calls `make test`.
 `make layout` draws the ring (`build/gds/ring.gds`); `make review` runs the
-design-review benches that stand outside CI; `make tables` writes the
-gm/ID and delay tables to `build/tables/`.
+design-review benches that stand outside CI (`make review-bias` its bias
+benches alone); `make crossings` runs each block's shortest bench at the
+four crossings, outside CI (`benches/crossings.toml`), and writes the table
+of `doc/crossings.md`; `make tables` writes the gm/ID and delay tables to
+`build/tables/`.
 
 ## Sign-off
 
