@@ -6,13 +6,13 @@
 * Wake preset (the plan's budgets, Cbp against wake): pre is high for
 * about 50 ns after en rises, timed here by an RC on en. While it is high,
 * the v2i switches in a copy of its converter and diode replica beside
-* them (vbp reaches its own final value about three times sooner), and this
-* block drives vbn from a 4x copy of the replica's load into a 4x copy of
-* its tail, diode-connected: vbn starts near its final value instead of
-* waiting on the OTA. No static current in sleep or after the window.
+* them (vbp reaches its own final value several times sooner), and the
+* replica OTA gets a second tail current (preb), so that it slews vbn to the
+* value its loop sets within a few ns instead of waiting on the loads' bias.
+* No static current in sleep or after the window.
 * en comes in through the macro's port from a kit buffer in the user's
 * logic (real edges).
-.subckt enable VDD VSS en enb pre vbp vbn
+.subckt enable VDD VSS en enb pre preb vbp vbn
 * enb: a kit inverter (drives the switch gates of all blocks)
 XIENB en VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_2
 * ---- preset window: en through RW (about 280 kohm) into CW (0.25 pF);
@@ -28,16 +28,6 @@ XIP pre VSS VSS VDD VDD preb sky130_fd_sc_hd__inv_1
 XMNS vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vbp to VDD: 4/0.15; turns the loads off and keeps the ring nodes at VDD
 XMPS vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- vbn preset ----
-* load copy: 20/0.15 at vbp, four times the replica half's two 2.5 um loads
-XMPP dpp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* its switch, on only during pre
-XMPSW vn preb dpp VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tail copy, diode-connected: 60/0.5, four times the replica's tail less
-* the current its larger Vds (the diode's own Vgs) adds, so vn lands on vbn
-XMND vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* vn onto vbn during pre
-XMNSW vbn pre vn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wire loads: en and enb each run about 200 um to the switches of all
 * blocks (met1/met2, 0.1 fF/um): 20 fF; pre about 100 um: 10 fF
 CWEN en VSS 20f

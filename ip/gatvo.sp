@@ -9,8 +9,8 @@
 .include enable.sp
 .subckt gatvo VDD VSS vctrl en b0 b1 b2 outp outn clk clk_div2
 XV2I VDD VSS vctrl en enb pre vbp v2i
-XREP VDD VSS vbp en enb vbn vcas replica_bias
+XREP VDD VSS vbp en enb preb vbn vcas replica_bias
 XRING VDD VSS vbp vbn vcas b0 b1 b2 o1p o1n o2p o2n o3p o3n outp outn ring
 XCML VDD VSS outp outn vbn en clk clk_div2 cml2cmos
-XEN VDD VSS en enb pre vbp vbn enable
+XEN VDD VSS en enb pre preb vbp vbn enable
 .ends gatvo

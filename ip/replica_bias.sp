@@ -12,8 +12,8 @@
 * kept for the block's interface: vbp at VDD (enable block) turns it off.
 * The two halves are subcircuits of their own so that the loop bench can
 * break the loop between them with the loop's own impedances kept.
-.subckt replica_bias VDD VSS vbp en enb vbn vcas
-XOTA VDD VSS rep vbp vbp vbn replica_ota
+.subckt replica_bias VDD VSS vbp en enb preb vbn vcas
+XOTA VDD VSS rep vbp vbp preb vbn replica_ota
 XHALF VDD VSS vbp vbn vcas rep replica_half
 * vcas for the tail cascodes: a pfet at vbp (about 50 uA, following the
 * loads' current) into an nfet diode of the tails' length at about four
@@ -39,10 +39,13 @@ CWREP rep VSS 1f
 
 * replica_ota: the five-transistor OTA and Cbn. inp is the non-inverting
 * input (the mirror's diode side), inn the inverting one; vb is its tail bias.
-.subckt replica_ota VDD VSS inp inn vb out
+.subckt replica_ota VDD VSS inp inn vb preb out
 * tail: 10/0.15 at Vsg = VDD - vbp, the loads' own bias and length: 10 to
 * 60 uA, following the ring's current, never VDD
 XMOT cs vb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* wake boost: about 300 uA more while preb is low (the enable block's
+* preset window), so that vbn follows the loop at wake within a few ns
+XMOTB cs preb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair: 80/0.15, weak inversion (the kit's pfet threshold rises
 * steeply with L); n-well on the common source; separate instances for mismatch
 XMO1 nm inp cs cs sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58

@@ -57,19 +57,19 @@ XMSP pb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMSN nb1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSS nsu enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- wake preset: while pre is high, a copy of the converter at about
-* four times its current (a short device, little gate load on V_CTRL; its exact
+* eight times its current (a short device, little gate load on V_CTRL; its exact
 * current does not matter, since vbp settles from there in a few ns) and a
-* 4.4x copy of the replica (so that vbp lands within a few mV) join vbp through switches that keep their drains
+* 8.8x copy of the replica (so that vbp lands within a few mV) join vbp through switches that keep their drains
 * off vbp the rest of the time ----
-XMNVP dvp vctrl nsp VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=96.58 ps=96.58
-XRSP nsp nrs VSS sky130_fd_pr__res_high_po w=32 l=30
-XMSWV vbp pre dvp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* the offset's copy at about four times (short: little charge on nb1 at release)
-XMOP dop nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSWO vbp pre dop VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLDP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMLBP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMSWL vbp pre dlp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNVP dvp vctrl nsp VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 ad=27.8 as=27.8 pd=192.58 ps=192.58
+XRSP nsp nrs VSS sky130_fd_pr__res_high_po w=64 l=30
+XMSWV vbp pre dvp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* the offset's copy at about eight times (short: little charge on nb1 at release)
+XMOP dop nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSWO vbp pre dop VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLDP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.8 as=12.8 pd=88.58 ps=88.58
+XMLBP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.8 as=12.8 pd=88.58 ps=88.58
+XMSWL vbp pre dlp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * ---- Cbp: 2 pF MIM (31.6 x 31.6 um), plate on VDD: with the replica's gm
 * it holds vbp to VDD at 25 MHz against the sinks' Cgd and junctions;
 * larger, it slows wake and every step of V_CTRL (doc/design-notes.md) ----
