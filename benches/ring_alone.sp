@@ -6,7 +6,9 @@ ring_alone: the ring by itself at a fixed bias, band 0 against band 7
 *   by itail/4, so each tail carries about itail;
 *   vbp from a diode-connected copy of one 10/0.15 load fed by itail/2,
 *   so that a side's two loads carry the whole tail current at vbp, the
-*   low level the replica loop sets.
+*   low level the replica loop sets;
+*   vcas from an nfet diode of the tails' length (4/0.5) fed by 0.16 itail,
+*   four times the tails' current density, as the replica bias makes it.
 * The band pins sit at a rail: all at VSS (band 0, no unit switched in),
 * then all at VDD (band 7). A 0.5 ns current pulse across stage 1 starts
 * the ring from its balanced point. Each run reads 10 periods of
@@ -19,14 +21,16 @@ ring_alone: the ring by itself at a fixed bias, band 0 against band 7
 * fails its measures, and the run prints no figure.
 * Run: signoff sim signoff/ring.toml ring_alone --corner C
 .include ../ip/ring.sp
-.param itail=200u bsel=0
+.param itail=300u bsel=0
 VSUP VDD 0 {vdd}
 IBN VDD vbn {itail/4}
 XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 IBP vbp 0 {itail/2}
 XBP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+IBC VDD vcas {0.16*itail}
+XBC vcas vcas 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VBAND band 0 {bsel*vdd}
-XDUT VDD 0 vbp vbn band band band o1p o1n o2p o2n o3p o3n o4p o4n ring
+XDUT VDD 0 vbp vbn vcas band band band o1p o1n o2p o2n o3p o3n o4p o4n ring
 IKICK o1p o1n PULSE(0 20u 0.2n 0.1n 0.1n 0.5n 1)
 .control
 save v(o4p) v(o4n)

@@ -7,12 +7,20 @@ size table below; nothing is placed by hand.
 
 Floorplan, bottom to top, each band across the four stage columns:
   substrate tap rail; the four tails in one row, interdigitated
-  (1234 4321 ..., dummies at both ends), under their tracks t1..t4;
-  the four tail capacitors on one VDD bottom plate; a substrate tap rail;
-  per column the input pair (dummy, A B B A, dummy) and the symmetric
-  loads (dummy, D1 B1 B2 D2, dummy) in their n-well under a VDD tap rail;
-  the link channel on metal3, where the crossed link 4 -> 1 is drawn;
-  the band switches and their vbp-gated pfets; the eight band banks.
+  (1234 4321 ..., dummies at both ends); one tc track a stage; over each
+  tail unit the cascode unit of the same stage, its source strips bridged
+  on metal1 to the tail unit's drain at that stage's track; the tracks vcas
+  and t1..t4 and a substrate tap rail; the four tail capacitors on one VDD
+  bottom plate; the four input pairs (dummy, A B B A, dummy), gates below
+  and drains above, each in its own p-well on its tail inside one deep
+  n-well, whose n-well ring and walls run on up into the loads' n-well;
+  the link channel on metal3, where the crossed link 4 -> 1 is drawn; the
+  symmetric loads (dummy, D1 B1 B2 D2, dummy) under a VDD tap rail; the
+  band switches and their vbp-gated pfets; the eight band banks, their
+  units at the column's edges.
+Every other column is drawn mirrored (its p node on the left), so that the
+banks that face each other across a column's edge carry nodes one stage
+(45 degrees) apart, and a column's own p and n banks stand a column apart.
 Layers: li and metal1 inside the rows, metal2 horizontal tracks, metal4
 (and metal3 for the bank plates) vertical risers, metal3 link tracks and
 supply spines, the MIM between metal3 (bottom) and metal4 (top plate).
@@ -23,11 +31,12 @@ import pathlib
 import gdstk
 
 # ---- Size table (um), as in ip/delay_cell.sp and ip/ring.sp --------------
-# nf: fingers of one device; the pair, load and tail come in units of two
-# fingers that share a drain.
+# nf: fingers of one device; the pair, load, cascode and tail come in units
+# of two fingers that share a drain.
 PAIR = dict(w=24, l=0.15, nf=4)      # XMN1, XMN2: A B B A in units
 LOAD = dict(w=10, l=0.15, nf=2)      # XMPD1, XMPB1, XMPB2, XMPD2
-TAIL = dict(w=100, l=0.5, nf=20)     # XMT of each stage, in the tail row
+CASC = dict(w=100, l=0.15, nf=16)    # XMC of each stage, one unit over each tail unit
+TAIL = dict(w=100, l=0.5, nf=16)     # XMT of each stage, in the tail row
 CTAIL = dict(w=11.2, l=11.2)         # XCT, tail to VDD
 UNIT = dict(w=2.85, l=2.85)          # one band unit capacitor
 UNITS = (1, 2, 4)                    # units of XC0, XC1, XC2 (their m)
@@ -40,9 +49,12 @@ DUMMIES = 1                          # dummy fingers at each end of a row
 # The link from each stage's outputs to the next stage's inputs (inp, inn),
 # as in ip/ring.sp: stage 1 takes stage 4 crossed.
 INPUTS = {1: ("o4n", "o4p"), 2: ("o1p", "o1n"), 3: ("o2p", "o2n"), 4: ("o3p", "o3n")}
+# Link tracks from the bottom of the channel up: each is one stage (45
+# degrees of the cycle) from its neighbours, never a node's complement.
+LINK_ORDER = ("o1p", "o2p", "o3p", "o4p", "o1n", "o2n", "o3n", "o4n")
 
 # ---- Kit layers (GDS layer, datatype) and grid ----------------------------
-LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
+LAYER = dict(dnwell=(64, 18), nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
              licon=(66, 44), npc=(95, 20), nsdm=(93, 44), psdm=(94, 20),
              li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44),
              m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44),
@@ -58,14 +70,18 @@ RAIL = 800       # metal2 supply rail over a tap row
 SPACE = 200      # between metal2 tracks
 BAR0, BAR1 = 170, 500  # gate bar from the diffusion's edge: its contact 0.25 um off (licon.9)
 BARZONE = 700    # diffusion edge to the first track
+BRIDGE = 300     # a tail or cascode row to the metal1 of the tc bridges (m1.2 with margin)
 RISER = 600      # metal4 riser width
 TAILR = 1000     # metal4 tail riser width, at the column's middle
-INPUT = TAILR // 2 + 300 + RISER // 2   # input risers, from the column's middle
-SPINE = INPUT + RISER + 300             # node spines, at least this far out
-LINK = 500       # metal3 link track width
+NODE_SPACE = 400  # between the tracks of ring nodes, where p and n run side by side
+LINK = 400       # metal3 link track width
+LINK_GAP = 800   # between link tracks
 MIM_KEEP = 1400  # unrelated metal3 to a MIM (capm.11, Magic 1.34 um)
 MIM_GAP = 1600   # capm to capm on different bottom plates (capm.2b)
 MIM_SAME = 840   # capm to capm on one bottom plate (capm.2a)
+NDIFF_WELL = 500  # n diffusion and p tap to the n-well around them (difftap.9: 0.34 um)
+DNW_IN = 1030    # deep n-well beyond an isolated p-well (nwell.6), and the ring's overlap inside (nwell.5a)
+DNW_OUT = 400    # the ring's n-well beyond the deep n-well (nwell.5a)
 
 CELL = gdstk.Cell("ring")
 TARGET = [CELL]  # where box() and label() draw; a scratch cell while planning
@@ -108,14 +124,17 @@ def plan(devices):
     """Diffusion segments of a row: each device (d, g, s, nf) goes on from
     the strip its neighbour ended on (a shared source or drain), or starts a
     new diffusion; a device with an odd finger count starts on its drain, so
-    that it ends on its source."""
+    that it ends on its source. A device given as (d, g, s, nf, x) starts a
+    diffusion of its own at x (nm from the row's origin)."""
     segs = []
-    for d, g, s, nf in devices:
-        if segs and segs[-1]["strips"][-1] in (s, d):
+    for dev in devices:
+        d, g, s, nf = dev[:4]
+        at = dev[4] if len(dev) > 4 else None
+        if at is None and segs and segs[-1]["strips"][-1] in (s, d):
             seg, a = segs[-1], segs[-1]["strips"][-1]
         else:
             a = d if nf % 2 else s
-            seg = {"strips": [a], "gates": []}
+            seg = {"strips": [a], "gates": [], "at": at}
             segs.append(seg)
         b = d if a == s else s
         for i in range(nf):
@@ -130,6 +149,10 @@ def geometry(devices, l):
     0.06 um to the diffusion's end, 0.27 um between diffusions."""
     strips, fingers, diffs, x = [], [], [], 0
     for seg in plan(devices):
+        if seg["at"] is not None:
+            if seg["at"] < x:
+                raise ValueError("a placed diffusion overlaps the one before it")
+            x = seg["at"]
         c = x + 145
         strips.append(dict(x=c, net=seg["strips"][0], end=True))
         for g, net in zip(seg["gates"], seg["strips"][1:]):
@@ -230,8 +253,9 @@ def row_width(devices, l):
 
 
 # ---- Taps, tracks and vias -------------------------------------------------
-def tap_rail(yc, x0, x1, kind):
-    """A substrate (p) or n-well (n) tap under a metal2 supply rail."""
+def tap_rail(yc, x0, x1, kind, m2=None):
+    """A substrate or p-well (p) or n-well (n) tap under a metal2 rail; the
+    rail's metal2 may run on beyond the tap, over m2 = (x0, x1)."""
     box("tap", x0, yc - 205, x1, yc + 205)
     box("psdm" if kind == "p" else "nsdm", x0 - 125, yc - 330, x1 + 125, yc + 330)
     cuts("licon", x0 + 120, yc - 85, x1 - 120, yc + 85)
@@ -239,7 +263,8 @@ def tap_rail(yc, x0, x1, kind):
     cuts("mcon", x0 + 120, yc - 85, x1 - 120, yc + 85)
     box("m1", x0 + 90, yc - 160, x1 - 90, yc + 160)
     cuts("via1", x0 + 150, yc - 75, x1 - 150, yc + 75)
-    box("m2", x0, yc - RAIL // 2, x1, yc + RAIL // 2)
+    m0, m1 = m2 or (x0, x1)
+    box("m2", m0, yc - RAIL // 2, m1, yc + RAIL // 2)
 
 
 def land(xs, yfrom, yc, rail=False):
@@ -271,47 +296,60 @@ def stack(x0, x1, ys, top="m4"):
             cuts("via3", x0 + 90, yc - 160, x1 - 90, yc + 160)
 
 
-def channel(y, roles):
+def channel(y, roles, space=SPACE):
     """Tracks stacked upward from y, in the order given: {role: yc}, end y."""
     out = {}
     for role in roles:
         out[role] = y + TRACK // 2
-        y += TRACK + SPACE
-    return out, y - SPACE
+        y += TRACK + space
+    return out, y - space
 
 
 # ---- A band: one kind of row repeated over the columns ---------------------
-GLOBAL = {"VDD", "VSS", "vbp", "vbn", "b0", "b1", "b2", "t1", "t2", "t3", "t4"}
+GLOBAL = {"VDD", "VSS", "vbp", "vbn", "vcas", "b0", "b1", "b2", "t1", "t2", "t3", "t4"}
 
 
 class Band:
     """Rows of one template at one height, one for each instance (x, nets);
     below and above, a channel of metal2 tracks, with a tap rail outermost
     where given. A global role's track spans the core; a local one spans
-    what its instance reaches. order: roles nearest the row first."""
+    what its instance reaches; a rail in local_rails is drawn under each
+    instance alone, on the instance's net. Roles in joined get no track:
+    their stubs are kept in self.joined for the caller to connect. order:
+    roles nearest the row first; space: between its tracks. y0: the row's
+    height, where the band has no channel below it."""
 
-    def __init__(self, y, kind, w, l, devices, instances, up, prefer, rails=(None, None), order=(), well=False):
+    def __init__(self, y, kind, w, l, devices, instances, up, prefer, rails=(None, None), order=(),
+                 well=False, local_rails=(), joined=(), y0=None, space=SPACE):
         self.kind, self.w, self.l, self.devices = kind, nm(w), l, devices
         self.instances, self.up, self.prefer, self.rails, self.well = instances, up, prefer, rails, well
+        self.local_rails, self.joined_roles, self.joined = set(local_rails), set(joined), []
         # plan once on the template's nets, to learn which roles leave where
         TARGET[0] = gdstk.Cell("plan")  # only planning: nothing of it is kept
         stubs = mos(0, 0, kind, self.w, l, devices, up, prefer)
         TARGET[0] = CELL
         rank = lambda n: (list(order).index(n) if n in order else len(order), [s[1] for s in stubs].index(n))
-        side = lambda top: sorted({n for _, n, sy in stubs if (sy > 0) == top} - set(rails), key=rank)
-        if rails[0]:
-            self.rail_bot = y + RAIL // 2
-            y += RAIL + SPACE
-        self.bot, y = channel(y, side(False)[::-1])
-        self.y0 = y + BARZONE
+        side = lambda top: sorted({n for _, n, sy in stubs if (sy > 0) == top} - set(rails) - self.joined_roles,
+                                  key=rank)
+        if y0 is not None:
+            if rails[0] or side(False):
+                raise ValueError("a band placed by its row's height has nothing below the row")
+            self.bot, self.y0 = {}, y0
+        else:
+            if rails[0]:
+                self.rail_bot = y + RAIL // 2
+                y += RAIL + SPACE
+            self.bot, y = channel(y, side(False)[::-1], space)
+            self.y0 = y + BARZONE
         self.y1 = self.y0 + self.w
-        self.top, y = channel(self.y1 + BARZONE, side(True))
+        self.top, y = channel(self.y1 + BARZONE, side(True), space)
         if rails[0]:
             self.bot[rails[0]] = self.rail_bot
         if rails[1]:
             self.top[rails[1]] = y + SPACE + RAIL // 2
             y += SPACE + RAIL
         self.y_end = y
+        self.spans = [(x, x + row_width(devices, l)) for x, _ in instances]
 
     def has(self, role):
         return role in self.bot or role in self.top
@@ -326,22 +364,33 @@ class Band:
         track of the instance at x must reach too."""
         for role in list(self.bot) + list(self.top):
             yc = self.where(role)
+            if role in self.local_rails:
+                continue
             if role in self.rails:
                 tap_rail(yc, x_lo, x_hi, "p" if role == "VSS" else "n")
             elif role in GLOBAL:
                 box("m2", GLOBAL_X0, yc - TRACK // 2, GLOBAL_X1, yc + TRACK // 2)
-        for x, nets in self.instances:
+        for (x, nets), (x0, x1) in zip(self.instances, self.spans):
             rename = lambda n: nets.get(n, n)
-            devs = [(rename(d), rename(g), rename(s), nf) for d, g, s, nf in self.devices]
+            devs = [(rename(d), rename(g), rename(s)) + tuple(rest) for d, g, s, *rest in self.devices]
             stubs = mos(x, self.y0, self.kind, self.w, self.l, devs, {rename(n) for n in self.up}, self.prefer)
-            role_of = {rename(n): n for n in list(self.bot) + list(self.top)}
+            # a rail's net takes the stubs of every role renamed onto it
+            role_of = {}
+            for n in sorted(list(self.bot) + list(self.top) + sorted(self.joined_roles),
+                            key=lambda r: r not in self.rails):
+                role_of.setdefault(rename(n), n)
             ends = {}
             for sx, net, sy in stubs:
-                ends.setdefault(role_of[net], []).append((sx, sy))
+                ends.setdefault(role_of[net], []).append((sx, sy, net))
             for role, xy in ends.items():
+                if role in self.joined_roles:
+                    self.joined += xy
+                    continue
                 yc = self.where(role)
                 land([p[0] for p in xy], [p[1] for p in xy], yc, rail=role in self.rails)
-                if role not in GLOBAL:
+                if role in self.local_rails:
+                    tap_rail(yc, x0, x1, "p")
+                elif role not in GLOBAL:
                     spans = [(p[0] - 200, p[0] + 200) for p in xy] + reach(x, role)
                     box("m2", min(a for a, _ in spans), yc - TRACK // 2, max(b for _, b in spans), yc + TRACK // 2)
         if self.well:
@@ -354,7 +403,9 @@ GLOBAL_X0 = GLOBAL_X1 = 0
 
 def templates():
     """The rows' devices (d, g, s, nf) on the nets of ip/delay_cell.sp and
-    band_bank; "tail", "outn" and so on are renamed per instance."""
+    band_bank; "tail", "outn" and so on are renamed per instance. The
+    tail row is one instance on the nets tc1..tc4; the cascode row's
+    devices are placed by the tail row's units (cascodes())."""
     dummy = lambda net: [(net, net, net, DUMMIES)] if DUMMIES else []
     pair = dummy("tail")
     for i in range(PAIR["nf"] // 2):
@@ -367,150 +418,237 @@ def templates():
     tail = dummy("VSS")
     for i in range(TAIL["nf"] // 2):
         for k in ((1, 2, 3, 4) if i % 2 == 0 else (4, 3, 2, 1)):
-            tail.append((f"t{k}", "vbn", "VSS", 2))
+            tail.append((f"tc{k}", "vbn", "VSS", 2))
     tail += dummy("VSS")
     switch = [(f"s{i}", f"b{i}", "VSS", SWITCH[i]["nf"]) for i in range(3)]
     bias = [(f"s{i}", "vbp", "VDD", BIAS["nf"]) for i in range(3)]
     return pair, load, tail, switch, bias
 
 
-def bank(xb, y0, node, mirror, bank_w, inner, s_tracks, spine_low, link):
+def cascodes(tail):
+    """The cascode row: one unit of two fingers (tc, t, tc) centred over the
+    drain strip of each tail unit, on the same stage, each its own
+    diffusion; a dummy at each end. x from the tail row's origin."""
+    l_c, l_t = nm(CASC["l"]), nm(TAIL["l"])
+    unit_w = 290 + 2 * (280 + l_c)
+    if CASC["nf"] != TAIL["nf"]:
+        raise ValueError("CASC and TAIL: one cascode unit stands over each tail unit: give them one finger count")
+    if unit_w + 270 > 2 * (280 + l_t):
+        raise ValueError("a cascode unit is wider than the tail unit it stands over")
+    strips = geometry(tail, l_t)[0]
+    drains = [(s["x"], s["net"]) for s in strips if s["net"].startswith("tc")]
+    row = []
+    for xc, net in drains:
+        k = net[2:]
+        row.append((f"t{k}", "vcas", f"tc{k}", 2, xc - 145 - 280 - l_c))
+    dummy_w = 290 + DUMMIES * (280 + l_c)
+    if DUMMIES:
+        first, last = row[0][4], row[-1][4] + unit_w
+        row = [("VSS", "VSS", "VSS", DUMMIES, first - 270 - dummy_w)] + row \
+            + [("VSS", "VSS", "VSS", DUMMIES, last + 270)]
+    shift = min(0, row[0][4])
+    return [d[:4] + (d[4] - shift,) for d in row], shift
+
+
+def bank(xb, y0, node, outer_right, bank_w, s_tracks, spine_low, link):
     """One node's band bank in [xb, xb + bank_w]: C0, C1 and C2 stacked
-    from y0, each group on its own metal3 bottom plate; the s1 and s2
-    risers on the outer side (s2 outermost) clear of the other groups, s0 a
-    tongue of C0's plate; the node's metal4 spine over every unit and down
-    to the pair's outputs. mirror: the outer side is the right; inner: the
-    units' distance from the inner side."""
+    from y0, each group on its own metal3 bottom plate, the units on the
+    bank's outer side (the column's edge); the s1 and s2 risers on its
+    inner side (s2 innermost) clear of the other groups, s0 a tongue of
+    C0's plate. The node's metal4 spine, over the via3 cuts of every unit,
+    is the units' only metal4 (a full metal4 plate over each capm would add
+    its edges' fringe onto the bottom plate); it runs on down to the
+    pair's outputs."""
     unit_w, unit_l = nm(UNIT["w"]), nm(UNIT["l"])
     # x as if the outer side were the left; flip() mirrors within the bank
-    flip = (lambda a, b: (xb + bank_w - b, xb + bank_w - a)) if mirror else (lambda a, b: (xb + a, xb + b))
-    cap = flip(bank_w - inner - unit_w, bank_w - inner)
-    s2r, s1r = flip(250, 750), flip(1250, 1750)
+    flip = (lambda a, b: (xb + bank_w - b, xb + bank_w - a)) if outer_right else (lambda a, b: (xb + a, xb + b))
+    edge = MIM_GAP // 2
+    cap = flip(edge, edge + unit_w)
+    s1r = flip(edge + unit_w + MIM_KEEP, edge + unit_w + MIM_KEEP + 500)
+    s2r = flip(edge + unit_w + MIM_KEEP + 1000, edge + unit_w + MIM_KEEP + 1500)
+    tongue = flip(edge + unit_w - 500, edge + unit_w)
+    xc = snap((cap[0] + cap[1]) // 2)
     yy, plates = y0, []
     for n in UNITS:
         y_lo = yy
         for _ in range(n):
             box("capm", cap[0], yy, cap[1], yy + unit_l)
-            cuts("via3", cap[0] + 140, yy + 140, cap[1] - 140, yy + unit_l - 140)
+            cuts("via3", xc - RISER // 2 + 65, yy + 140, xc + RISER // 2 - 65, yy + unit_l - 140)
             yy += unit_l + MIM_SAME
-        box("m4", cap[0], y_lo, cap[1], yy - MIM_SAME)  # one top plate a group
         plates.append((y_lo - 140, yy - MIM_SAME + 140))
         box("m3", cap[0] - 140, plates[-1][0], cap[1] + 140, plates[-1][1])
         yy += MIM_GAP - MIM_SAME
-    tongue = (cap[1] - 500, cap[1]) if mirror else (cap[0], cap[0] + 500)
     for i, (r0, r1), top in ((0, tongue, plates[0][0]), (1, s1r, plates[1][1]), (2, s2r, plates[2][1])):
         ys = s_tracks[i]
         box("m3", r0, min(ys) - 250, r1, top)
         stack(r0, r1, ys, top="m3")
-    inner = lambda r: (min(r[0], cap[0]), max(r[1], cap[1]))
-    lo, hi = inner(s1r)
+    joined = lambda r: (min(r[0], cap[0]), max(r[1], cap[1]))
+    lo, hi = joined(s1r)
     box("m3", lo, plates[1][0], hi, plates[1][1])
-    lo, hi = inner(s2r)
+    lo, hi = joined(s2r)
     box("m3", lo, plates[2][0], hi, plates[2][1])
-    xc = snap((cap[0] + cap[1]) // 2)
-    box("m4", xc - RISER // 2, spine_low, xc + RISER // 2, yy - MIM_GAP)
+    box("m4", xc - RISER // 2, spine_low, xc + RISER // 2, yy - MIM_GAP - 140)
     cuts("via3", xc - RISER // 2 + 90, link[node] - 160, xc + RISER // 2 - 90, link[node] + 160)
     return dict(spine=xc, tongue=tongue, s1=s1r, s2=s2r)
+
+
+def stage_nets(s, mirrored):
+    """The template's nets in the column of stage s: a mirrored column has
+    its p node on the left, so the template's n side carries p."""
+    p, n, tail = f"o{s}p", f"o{s}n", f"t{s}"
+    ip, inn = INPUTS[s]
+    if mirrored:
+        return dict(outn=p, outp=n, inp=inn, inn=ip, tail=tail)
+    return dict(outn=n, outp=p, inp=ip, inn=inn, tail=tail)
 
 
 def build():
     global GLOBAL_X0, GLOBAL_X1
     pair, load, tail, switch, bias = templates()
+    casc, casc_shift = cascodes(tail)
     if len({s["w"] / s["nf"] for s in SWITCH}) != 1 or len({s["l"] for s in SWITCH}) != 1:
         raise ValueError("the three switches share one row: give them one finger width and length")
-    for name, dev in (("PAIR", PAIR), ("LOAD", LOAD), ("TAIL", TAIL)):
+    for name, dev in (("PAIR", PAIR), ("LOAD", LOAD), ("CASC", CASC), ("TAIL", TAIL)):
         if dev["nf"] % 2:
             raise ValueError(f"{name}: the finger count must be even (units of two fingers)")
 
-    # widths: a stage column holds two banks, the pair or the load, a tail
-    # capacitor, or a quarter of the tail row
+    # widths: a stage column holds two banks, the pair (in its p-well) or
+    # the load, a tail capacitor, or a quarter of the tail row
     unit_w = nm(UNIT["w"])
     ct_w, ct_l = nm(CTAIL["w"]), nm(CTAIL["l"])
-    # a bank, from its outer side: s2 and s1 risers, the units, then the
-    # room that keeps its node spine clear of the column's input risers
-    inner = max(800, SPINE - unit_w // 2)
     sw_row, bias_row = row_width(switch, SWITCH[0]["l"]), row_width(bias, BIAS["l"])
-    bank_w = max(250 + 500 + 500 + 500 + MIM_KEEP + unit_w + inner, max(sw_row, bias_row) + inner + 400)
-    tail_w = row_width(tail, TAIL["l"])
-    col_w = snap(max(2 * bank_w, ct_w + 2 * MIM_KEEP + 2000, row_width(pair, PAIR["l"]) + 2000,
-                     row_width(load, LOAD["l"]) + 2000, tail_w // 4 + 500) + 2 * GRID)
+    # a bank, from its outer side: half the gap to the next column's units,
+    # a unit, the keep-out of the other groups' plates, the s1 and s2 risers
+    bank_w = max(MIM_GAP // 2 + unit_w + MIM_KEEP + 1500 + 250, max(sw_row, bias_row) + 800)
+    tail_w, casc_w = row_width(tail, TAIL["l"]), row_width(casc, CASC["l"])
+    pw, lw = row_width(pair, PAIR["l"]), row_width(load, LOAD["l"])
+    # input risers just beside the pair row; node spines over the units
+    inputs = pw // 2 + 500 + RISER // 2
+    col_w = snap(max(2 * bank_w, ct_w + MIM_SAME, 2 * (inputs + RISER + 1000 + unit_w // 2 + MIM_GAP // 2),
+                     lw + 2 * RISER + 2000, max(tail_w, casc_w) // 4 + 500) + 2 * GRID)
     x_core = 2600                          # VSS spine and vbp spine to its left
     cols = [x_core + k * col_w for k in range(4)]
     x_end = x_core + 4 * col_w
-    x_hi = x_end + 1500                    # VDD spine to the right
+    x_hi = x_end + 2000                    # VDD spine to the right
     GLOBAL_X0, GLOBAL_X1 = 1400, x_end
     centred = lambda width, x0, span: snap(x0 + (span - width) // 2)
     col_of = lambda x: next(k for k in range(4) if cols[k] <= x < cols[k] + col_w)
     mid = [c + col_w // 2 for c in cols]
-    # risers of each column, metal4: the node spines of its two banks (n on
-    # the left, p on the right), the inputs from the link channel, the tail
-    spine = lambda k, n: snap(mid[k] + (1 if n == "p" else -1) * (inner + unit_w // 2))
-    riser = lambda k, role: {"outn": (spine(k, "n") - RISER // 2, spine(k, "n") + RISER // 2),
-                             "outp": (spine(k, "p") - RISER // 2, spine(k, "p") + RISER // 2),
-                             "inp": (mid[k] - INPUT - RISER // 2, mid[k] - INPUT + RISER // 2),
-                             "inn": (mid[k] + INPUT - RISER // 2, mid[k] + INPUT + RISER // 2),
+    mirrored = [k % 2 == 1 for k in range(4)]
+    nets = [stage_nets(k + 1, mirrored[k]) for k in range(4)]
+    # risers of each column, metal4: the node spines over its two banks'
+    # units (at the column's edges), the inputs from the link channel beside
+    # the pair row (inn beside the outn spine: one stage apart), the tail
+    spine_x = lambda k, side: snap(cols[k] + MIM_GAP // 2 + unit_w // 2) if side == "outn" \
+        else snap(cols[k] + col_w - MIM_GAP // 2 - unit_w // 2)
+    riser = lambda k, role: {"outn": (spine_x(k, "outn") - RISER // 2, spine_x(k, "outn") + RISER // 2),
+                             "outp": (spine_x(k, "outp") - RISER // 2, spine_x(k, "outp") + RISER // 2),
+                             "inn": (mid[k] - inputs - RISER // 2, mid[k] - inputs + RISER // 2),
+                             "inp": (mid[k] + inputs - RISER // 2, mid[k] + inputs + RISER // 2),
                              "tail": (mid[k] - TAILR // 2, mid[k] + TAILR // 2)}[role]
-    stage = lambda k: dict(outn=f"o{k + 1}n", outp=f"o{k + 1}p", inp=INPUTS[k + 1][0],
-                           inn=INPUTS[k + 1][1], tail=f"t{k + 1}")
 
-    # ---- tails, tail capacitors, pairs, loads ----
-    tail_band = Band(0, "n", TAIL["w"] / TAIL["nf"], TAIL["l"], tail, [(centred(tail_w, x_core, 4 * col_w), {})],
-                     up={"t1", "t2", "t3", "t4"}, prefer="top", rails=("VSS", None))
+    # ---- tails, and the cascodes over them ----
+    tail_x = centred(tail_w, x_core, 4 * col_w)
+    tail_band = Band(0, "n", TAIL["w"] / TAIL["nf"], TAIL["l"], tail, [(tail_x, {})],
+                     up={"tc1", "tc2", "tc3", "tc4"}, prefer="bot", rails=("VSS", None),
+                     joined=("tc1", "tc2", "tc3", "tc4"))
     tail_band.draw(0, x_hi)
-    cap_y0 = tail_band.y_end + MIM_KEEP + 300
+    # one tc track a stage between the rows; each tail unit's drain strip
+    # and the source strips of the cascode unit over it bridge on metal1 at
+    # their stage's track
+    tc = {f"tc{k}": tail_band.y1 + BRIDGE + TRACK // 2 + (k - 1) * (TRACK + SPACE) for k in range(1, 5)}
+    casc_band = Band(0, "n", CASC["w"] / CASC["nf"], CASC["l"], casc, [(tail_x + casc_shift, {})],
+                     up={"t1", "t2", "t3", "t4", "VSS"}, prefer="top", rails=(None, "VSS"),
+                     order=("vcas",), joined=("tc1", "tc2", "tc3", "tc4"), y0=tc["tc4"] + TRACK // 2 + BRIDGE)
+    casc_band.draw(0, x_hi)
+    for net, yc in tc.items():
+        box("m2", tail_x, yc - TRACK // 2, tail_x + tail_w, yc + TRACK // 2)
+        up_ = sorted(x for x, _, n in casc_band.joined if n == net)
+        for xt in sorted(x for x, _, n in tail_band.joined if n == net):
+            xs = [x for x in up_ if abs(x - xt) < 280 + nm(CASC["l"]) + 100]
+            if len(xs) != 2:
+                raise ValueError(f"the cascode unit over the tail unit of {net} at {xt} is not where it should be")
+            box("m1", xt - 115, tail_band.y1, xt + 115, yc + TRACK // 2)
+            for x in xs:
+                box("m1", x - 115, yc - TRACK // 2, x + 115, casc_band.y0)
+            box("m1", min(xs) - 160, yc - TRACK // 2, max(xs) + 160, yc + TRACK // 2)
+            for x in [xt] + xs:
+                box("via1", x - 75, yc - 75, x + 75, yc + 75)
+
+    # ---- tail capacitors, then the pairs in their p-wells ----
+    cap_y0 = casc_band.y_end + MIM_KEEP + 300
     cap_y1 = cap_y0 + ct_l
-    pw, lw = row_width(pair, PAIR["l"]), row_width(load, LOAD["l"])
-    pair_band = Band(cap_y1 + MIM_KEEP + 300, "n", PAIR["w"] / PAIR["nf"], PAIR["l"], pair,
-                     [(centred(pw, cols[k], col_w), stage(k)) for k in range(4)],
-                     up={"outn", "outp"}, prefer="bot", rails=("VSS", None), order=("inp", "inn", "tail"))
-    pair_band.draw(0, x_hi, lambda x, role: [riser(col_of(x), role)])
-    load_band = Band(pair_band.y_end + SPACE, "p", LOAD["w"] / LOAD["nf"], LOAD["l"], load,
-                     [(centred(lw, cols[k], col_w), stage(k)) for k in range(4)],
-                     up={"VDD"}, prefer="top", rails=(None, "VDD"), well=True)
+    isl = Band(cap_y1 + MIM_KEEP + 300, "n", PAIR["w"] / PAIR["nf"], PAIR["l"], pair,
+               [(centred(pw, cols[k], col_w), nets[k]) for k in range(4)],
+               up={"outn", "outp"}, prefer="bot", rails=("tail", None), local_rails=("tail",),
+               order=("outn", "outp", "inn", "inp"), space=NODE_SPACE)
+    isl.draw(0, x_hi, lambda x, role: [riser(col_of(x), role)] if role != "tail" else [])
+
+    # ---- link channel: one metal3 track per ring node ----
+    y = isl.y_end + 600
+    link = {}
+    for n in LINK_ORDER:
+        link[n] = y + LINK // 2
+        y += LINK + LINK_GAP
+    y_link_end = y - LINK_GAP
+
+    # ---- loads ----
+    load_band = Band(y_link_end + 600, "p", LOAD["w"] / LOAD["nf"], LOAD["l"], load,
+                     [(centred(lw, cols[k], col_w), nets[k]) for k in range(4)],
+                     up={"VDD"}, prefer="top", rails=(None, "VDD"), space=NODE_SPACE)
     load_band.draw(0, x_hi, lambda x, role: [riser(col_of(x), role)])
 
-    # ---- link channel: one metal3 track per ring node, p and n apart ----
-    nodes = [f"o{k}p" for k in range(1, 5)] + [f"o{k}n" for k in range(1, 5)]
-    y = load_band.y_end + 600
-    link = {}
-    for n in nodes:
-        link[n] = y + LINK // 2
-        y += LINK + 800
+    # ---- deep n-well under the pairs: each pair's p-well a hole in one
+    # n-well that closes the deep n-well and runs on up into the loads' ----
+    holes = []
+    for x0, x1 in isl.spans:
+        y_tap = isl.where("tail") - 205
+        holes.append(gdstk.rectangle(((x0 - NDIFF_WELL) / 1e3, (y_tap - NDIFF_WELL) / 1e3),
+                                     ((x1 + NDIFF_WELL) / 1e3, (isl.y1 + NDIFF_WELL) / 1e3)))
+    h_y0 = min(h.bounding_box()[0][1] for h in holes) * 1e3
+    h_y1 = max(h.bounding_box()[1][1] for h in holes) * 1e3
+    dnw = (0, snap(h_y0 - DNW_IN), x_hi, snap(h_y1 + DNW_IN))
+    box("dnwell", *dnw)
+    well = gdstk.rectangle(((dnw[0] - DNW_OUT) / 1e3, (dnw[1] - DNW_OUT) / 1e3),
+                           ((dnw[2] + DNW_OUT) / 1e3, (load_band.where("VDD") + 400) / 1e3))
+    for p in gdstk.boolean(well, holes, "not", layer=LAYER["nwell"][0], datatype=LAYER["nwell"][1]):
+        CELL.add(p)
 
     # ---- band switches and their bias pfets, one row each per bank ----
-    banks = []
+    banks = []  # (x, node, outer on the right)
     for k in range(4):
-        banks += [(mid[k] - bank_w, f"o{k + 1}n", False), (mid[k], f"o{k + 1}p", True)]
+        banks += [(cols[k], nets[k]["outn"], False), (cols[k] + col_w - bank_w, nets[k]["outp"], True)]
     bank_nets = lambda node: {f"s{i}": f"s{i}_{node}" for i in range(3)}
-    under = lambda width, b, m: snap(b + (inner if m else bank_w - inner - width))  # under the units
-    sw_band = Band(y, "n", SWITCH[0]["w"] / SWITCH[0]["nf"], SWITCH[0]["l"], switch,
-                   [(under(sw_row, b, m), bank_nets(n)) for b, n, m in banks],
+    under = lambda width, b, right: snap(b + bank_w - 400 - width if right else b + 400)
+    sw_band = Band(load_band.y_end + SPACE, "n", SWITCH[0]["w"] / SWITCH[0]["nf"], SWITCH[0]["l"], switch,
+                   [(under(sw_row, b, r), bank_nets(n)) for b, n, r in banks],
                    up={"s0", "s1", "s2"}, prefer="top", rails=("VSS", None))
     bias_band = Band(sw_band.y_end + SPACE, "p", BIAS["w"] / BIAS["nf"], BIAS["l"], bias,
-                     [(under(bias_row, b, m), bank_nets(n)) for b, n, m in banks],
+                     [(under(bias_row, b, r), bank_nets(n)) for b, n, r in banks],
                      up={"VDD"}, prefer="top", rails=(None, "VDD"), well=True)
     bank_y0 = bias_band.y_end + MIM_KEEP + 300
     # the banks first: their risers are what the s tracks must reach
     s_tracks = [[band_.where(f"s{i}") for band_ in (sw_band, bias_band)] for i in range(3)]
     reach = {}
-    for b, node, m in banks:
-        role = "outn" if node.endswith("n") else "outp"
-        r = bank(b, bank_y0, node, m, bank_w, inner, s_tracks, pair_band.where(role) - 250, link)
-        reach[b] = dict(s0=[r["tongue"]], s1=[r["s1"]], s2=[r["s2"]])
-        stack(r["spine"] - RISER // 2, r["spine"] + RISER // 2, [pair_band.where(role), load_band.where(role)])
+    for b, node, r in banks:
+        role = "outp" if r else "outn"
+        out = bank(b, bank_y0, node, r, bank_w, s_tracks, isl.where(role) - 250, link)
+        reach[b] = dict(s0=[out["tongue"]], s1=[out["s1"]], s2=[out["s2"]])
+        for band_ in (isl, load_band):  # one stack each: the link channel lies between
+            stack(out["spine"] - RISER // 2, out["spine"] + RISER // 2, [band_.where(role)])
     bank_of = lambda x: next(b for b, _, _ in banks if b <= x < b + bank_w)
     sw_band.draw(0, x_hi, lambda x, role: reach[bank_of(x)][role])
     bias_band.draw(0, x_hi, lambda x, role: reach[bank_of(x)][role])
 
     # ---- per column: the inputs from the link channel, the tail capacitor ----
-    link_x = {n: [] for n in nodes}
+    link_x = {n: [] for n in LINK_ORDER}
     for k in range(4):
-        link_x[f"o{k + 1}n"].append(spine(k, "n"))
-        link_x[f"o{k + 1}p"].append(spine(k, "p"))
+        for side in ("outn", "outp"):
+            link_x[nets[k][side]].append(spine_x(k, side))
         for role in ("inp", "inn"):
-            net, yc = INPUTS[k + 1][role == "inn"], pair_band.where(role)
+            net, yc = nets[k][role], isl.where(role)
             x0, x1 = riser(k, role)
-            box("m4", x0, yc - 250, x1, link[net] + LINK // 2)
+            box("m4", x0, yc - 250, x1, link[net] + LINK // 2 + 90)
             stack(x0, x1, [yc])
             cuts("via3", x0 + 90, link[net] - 160, x1 - 90, link[net] + 160)
             link_x[net].append((x0 + x1) // 2)
@@ -518,7 +656,7 @@ def build():
         box("capm", c0, cap_y0, c0 + ct_w, cap_y1)
         box("m4", c0, cap_y0, c0 + ct_w, cap_y1)
         cuts("via3", c0 + 140, cap_y0 + 140, c0 + ct_w - 140, cap_y1 - 140)
-        t_lo, t_hi = tail_band.where(f"t{k + 1}"), pair_band.where("tail")
+        t_lo, t_hi = casc_band.where(f"t{k + 1}"), isl.where("tail")
         x0, x1 = riser(k, "tail")
         box("m4", x0, t_lo - 250, x1, t_hi + 250)
         stack(x0, x1, [t_lo])
@@ -527,7 +665,7 @@ def build():
     box("m3", snap(mid[0] - ct_w // 2) - 140, cap_y0 - 140, x_hi, cap_y1 + 140)
 
     # link tracks, each from its node's spine to the riser of the input it feeds
-    for n in nodes:
+    for n in LINK_ORDER:
         xs = link_x[n]
         box("m3", min(xs) - RISER // 2, link[n] - LINK // 2, max(xs) + RISER // 2, link[n] + LINK // 2)
         label(n, "m3", min(xs), link[n])
@@ -537,7 +675,7 @@ def build():
     y_hi = bias_band.where("VDD") + RAIL // 2
     box("m3", 0, y_lo, 1000, y_hi)
     box("m3", x_hi - 1000, y_lo, x_hi, y_hi)
-    for band_, net in ((tail_band, "VSS"), (pair_band, "VSS"), (load_band, "VDD"),
+    for band_, net in ((tail_band, "VSS"), (casc_band, "VSS"), (load_band, "VDD"),
                        (sw_band, "VSS"), (bias_band, "VDD")):
         x0 = 0 if net == "VSS" else x_hi - 1000
         yc = band_.where(net)
@@ -550,6 +688,7 @@ def build():
     label("VDD", "m3", x_hi - 500, y_lo + 500)
     label("vbp", "m4", 1700, vbp[0])
     label("vbn", "m2", GLOBAL_X0 + 300, tail_band.where("vbn"))
+    label("vcas", "m2", GLOBAL_X0 + 300, casc_band.where("vcas"))
     for i in range(3):
         label(f"b{i}", "m2", GLOBAL_X0 + 300, sw_band.where(f"b{i}"))
     return CELL
