@@ -75,7 +75,10 @@ RISER = 600      # metal4 riser width
 TAILR = 1000     # metal4 tail riser width, at the column's middle
 NODE_SPACE = 400  # between the tracks of ring nodes, where p and n run side by side
 LINK = 400       # metal3 link track width
-LINK_GAP = 800   # between link tracks
+LINK_GAP = 600   # between link tracks
+SRISER = 400     # metal3 risers from the s tracks down to a bank's lower groups
+SGAP = 400       # between them (m3.3cd: 0.4 um beside a plate wider than 3 um)
+MID_GAP = 2500   # between the innermost risers of a column's two banks: s0 of o_kp and of o_kn apart
 MIM_KEEP = 1400  # unrelated metal3 to a MIM (capm.11, Magic 1.34 um)
 MIM_GAP = 1600   # capm to capm on different bottom plates (capm.2b)
 MIM_SAME = 840   # capm to capm on one bottom plate (capm.2a)
@@ -450,23 +453,28 @@ def cascodes(tail):
     return [d[:4] + (d[4] - shift,) for d in row], shift
 
 
+def bank_height():
+    """From the lowest group's capm to the top of the highest one's plate."""
+    unit_l = nm(UNIT["l"])
+    return sum(n * unit_l + (n - 1) * MIM_SAME for n in UNITS) + (len(UNITS) - 1) * MIM_GAP + 140
+
+
 def bank(xb, y0, node, outer_right, bank_w, s_tracks, spine_low, link):
     """One node's band bank in [xb, xb + bank_w]: C0, C1 and C2 stacked
-    from y0, each group on its own metal3 bottom plate, the units on the
-    bank's outer side (the column's edge); the s1 and s2 risers on its
-    inner side (s2 innermost) clear of the other groups, s0 a tongue of
-    C0's plate. The node's metal4 spine, over the via3 cuts of every unit,
-    is the units' only metal4 (a full metal4 plate over each capm would add
-    its edges' fringe onto the bottom plate); it runs on down to the
-    pair's outputs."""
+    upward from y0 on the bank's outer side (the column's edge), each group
+    on its own metal3 bottom plate; its switch and bias rows stand above
+    it. The top group (C2) reaches their s tracks by a tongue of its plate;
+    each group below by a riser on the bank's inner side, the lowest group's
+    innermost, so that a riser passes only the groups whose plates reach
+    out to risers nearer the units. The node's metal4 spine, over the via3
+    cuts of every unit, is the units' only metal4 (a full metal4 plate over
+    each capm would add its edges' fringe onto the bottom plate); it runs
+    on down to the pair's outputs."""
     unit_w, unit_l = nm(UNIT["w"]), nm(UNIT["l"])
     # x as if the outer side were the left; flip() mirrors within the bank
     flip = (lambda a, b: (xb + bank_w - b, xb + bank_w - a)) if outer_right else (lambda a, b: (xb + a, xb + b))
     edge = MIM_GAP // 2
     cap = flip(edge, edge + unit_w)
-    s1r = flip(edge + unit_w + MIM_KEEP, edge + unit_w + MIM_KEEP + 500)
-    s2r = flip(edge + unit_w + MIM_KEEP + 1000, edge + unit_w + MIM_KEEP + 1500)
-    tongue = flip(edge + unit_w - 500, edge + unit_w)
     xc = snap((cap[0] + cap[1]) // 2)
     yy, plates = y0, []
     for n in UNITS:
@@ -478,18 +486,20 @@ def bank(xb, y0, node, outer_right, bank_w, s_tracks, spine_low, link):
         plates.append((y_lo - 140, yy - MIM_SAME + 140))
         box("m3", cap[0] - 140, plates[-1][0], cap[1] + 140, plates[-1][1])
         yy += MIM_GAP - MIM_SAME
-    for i, (r0, r1), top in ((0, tongue, plates[0][0]), (1, s1r, plates[1][1]), (2, s2r, plates[2][1])):
-        ys = s_tracks[i]
-        box("m3", r0, min(ys) - 250, r1, top)
-        stack(r0, r1, ys, top="m3")
-    joined = lambda r: (min(r[0], cap[0]), max(r[1], cap[1]))
-    lo, hi = joined(s1r)
-    box("m3", lo, plates[1][0], hi, plates[1][1])
-    lo, hi = joined(s2r)
-    box("m3", lo, plates[2][0], hi, plates[2][1])
+    top = len(UNITS) - 1
+    conn = {top: flip(edge + unit_w - 500, edge + unit_w)}
+    box("m3", conn[top][0], plates[top][1] - 200, conn[top][1], max(s_tracks[top]) + 250)
+    for i in range(top):
+        j = top - 1 - i  # the group just below the top one nearest the units
+        a = edge + unit_w + MIM_KEEP + i * (SRISER + SGAP)
+        conn[j] = flip(a, a + SRISER)
+        box("m3", conn[j][0], plates[j][0], conn[j][1], max(s_tracks[j]) + 250)
+        box("m3", min(conn[j][0], cap[0]), plates[j][0], max(conn[j][1], cap[1]), plates[j][1])
+    for i, (r0, r1) in conn.items():
+        stack(r0, r1, s_tracks[i], top="m3")
     box("m4", xc - RISER // 2, spine_low, xc + RISER // 2, yy - MIM_GAP - 140)
     cuts("via3", xc - RISER // 2 + 90, link[node] - 160, xc + RISER // 2 - 90, link[node] + 160)
-    return dict(spine=xc, tongue=tongue, s1=s1r, s2=s2r)
+    return dict(spine=xc, **{f"s{i}": r for i, r in conn.items()})
 
 
 def stage_nets(s, mirrored):
@@ -518,8 +528,10 @@ def build():
     ct_w, ct_l = nm(CTAIL["w"]), nm(CTAIL["l"])
     sw_row, bias_row = row_width(switch, SWITCH[0]["l"]), row_width(bias, BIAS["l"])
     # a bank, from its outer side: half the gap to the next column's units,
-    # a unit, the keep-out of the other groups' plates, the s1 and s2 risers
-    bank_w = max(MIM_GAP // 2 + unit_w + MIM_KEEP + 1500 + 250, max(sw_row, bias_row) + 800)
+    # a unit, the keep-out of the other groups' plates, the risers of the
+    # groups below the top one, half the gap to the column's other bank
+    risers = (len(UNITS) - 1) * (SRISER + SGAP) - SGAP
+    bank_w = max(MIM_GAP // 2 + unit_w + MIM_KEEP + risers + MID_GAP // 2, max(sw_row, bias_row) + 800)
     tail_w, casc_w = row_width(tail, TAIL["l"]), row_width(casc, CASC["l"])
     pw, lw = row_width(pair, PAIR["l"]), row_width(load, LOAD["l"])
     # input risers just beside the pair row; node spines over the units
@@ -614,26 +626,27 @@ def build():
     for p in gdstk.boolean(well, holes, "not", layer=LAYER["nwell"][0], datatype=LAYER["nwell"][1]):
         CELL.add(p)
 
-    # ---- band switches and their bias pfets, one row each per bank ----
+    # ---- the band banks on the loads, their switches and bias pfets above
+    # them, one row each per bank ----
     banks = []  # (x, node, outer on the right)
     for k in range(4):
         banks += [(cols[k], nets[k]["outn"], False), (cols[k] + col_w - bank_w, nets[k]["outp"], True)]
     bank_nets = lambda node: {f"s{i}": f"s{i}_{node}" for i in range(3)}
-    under = lambda width, b, right: snap(b + bank_w - 400 - width if right else b + 400)
-    sw_band = Band(load_band.y_end + SPACE, "n", SWITCH[0]["w"] / SWITCH[0]["nf"], SWITCH[0]["l"], switch,
-                   [(under(sw_row, b, r), bank_nets(n)) for b, n, r in banks],
+    over = lambda width, b, right: snap(b + bank_w - 400 - width if right else b + 400)
+    bank_y0 = load_band.y_end + 600
+    sw_band = Band(bank_y0 + bank_height() + 400, "n", SWITCH[0]["w"] / SWITCH[0]["nf"], SWITCH[0]["l"],
+                   switch, [(over(sw_row, b, r), bank_nets(n)) for b, n, r in banks],
                    up={"s0", "s1", "s2"}, prefer="top", rails=("VSS", None))
     bias_band = Band(sw_band.y_end + SPACE, "p", BIAS["w"] / BIAS["nf"], BIAS["l"], bias,
-                     [(under(bias_row, b, r), bank_nets(n)) for b, n, r in banks],
+                     [(over(bias_row, b, r), bank_nets(n)) for b, n, r in banks],
                      up={"VDD"}, prefer="top", rails=(None, "VDD"), well=True)
-    bank_y0 = bias_band.y_end + MIM_KEEP + 300
     # the banks first: their risers are what the s tracks must reach
     s_tracks = [[band_.where(f"s{i}") for band_ in (sw_band, bias_band)] for i in range(3)]
     reach = {}
     for b, node, r in banks:
         role = "outp" if r else "outn"
         out = bank(b, bank_y0, node, r, bank_w, s_tracks, isl.where(role) - 250, link)
-        reach[b] = dict(s0=[out["tongue"]], s1=[out["s1"]], s2=[out["s2"]])
+        reach[b] = {f"s{i}": [out[f"s{i}"]] for i in range(3)}
         for band_ in (isl, load_band):  # one stack each: the link channel lies between
             stack(out["spine"] - RISER // 2, out["spine"] + RISER // 2, [band_.where(role)])
     bank_of = lambda x: next(b for b, _, _ in banks if b <= x < b + bank_w)
