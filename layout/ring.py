@@ -146,10 +146,12 @@ def plan(devices):
     return segs
 
 
-def geometry(devices, l):
+def geometry(devices, l, pitch=None):
     """Strip centres, fingers (left edge, gate, left and right strip) and
     diffusion spans from x = 0: contact 0.17 um, 0.055 um to the gate,
-    0.06 um to the diffusion's end, 0.27 um between diffusions."""
+    0.06 um to the diffusion's end, 0.27 um between diffusions. pitch: a
+    least strip-to-strip step, the gate centred in it."""
+    step = max(280 + l, pitch or 0)
     strips, fingers, diffs, x = [], [], [], 0
     for seg in plan(devices):
         if seg["at"] is not None:
@@ -159,8 +161,8 @@ def geometry(devices, l):
         c = x + 145
         strips.append(dict(x=c, net=seg["strips"][0], end=True))
         for g, net in zip(seg["gates"], seg["strips"][1:]):
-            fingers.append(dict(x=c + 140, gate=g, lo=len(strips) - 1, hi=len(strips)))
-            c += 280 + l
+            fingers.append(dict(x=c + snap((step - l) // 2), gate=g, lo=len(strips) - 1, hi=len(strips)))
+            c += step
             strips.append(dict(x=c, net=net, end=False))
         strips[-1]["end"] = True
         diffs.append((x, c + 145))
@@ -208,12 +210,12 @@ def gate_runs(strips, fingers, l, up, prefer):
     return runs
 
 
-def mos(x, y, kind, w, l, devices, up, prefer="top"):
+def mos(x, y, kind, w, l, devices, up, prefer="top", pitch=None):
     """One row of fingers, its diffusion's lower left at (x, y). up: the nets
     whose metal1 leaves upward (the rest leave downward). Returns the stubs
     (x, net, y) that the channels above and below connect."""
     l = nm(l)
-    strips, fingers, diffs, width = geometry(devices, l)
+    strips, fingers, diffs, width = geometry(devices, l, pitch)
     runs = gate_runs(strips, fingers, l, up, prefer)
     y1 = y + w
     for d0, d1 in diffs:
@@ -251,8 +253,8 @@ def mos(x, y, kind, w, l, devices, up, prefer="top"):
     return stubs
 
 
-def row_width(devices, l):
-    return geometry(devices, nm(l))[3]
+def row_width(devices, l, pitch=None):
+    return geometry(devices, nm(l), pitch)[3]
 
 
 # ---- Taps, tracks and vias -------------------------------------------------
@@ -319,17 +321,18 @@ class Band:
     what its instance reaches; a rail in local_rails is drawn under each
     instance alone, on the instance's net. Roles in joined get no track:
     their stubs are kept in self.joined for the caller to connect. order:
-    roles nearest the row first; space: between its tracks. y0: the row's
-    height, where the band has no channel below it."""
+    roles nearest the row first; space: between its tracks; pitch: the
+    rows' least strip step. y0: the row's height, where the band has no
+    channel below it."""
 
     def __init__(self, y, kind, w, l, devices, instances, up, prefer, rails=(None, None), order=(),
-                 well=False, local_rails=(), joined=(), y0=None, space=SPACE):
-        self.kind, self.w, self.l, self.devices = kind, nm(w), l, devices
+                 well=False, local_rails=(), joined=(), y0=None, space=SPACE, pitch=None):
+        self.kind, self.w, self.l, self.devices, self.pitch = kind, nm(w), l, devices, pitch
         self.instances, self.up, self.prefer, self.rails, self.well = instances, up, prefer, rails, well
         self.local_rails, self.joined_roles, self.joined = set(local_rails), set(joined), []
         # plan once on the template's nets, to learn which roles leave where
         TARGET[0] = gdstk.Cell("plan")  # only planning: nothing of it is kept
-        stubs = mos(0, 0, kind, self.w, l, devices, up, prefer)
+        stubs = mos(0, 0, kind, self.w, l, devices, up, prefer, pitch)
         TARGET[0] = CELL
         rank = lambda n: (list(order).index(n) if n in order else len(order), [s[1] for s in stubs].index(n))
         side = lambda top: sorted({n for _, n, sy in stubs if (sy > 0) == top} - set(rails) - self.joined_roles,
@@ -352,7 +355,7 @@ class Band:
             self.top[rails[1]] = y + SPACE + RAIL // 2
             y += SPACE + RAIL
         self.y_end = y
-        self.spans = [(x, x + row_width(devices, l)) for x, _ in instances]
+        self.spans = [(x, x + row_width(devices, l, pitch)) for x, _ in instances]
 
     def has(self, role):
         return role in self.bot or role in self.top
@@ -376,7 +379,8 @@ class Band:
         for (x, nets), (x0, x1) in zip(self.instances, self.spans):
             rename = lambda n: nets.get(n, n)
             devs = [(rename(d), rename(g), rename(s)) + tuple(rest) for d, g, s, *rest in self.devices]
-            stubs = mos(x, self.y0, self.kind, self.w, self.l, devs, {rename(n) for n in self.up}, self.prefer)
+            stubs = mos(x, self.y0, self.kind, self.w, self.l, devs, {rename(n) for n in self.up}, self.prefer,
+                        self.pitch)
             # a rail's net takes the stubs of every role renamed onto it
             role_of = {}
             for n in sorted(list(self.bot) + list(self.top) + sorted(self.joined_roles),
@@ -428,6 +432,13 @@ def templates():
     return pair, load, tail, switch, bias
 
 
+def tail_pitch():
+    """The tail row's strip step: its own, or half a cascode unit and the
+    gap to the next, so that each cascode unit fits over its tail unit."""
+    unit_w = 290 + 2 * (280 + nm(CASC["l"]))
+    return snap((unit_w + 270 + 1) // 2 + GRID - 1)
+
+
 def cascodes(tail):
     """The cascode row: one unit of two fingers (tc, t, tc) centred over the
     drain strip of each tail unit, on the same stage, each its own
@@ -436,9 +447,7 @@ def cascodes(tail):
     unit_w = 290 + 2 * (280 + l_c)
     if CASC["nf"] != TAIL["nf"]:
         raise ValueError("CASC and TAIL: one cascode unit stands over each tail unit: give them one finger count")
-    if unit_w + 270 > 2 * (280 + l_t):
-        raise ValueError("a cascode unit is wider than the tail unit it stands over")
-    strips = geometry(tail, l_t)[0]
+    strips = geometry(tail, l_t, tail_pitch())[0]
     drains = [(s["x"], s["net"]) for s in strips if s["net"].startswith("tc")]
     row = []
     for xc, net in drains:
@@ -497,7 +506,7 @@ def bank(xb, y0, node, outer_right, bank_w, s_tracks, spine_low, link):
         box("m3", min(conn[j][0], cap[0]), plates[j][0], max(conn[j][1], cap[1]), plates[j][1])
     for i, (r0, r1) in conn.items():
         stack(r0, r1, s_tracks[i], top="m3")
-    box("m4", xc - RISER // 2, spine_low, xc + RISER // 2, yy - MIM_GAP - 140)
+    box("m4", xc - RISER // 2, spine_low, xc + RISER // 2, yy - MIM_GAP)
     cuts("via3", xc - RISER // 2 + 90, link[node] - 160, xc + RISER // 2 - 90, link[node] + 160)
     return dict(spine=xc, **{f"s{i}": r for i, r in conn.items()})
 
@@ -532,7 +541,7 @@ def build():
     # groups below the top one, half the gap to the column's other bank
     risers = (len(UNITS) - 1) * (SRISER + SGAP) - SGAP
     bank_w = max(MIM_GAP // 2 + unit_w + MIM_KEEP + risers + MID_GAP // 2, max(sw_row, bias_row) + 800)
-    tail_w, casc_w = row_width(tail, TAIL["l"]), row_width(casc, CASC["l"])
+    tail_w, casc_w = row_width(tail, TAIL["l"], tail_pitch()), row_width(casc, CASC["l"])
     pw, lw = row_width(pair, PAIR["l"]), row_width(load, LOAD["l"])
     # input risers just beside the pair row; node spines over the units
     inputs = pw // 2 + 500 + RISER // 2
@@ -563,7 +572,7 @@ def build():
     tail_x = centred(tail_w, x_core, 4 * col_w)
     tail_band = Band(0, "n", TAIL["w"] / TAIL["nf"], TAIL["l"], tail, [(tail_x, {})],
                      up={"tc1", "tc2", "tc3", "tc4"}, prefer="bot", rails=("VSS", None),
-                     joined=("tc1", "tc2", "tc3", "tc4"))
+                     joined=("tc1", "tc2", "tc3", "tc4"), pitch=tail_pitch())
     tail_band.draw(0, x_hi)
     # one tc track a stage between the rows; each tail unit's drain strip
     # and the source strips of the cascode unit over it bridge on metal1 at
