@@ -17,7 +17,7 @@ SHOWN = [((64, 20), 0xc8e6c8), ((65, 20), 0x4caf50), ((65, 44), 0x8bc34a),
          ((89, 44), 0x6d4c41)]
 
 
-def main(gds, png, width=1600):
+def main(gds, png, width=1000):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.clear_layers()
@@ -31,9 +31,10 @@ def main(gds, png, width=1600):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box.enlarged(box.width() / 100, box.height() / 100))
     view.save_image(png, width, height)
 
 

@@ -50,9 +50,9 @@ the fastest, 7 the slowest.
 From the CI run of 2026-12-25: `.ci/run` (that is, `make test`) on a
 fresh clone of commit 083df7b, signoff 1.6c, 33.0 minutes on this 8-core
 machine. This is signoff's `build/signoff/gatvo/spec/table.md` of that run,
-unedited. Every row is judged on the schematic (no layout yet); the
-verdict was SIGNOFF OPEN: each row not met, and each part not built, stands
-in `signoff/pending` with its figure and reason.
+unedited. Every row is judged on the schematic (that commit had no drawn
+ring); the verdict was SIGNOFF OPEN: each row not met, and each part not
+built, stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -114,10 +114,14 @@ configuration in `signoff/`: `signoff/gatvo.toml`, which includes an
 unchanged copy of the locked limits, `signoff/gatvo.limits.toml`, and
 simulates the ring's extracted layout with the other blocks as schematic;
 and `signoff/ring.toml`, the drawn ring's DRC (Magic and KLayout), LVS
-(netgen), one row on the ring alone and its planted layout fault. The last
-line of its output is the verdict: only **SIGNOFF PASS** is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
-each row with its figure and reason; the project is at SIGNOFF OPEN.
+(netgen), one row on the ring alone and its planted layout fault. The
+drawn ring follows the cascoded cell and passes `signoff/ring.toml`; its
+nodes carry 22 to 28 fF of wiring each, and with it the macro finds no
+400 MHz setting at tt yet (doc/layout-notes.md; `signoff/pending`, key
+ring-wire-load). The last line of the output is the verdict: only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, each row with its figure and reason;
+the project is at SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -133,6 +137,7 @@ each row with its figure and reason; the project is at SIGNOFF OPEN.
 | `docs/` | design notes, the review table, attempt records |
 | `tables/` | a small generated table (its first line names its generator) |
 | `layout/` | `ring.py`, the ring's gdstk layout; `ring_png.py`, its picture (doc/layout-notes.md) |
+| `tools/` | `bench_costs.py`, the benches' core-minutes in a CI run; `node_wiring.py`, each ring node's wiring in the extracted ring |
 
 ## Bench costs
 
