@@ -250,8 +250,9 @@ With the ring's `layout` key in `signoff/gatvo.toml`, every bench of the
 macro simulates the extracted ring (Magic's flat netlist, capacitance only)
 with the other blocks as schematic. `signoff sim signoff/gatvo.toml osc
 --corner tt --out build/sim/osc_ext` took 182 s (3 min 2 s) on the layout
-of commit 1543d99, 2026-12-25, and printed trim_ok = 0 and no other figure:
-the trim found no 400 MHz setting. Its band ends (12 periods at V_CTRL 0.7
+of commit fc67a34 (its spines ended 0.14 um short of their top units),
+2026-12-25, and printed trim_ok = 0 and no other figure: the trim found
+no 400 MHz setting. Its band ends (12 periods at V_CTRL 0.7
 and 1.2 V): band 0 219.6 and 397.7 MHz, band 1 197.7 (its 0.7 V window did
 not fit) and 367.3, band 2 178.6 (did not fit) and 328.0, band 4 158.7 (did
 not fit) and slower than its 1.2 V window; T1 needs at least 420 MHz at
