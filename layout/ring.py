@@ -43,7 +43,7 @@ UNITS = (1, 2, 4)                    # units of XC0, XC1, XC2 (their m)
 SWITCH = (dict(w=2, l=0.15, nf=1),   # XS0, XS1, XS2
           dict(w=4, l=0.15, nf=2),
           dict(w=8, l=0.15, nf=4))
-BIAS = dict(w=0.42, l=1, nf=1)       # XPB0, XPB1, XPB2
+BIAS = dict(w=0.42, l=0.15, nf=1)    # XPB0, XPB1, XPB2
 DUMMIES = 1                          # dummy fingers at each end of a row
 
 # The link from each stage's outputs to the next stage's inputs (inp, inn),
