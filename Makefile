@@ -3,7 +3,7 @@
 #   make test     everything CI runs: sizing tables, pytest, signoff run on
 #                 each configuration in signoff/, then the pending list
 #   make tables   gm/ID and delay tables from the kit (build/tables/)
-#   make review   the design-review runs that stand outside CI (docs/review.md)
+#   make review   the design-review runs that stand outside CI (doc/design_review.rst)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -33,7 +33,7 @@ lock:
 	signoff lock
 
 # Design-review runs outside CI (the design review's DR2 to DR10); each
-# writes its log to build/review/ and docs/review.md records what they
+# writes its log to build/review/ and doc/design_review.rst records what they
 # gave. The copies get one patch each from tests/cases/review/ (deliberate
 # test bugs, never part of the product).
 REVIEW := build/review

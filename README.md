@@ -89,7 +89,7 @@ current, power-down current, replica-loop phase margin and start-up
 met are T1's monotonic rise at ss_cold, supply sensitivity (T2), period
 jitter (T3), wake at ss_cold (T4), and duty (T5) at ss_cold, where the
 ring fails to start at the setting in 8 of 10 mismatch samples
-(docs/design-notes.md). The model, logic and flow rows are not built yet.
+(doc/design-notes.md). The model, logic and flow rows are not built yet.
 
 ## Set-up and the two commands
 
@@ -122,11 +122,11 @@ each row with its figure and reason; the project is at SIGNOFF OPEN.
 | `ip/` | the macro, one block a file |
 | `benches/` | plain ngspice decks, one a bench; `benches/lib/` the fixture (sources, loads, noise), the 400 MHz trim search and one frequency run, included by the decks |
 | `benches/blocks/` | block-level bench of the converter |
-| `benches/scratch/` | diagnostic decks used in design (ideal elements for diagnosis only), named in docs |
+| `benches/scratch/` | `sweep0.sp`, a diagnostic deck with ideal sources that a design note names (no bench, no row) |
 | `gatvo/` | `measure.py` (edges, jitter, duty, Sv), `gmid.py` (sizing tables) |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` planted faults; `tests/cases/review/` patches for the design-review runs |
 | `signoff/` | configuration, the locked limits' copy, the pending list |
-| `docs/` | design notes, the review table, attempt records |
+| `doc/` | design notes, the review table (`design_review.rst`), attempt records |
 | `tables/` | a small generated table (its first line names its generator) |
 
 ## Bench costs
@@ -158,4 +158,4 @@ faults 55 s. It is over its aim, and `signoff/pending` says why (key
 `ci-time`): every bench first runs its own 400 MHz trim (two to five runs),
 and startup, which signoff starts last, runs alone for its last 8 minutes.
 The first whole run took 44.5 minutes (284 core-minutes) before the trim
-ran only the bands that its rule needs (docs/design-notes.md).
+ran only the bands that its rule needs (doc/design-notes.md).

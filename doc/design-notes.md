@@ -3,16 +3,19 @@
 Each design failure met while building Gatvo: what was seen, its cause, and
 the fix. Figures name the run that gave them; all runs are of 2026-12-25.
 A run named as a bench is `signoff sim signoff/gatvo.toml BENCH --corner C`
-on the design of its day. Scratch runs were plain `ngspice -b` on decks in
-`benches/scratch/` or on decks not kept; where the record does not name
-the deck, the note says so.
+on the design of its day. Scratch runs were plain `ngspice -b` on
+diagnostic decks; of those only `benches/scratch/sweep0.sp` is kept (its
+note says what it is), and a note whose deck is not kept says so.
 
 ## Ring: band bank too fine for the corner spread
 - Seen: with a 32 fF band unit, band 7 ran at 0.21 of band 0 at tt, far
   slower than needed; with 12.5 fF units the ff_hot band 7 still ran at
   0.38 of band 0, leaving ff_hot only 1.18 of margin at 0.7 V (scratch
   sweep of the core, bands 0..7 at V_CTRL 0.7 and 1.2 V, all corners:
-  `benches/scratch/sweep0.sp` as it then stood).
+  `benches/scratch/sweep0.sp` as it then stood). That deck is kept as a
+  diagnostic, not a bench: v2i, replica, ring and enable without the
+  converter, fed from ideal sources with an ideal current kick to start
+  the ring and no bench fixture, so no row reads it.
 - Cause: the fixed node capacitance is only about 45 to 60 fF (the cell is
   small and fast), and the MIM is at its low corner at ff_hot.
 - Fix: a 2.85 x 2.85 um unit (about 16 fF): ss_cold uses band 0 (margin
@@ -108,7 +111,7 @@ the deck, the note says so.
   the low level at vbp, so the pair's sources, one Vgs (with body effect)
   below, sit low; the replica's tail sits near 1.0 V and cannot copy them.
 - Open: this is what T2 and T3 miss by (signoff/pending); see
-  docs/attempts/supply_sensitivity.md.
+  doc/attempts/supply_sensitivity.md.
 
 ## Tune: the staircase read the start's settling as a fall
 - Seen: rise_min -0.59 and -0.43 MHz between 0.45 and 0.5 V (tune, tt),

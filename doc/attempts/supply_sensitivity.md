@@ -9,8 +9,8 @@ unless stated.
   five supplies, at the 400 MHz setting, band 2, V_CTRL 0.798 V).
 
 ## Attempt 1: channel-length modulation of the bias currents
-- Seen first: at the operating point (scratch deck of the macro with
-  device currents, `--schematic`, tt), the load current into the diode
+- Seen first: at the operating point (a scratch deck of the macro with
+  device currents, `--schematic`, tt; the deck is not kept), the load current into the diode
   replica rose 9% from 1.62 to 1.98 V (its sink mirror and the offset
   reference's mirror have their drains on vbp, which follows VDD), and the
   ring's tail 16.6% against the replica's tail 9.2%.
@@ -23,7 +23,8 @@ unless stated.
   0.844 V). No gain on the row.
 
 ## Attempt 2: find the mechanism
-- Runs (scratch decks in benches/scratch/, tt, 2026-12-25): the ring alone
+- Runs (scratch decks with ideal sources, tt, 2026-12-25; the decks are
+  not kept): the ring alone
   with vbp held at VDD - 0.82 V by an ideal source and vbn fixed: f from
   266.7 to 307.2 MHz (+15%); the same with the replica loop setting vbn:
   +14% (vbn moved 0.5 mV); the same ring with every tail an ideal 83 uA
