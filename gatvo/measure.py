@@ -21,6 +21,18 @@ Oscillator Based on the SCFL Delay Cell", Section III; N. Gargouri et al.,
                 first and the last rising edge of clk
     Sv          (fmax - fmin) / fc
 
+Per mismatch sample, from the run at the 400 MHz setting (``sample``):
+
+    swing       peak-to-peak of d over each whole period of d in the window;
+                the settled swing is the mean of the run's last SETTLED_PERIODS
+    swing ratio least swing in the window / settled swing; the ring has
+                started when it is at least STARTED_RATIO (the plan opens a
+                window once the amplitude is at 90% of its settled value)
+    regulation  mean of v(rep) - v(vbp) over the same whole periods of d
+    ring duty   time with d > 0 / time, over whole periods of d
+    converter   duty of clk less the ring's own duty: the duty error that the
+                converter's crossing offset adds, in points of the period
+
 Hysteresis: the band is +-HALF_BAND of the trace's peak-to-peak swing around
 the threshold (25% of the swing wide), and never narrower than +-BAND_FLOOR_V.
 A rising crossing counts only if, since the previous counted one, the trace has
@@ -32,6 +44,10 @@ Command line, figures printed one a line as ``name = value``:
 
     python3 -m gatvo.measure jitter FILE [--from T0] [--to T1] [--scale-ps]
     python3 -m gatvo.measure duty FILE --vdd 1.8 [--col N] [--from T0] [--to T1]
+    python3 -m gatvo.measure sample FILE --vdd 1.8 [--from T0] [--to T1]
+
+``sample`` reads five vectors in this order: v(clk), v(outp), v(outn),
+v(rep), v(vbp) (the replica's output and the load bias).
 """
 
 import argparse
@@ -45,6 +61,8 @@ import numpy as np
 HALF_BAND = 0.125  # half-width of the hysteresis band, fraction of peak-to-peak swing
 BAND_FLOOR_V = 1e-3  # least half-width: residue and device-noise stand-ins stay inside
 MIN_PERIODS = 10  # fewer periods give no sigma worth printing
+SETTLED_PERIODS = 4  # the settled swing: mean of the run's last whole periods
+STARTED_RATIO = 0.9  # least swing in the window over the settled swing, for a start
 
 
 class MeasureError(ValueError):
@@ -139,17 +157,54 @@ def jitter(t, d):
     return Jitter(edges, P, T, j.std(ddof=1), dj.std(ddof=1))
 
 
+def high_fraction(t, x, what):
+    """Fraction of time with x > 0, over the whole periods between its first and last rising edge."""
+    up, down = crossings(t, x), crossings(t, -x)
+    _enough(np.diff(up), what)
+    k = np.searchsorted(down, up[:-1])  # first falling edge after each rising edge
+    if k[-1] >= down.size or np.any(down[k] >= up[1:]):
+        raise MeasureError(f"a period of {what} has no falling edge")
+    return np.sum(down[k] - up[:-1]) / (up[-1] - up[0])
+
+
 def duty(t, v, vdd):
     """Fraction of time that the CMOS clock v(t) spends above vdd/2."""
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"vdd must be a positive voltage, not {vdd}")
-    x = v - vdd / 2
-    up, down = crossings(t, x), crossings(t, -x)
-    _enough(np.diff(up), "the clock")
-    k = np.searchsorted(down, up[:-1])  # first falling edge after each rising edge
-    if k[-1] >= down.size or np.any(down[k] >= up[1:]):
-        raise MeasureError("a clock period has no falling edge through vdd/2")
-    return np.sum(down[k] - up[:-1]) / (up[-1] - up[0])
+    return high_fraction(t, v - vdd / 2, "the clock")
+
+
+def time_mean(t, x, t0, t1):
+    """Mean of x(t) from t0 to t1: trapezoids, x interpolated at both ends."""
+    inner = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inner], [t1]))
+    xx = np.interp(tt, t, x)
+    return float(np.sum((xx[1:] + xx[:-1]) * np.diff(tt)) / (2 * (t1 - t0)))
+
+
+@dataclass
+class Sample:
+    swing_ratio: float  # least whole-period swing in the window / settled swing
+    settled_swing: float  # V, peak to peak of d, mean of the last SETTLED_PERIODS
+    started: bool  # swing_ratio >= STARTED_RATIO
+    reg_err: float  # V, mean of v(rep) - v(vbp) over whole periods of d
+    ring_duty: float  # fraction of time with d > 0
+    clk_duty: float  # fraction of time with clk > vdd/2
+    conv_duty_err: float  # clk_duty - ring_duty
+
+
+def sample(t, clk, d, rep, vbp, vdd):
+    """Start, replica regulation and converter duty error of one run at the setting."""
+    edges = crossings(t, d)
+    _enough(np.diff(edges), "the differential output")
+    idx = np.searchsorted(t, edges)
+    pp = np.array([d[a:b + 1].max() - d[a:b + 1].min() for a, b in zip(idx[:-1], idx[1:])])
+    settled = float(pp[-SETTLED_PERIODS:].mean())
+    ratio = float(pp.min() / settled)
+    reg = time_mean(t, rep - vbp, edges[0], edges[-1])
+    ring = high_fraction(t, d, "the differential output")
+    c = duty(t, clk, vdd)
+    return Sample(ratio, settled, ratio >= STARTED_RATIO, reg, ring, c, c - ring)
 
 
 def supply_sensitivity(freqs, fc):
@@ -180,6 +235,16 @@ def _run(args):
                 f"apj_sigma_ps = {r.apj_sigma * 1e12:.3f}",
                 f"period_ns = {r.T * 1e9:.6f}",
                 f"periods = {r.periods.size}"]
+    if args.cmd == "sample":
+        t, (clk, outp, outn, rep, vbp, *_) = _load(args, 5)
+        r = sample(t, clk, outp - outn, rep, vbp, args.vdd)
+        return [f"duty_pct = {100 * r.clk_duty:.2f}",
+                f"started = {int(r.started)}",
+                f"swing_ratio = {r.swing_ratio:.4f}",
+                f"settled_swing_v = {r.settled_swing:.4f}",
+                f"reg_err_mv = {1e3 * r.reg_err:.3f}",
+                f"ring_duty_pct = {100 * r.ring_duty:.3f}",
+                f"conv_duty_err_pct = {100 * r.conv_duty_err:.3f}"]
     if args.col < 1:
         raise MeasureError(f"--col counts vectors from 1, got {args.col}")
     t, vectors = _load(args, args.col)
@@ -198,6 +263,9 @@ def main(argv=None):
     d = sub.add_parser("duty", parents=[common], help="duty cycle of a CMOS clock at vdd/2")
     d.add_argument("--vdd", type=float, required=True, help="supply, V; the threshold is vdd/2")
     d.add_argument("--col", type=int, default=1, help="the clock's vector, counting from 1 in wrdata order")
+    m = sub.add_parser("sample", parents=[common],
+                       help="start, replica regulation and converter duty error: v(clk) v(outp) v(outn) v(rep) v(vbp)")
+    m.add_argument("--vdd", type=float, required=True, help="supply, V; the clock's threshold is vdd/2")
     args = ap.parse_args(argv)
     try:
         lines = _run(args)

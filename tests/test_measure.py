@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gatvo.measure import MeasureError, crossings, duty, jitter, read_wrdata, supply_sensitivity, window
+from gatvo.measure import (MeasureError, crossings, duty, jitter, read_wrdata, sample, supply_sensitivity,
+                           time_mean, window)
 
 ROOT = Path(__file__).resolve().parents[1]
 T0 = 2.5e-9  # nominal period, s (400 MHz)
@@ -168,6 +169,71 @@ def test_duty_of_known_square(D, start, tmp_path):
     assert duty(t, vectors[1], vdd) == pytest.approx(D, abs=1e-4)
 
 
+def ring_run(c=0.0, grow=0.0, periods=24, dt=T0 / 200, reg=3e-3, ripple=20e-3, D=0.5):
+    """One run at the setting: d = AMP (env(t) sin(wt) + c), env rising by `grow` over the first
+    8 periods to 1; rep - vbp = reg + ripple sin(wt + 1); clk of duty D."""
+    t = np.arange(0, periods * T0, dt)
+    w = 2 * np.pi / T0
+    env = np.minimum(1.0, 1 - grow + grow * t / (8 * T0))
+    d = AMP * (env * np.sin(w * t) + c)
+    vbp = np.full_like(t, 0.7)
+    rep = vbp + reg + ripple * np.sin(w * t + 1)
+    tc, v = clock(D, 0.3, periods=periods, dt=dt)
+    return t, np.interp(t, tc, v), VCM + d / 2, VCM - d / 2, rep, vbp
+
+
+def ring_duty_of(c):
+    return 0.5 + np.arcsin(c) / np.pi  # sin(wt) + c > 0
+
+
+@pytest.mark.parametrize("c, D", [(0.1, 0.46), (-0.1, 0.54)], ids=["ring-high-clk-low", "ring-low-clk-high"])
+def test_sample_known_answers(c, D):
+    t, clk, outp, outn, rep, vbp = ring_run(c=c, D=D)
+    r = sample(t, clk, outp - outn, rep, vbp, 1.8)
+    assert r.ring_duty == pytest.approx(ring_duty_of(c), abs=2e-4)
+    assert r.clk_duty == pytest.approx(D, abs=2e-4)
+    assert r.conv_duty_err == pytest.approx(D - ring_duty_of(c), abs=3e-4)
+    # a swapped order (ring less clk) would have the other sign
+    assert np.sign(r.conv_duty_err) == np.sign(D - ring_duty_of(c)) != 0
+    # the 20 mV ripple at the ring's frequency averages out over whole periods; 3 mV stays
+    assert r.reg_err == pytest.approx(3e-3, abs=2e-5)
+    assert r.settled_swing == pytest.approx(2 * AMP, rel=1e-3)
+    assert r.swing_ratio == pytest.approx(1.0, abs=1e-3) and r.started
+
+
+def test_sample_regulation_sign_and_scale():
+    t, clk, outp, outn, rep, vbp = ring_run(reg=-5e-3)
+    assert sample(t, clk, outp - outn, rep, vbp, 1.8).reg_err == pytest.approx(-5e-3, abs=2e-5)
+    # vbp - rep, the swapped difference, reads +5 mV: the order is held
+    assert sample(t, clk, outp - outn, vbp, rep, 1.8).reg_err == pytest.approx(5e-3, abs=2e-5)
+
+
+def test_time_mean_over_part_periods_is_not_the_answer():
+    """Averaged over a window that is not whole periods, the ripple leaves a bias."""
+    t = np.arange(0, 10 * T0, T0 / 200)
+    x = 3e-3 + 20e-3 * np.sin(2 * np.pi * t / T0 + 1)
+    assert time_mean(t, x, T0, 9 * T0) == pytest.approx(3e-3, abs=1e-6)
+    assert abs(time_mean(t, x, T0, 9.25 * T0) - 3e-3) > 2e-4
+
+
+@pytest.mark.parametrize("grow, started", [(0.05, True), (0.2, False)])
+def test_sample_swing_ratio(grow, started):
+    """The amplitude rises to its settled value over 8 periods from 1 - grow of it."""
+    t, clk, outp, outn, rep, vbp = ring_run(grow=grow)
+    r = sample(t, clk, outp - outn, rep, vbp, 1.8)
+    # least swing: the first whole period, T0 to 2 T0 (the crossing at 0 is not counted), whose
+    # peaks at 1.25 and 1.75 T0 average an envelope of 1 - grow + grow * 1.5/8
+    assert r.swing_ratio == pytest.approx(1 - grow + grow * 1.5 / 8, abs=2e-3)
+    assert r.started is started
+
+
+def test_sample_refuses_a_ring_that_never_ran():
+    t, clk, outp, outn, rep, vbp = ring_run()
+    quiet = 1e-6 * np.random.default_rng(5).standard_normal(t.size)
+    with pytest.raises(MeasureError, match="never leaves its hysteresis band"):
+        sample(t, clk, quiet, rep, vbp, 1.8)
+
+
 @pytest.mark.parametrize(
     "freqs",
     [[412e6, 400e6, 396e6], [396e6, 400e6, 412e6], [400e6, 412e6, 396e6, 405e6]],
@@ -293,7 +359,19 @@ def test_cli_duty(tmp_path):
     assert (p.returncode, p.stdout, p.stderr) == (0, "duty_pct = 40.00\n", "")
 
 
-@pytest.mark.parametrize("case", ["missing", "noise", "one-vector", "col-out-of-range"])
+def test_cli_sample(tmp_path):
+    t, clk, outp, outn, rep, vbp = ring_run(c=0.1, D=0.46)
+    p = cli("sample", write_wrdata(tmp_path / "s.txt", t, clk, outp, outn, rep, vbp), "--vdd", 1.8)
+    assert p.returncode == 0, p.stderr
+    got = dict(ln.split(" = ") for ln in p.stdout.splitlines())
+    assert list(got) == ["duty_pct", "started", "swing_ratio", "settled_swing_v", "reg_err_mv",
+                         "ring_duty_pct", "conv_duty_err_pct"]
+    assert got["duty_pct"] == "46.00" and got["started"] == "1"
+    assert float(got["reg_err_mv"]) == pytest.approx(3.0, abs=0.02)
+    assert float(got["conv_duty_err_pct"]) == pytest.approx(100 * (0.46 - ring_duty_of(0.1)), abs=0.03)
+
+
+@pytest.mark.parametrize("case", ["missing", "noise", "one-vector", "col-out-of-range", "sample-four-vectors"])
 def test_cli_refusals_print_no_figure(case, tmp_path):
     t = np.arange(2000) * T0 / 100
     noise = 1e-6 * np.random.default_rng(7).standard_normal(t.size)
@@ -302,6 +380,8 @@ def test_cli_refusals_print_no_figure(case, tmp_path):
         "noise": ("jitter", write_wrdata(tmp_path / "n.txt", t, VCM + noise, VCM - noise)),
         "one-vector": ("jitter", write_wrdata(tmp_path / "1.txt", t, VCM + noise)),
         "col-out-of-range": ("duty", write_wrdata(tmp_path / "2.txt", t, noise, noise), "--vdd", 1.8, "--col", 3),
+        "sample-four-vectors": ("sample", write_wrdata(tmp_path / "4.txt", t, noise, noise, noise, noise),
+                                "--vdd", 1.8),
     }[case]
     p = cli(*args)
     assert p.returncode != 0
