@@ -7,14 +7,15 @@ jitter: period jitter under supply ripple (T3)
 * apj_sigma_ps (adjacent-period jitter), each a sample deviation over M - 1
 * (Ceperic and Baric, "Voltage Controlled Differential Ring Oscillator
 * Based on the SCFL Delay Cell", section III). The trrandom noise of the
-* fixture adds its random part.
+* fixture adds its random part. Max step 25 ps, which reads the same
+* jitter as 12.5 ps (design notes, bench cost).
 .include lib/fixture.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl
 if trim_ok = 1
   alter @vsup[sin] = [ $&vhi 0.1 25e6 ]
-  tran 12.5p 476n 0 12.5p
+  tran 25p 476n 0 25p
   wrdata jitter.dat v(outp) v(outn)
 end
 .endc

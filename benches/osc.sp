@@ -9,7 +9,9 @@ osc: the main function, the divided clock at the 400 MHz setting
 * both settings, or fdiv_mhz is withheld (follow_ok = 0 is printed): a
 * converter or divider that drops edges at the fastest setting fails the
 * row too. follow_err_pct is the worst of those four, in % (the project's
-* row clock_follows_ring).
+* row clock_follows_ring). Max step 25 ps at the setting and 5 ps at the
+* fastest setting (100 points a period at 2 GHz). Each measure name is
+* preset in its run's own plot.
 .include lib/fixture.inc
 .control
 let trim_full = 0
@@ -37,37 +39,37 @@ if trim_ok = 1
       alter vb2s dc = 0
       alter @vctl[pwl] = [ 0 1.2 1 1.2 ]
       let tw = 40n
-      tran 5p 100n 0 2p
+      tran 5p 90n 0 5p
     else
       let tw = 75n
-      tran 12.5p 135n 0 12.5p
+      tran 25p 135n 0 25p
     end
     let vd = v(outp) - v(outn)
     let half = vhi/2
-    let og$&pass = 0
-    let oa$&pass = 0
-    let ob$&pass = 0
-    meas tran og$&pass when vd=0.2 rise=1
-    meas tran oa$&pass when vd=0 rise=1 td=$&tw
-    meas tran ob$&pass when vd=0 rise=21 td=$&tw
-    let oc$&pass = 0
-    let od$&pass = 0
-    let oe$&pass = 0
-    let of$&pass = 0
-    let oao = oa$&pass
-    meas tran oc$&pass when v(clk)=half rise=1 td=$&oao
-    meas tran od$&pass when v(clk)=half rise=21 td=$&oao
-    meas tran oe$&pass when v(clk_div2)=half rise=1 td=$&oao
-    meas tran of$&pass when v(clk_div2)=half rise=11 td=$&oao
-    let span = ob$&pass - oa$&pass
+    let og = 0
+    let oa = 0
+    let ob = 0
+    meas tran og when vd=0.2 rise=1
+    meas tran oa when vd=0 rise=1 td=$&tw
+    meas tran ob when vd=0 rise=21 td=$&tw
+    let oc = 0
+    let od = 0
+    let oe = 0
+    let of = 0
+    let oao = oa
+    meas tran oc when v(clk)=half rise=1 td=$&oao
+    meas tran od when v(clk)=half rise=21 td=$&oao
+    meas tran oe when v(clk_div2)=half rise=1 td=$&oao
+    meas tran of when v(clk_div2)=half rise=11 td=$&oao
+    let span = ob - oa
     if span > 0
       let c20 = 0
       let d10 = 0
-      if od$&pass > oc$&pass
-        let c20 = 20/(od$&pass - oc$&pass)/1e6
+      if od > oc
+        let c20 = 20/(od - oc)/1e6
       end
-      if of$&pass > oe$&pass
-        let d10 = 10/(of$&pass - oe$&pass)/1e6
+      if of > oe
+        let d10 = 10/(of - oe)/1e6
       end
       if pass = 0
         let fr = 20/span/1e6
@@ -78,11 +80,11 @@ if trim_ok = 1
         let ffc = c20
         let ffd = d10
       end
-      let e1 = abs((od$&pass - oc$&pass)/span - 1)*100
+      let e1 = abs((od - oc)/span - 1)*100
       if e1 > ferr
         let ferr = e1
       end
-      let e1 = abs((of$&pass - oe$&pass)/span - 1)*100
+      let e1 = abs((of - oe)/span - 1)*100
       if e1 > ferr
         let ferr = e1
       end

@@ -2,13 +2,13 @@ power: supply current at the 400 MHz setting (T6)
 * Mean current from the VDD source over 40 periods of the ring, from 75 ns
 * (amplitude settled), with clk and clk_div2 driving their loads; the kit
 * buffers that drive en and the band pins are fed from the same VDD and
-* counted in (a few nA standing).
+* counted in (a few nA standing). Max step 25 ps.
 .include lib/fixture.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl
 if trim_ok = 1
-  tran 12.5p 190n 0 12.5p
+  tran 25p 180n 0 25p
   let vd = v(outp) - v(outn)
   let pwa = 0
   let pwb = 0

@@ -6,23 +6,27 @@ startup: start-up from collapsed tails and from a supply ramp
 *   (the reference's start-up device must act on its own; DR6).
 * Each is compared with a known-good run at the same band, V_CTRL and
 * supply: the macro awake from its operating point, its least stage swing
-* (peak to peak of v(o_kp) - v(o_kn) over the four stages, 130 to 150 ns),
-* its frequency (12 periods from 100 ns, in a 180 ns run) and the voltage
-* across the offset
-* reference's resistor (vrb_mv, the reference current times RB). The start
-* counts only if, at its end, frequency, swing and vrb agree with the
-* known-good run within 2%; its figure is its least stage swing 90 to
-* 100 ns after the start (en's rise at the macro pin, or the end of the
-* ramp) over the known-good swing. swing_ratio is the worst of the four,
-* printed only when all four count: a macro whose reference never starts
-* runs at another frequency and does not count. ref_err_pct, the worst
-* difference of vrb from the known-good run, in %, is the project's row
-* startup_reference.
+* (peak to peak of v(o_kp) - v(o_kn) over the four stages, 110 to 130 ns),
+* its frequency (12 periods from 75 ns, the amplitude settled to 0.1%, in a
+* 130 ns run) and the voltage across the offset reference's resistor
+* (vrb_mv, the reference current times RB, 110 to 130 ns). The start
+* counts only if, at its end (swing and vrb 180 to 200 ns after the start,
+* frequency over 12 periods from 130 ns after it: at ss_cold and 0.4 V the
+* frequency is still 3% low 100 ns after en), frequency, swing and vrb
+* agree with the known-good run within 2%; its figure is its least stage
+* swing 90 to 100 ns after the start (en's rise at the macro pin, or the
+* end of the ramp) over the known-good swing. swing_ratio is the worst of
+* the four, printed only when all four count: a macro whose reference
+* never starts runs at another frequency and does not count. ref_err_pct,
+* the worst difference of vrb from the known-good run, in %, is the
+* project's row startup_reference. Max step 25 ps (a peak read within
+* 0.3% at 400 MHz); every measure name is preset in its run's own plot.
 .include lib/fixture.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl
 let p = 0
+let q = 0
 let vcp = 0
 let sref = 0
 let fref = 0
@@ -36,7 +40,6 @@ let worst = 1000
 let okall = 1
 let ratio = 0
 let vrbmv = 0
-let q = 0
 let rerr = 0
 let e1 = 0
 if trim_ok = 1
@@ -48,35 +51,40 @@ if trim_ok = 1
     alter @vctl[pwl] = [ 0 $&vcp 1 $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
     alter @vrmp[pwl] = [ 0 0 1 0 ]
-    tran 12.5p 180n 0 12.5p
+    tran 25p 130n 0 25p
     let vd = v(outp) - v(outn)
     let u1 = v(xdut.o1p) - v(xdut.o1n)
     let u2 = v(xdut.o2p) - v(xdut.o2n)
     let u3 = v(xdut.o3p) - v(xdut.o3n)
-    meas tran gs1$&p pp u1 from=130n to=150n
-    meas tran gs2$&p pp u2 from=130n to=150n
-    meas tran gs3$&p pp u3 from=130n to=150n
-    meas tran gs4$&p pp vd from=130n to=150n
-    meas tran gv$&p avg v(xdut.xv2i.nrb) from=130n to=150n
-    let gfa$&p = 0
-    let gfb$&p = 0
-    meas tran gfa$&p when vd=0.1 rise=1 td=100n
-    meas tran gfb$&p when vd=0.1 rise=13 td=100n
-    let sref = gs1$&p
-    if gs2$&p < sref
-      let sref = gs2$&p
+    let gs1 = 0
+    let gs2 = 0
+    let gs3 = 0
+    let gs4 = 0
+    let gv = 0
+    let gfa = 0
+    let gfb = 0
+    meas tran gs1 pp u1 from=110n to=130n
+    meas tran gs2 pp u2 from=110n to=130n
+    meas tran gs3 pp u3 from=110n to=130n
+    meas tran gs4 pp vd from=110n to=130n
+    meas tran gv avg v(xdut.xv2i.nrb) from=110n to=130n
+    meas tran gfa when vd=0.1 rise=1 td=75n
+    meas tran gfb when vd=0.1 rise=13 td=75n
+    let sref = gs1
+    if gs2 < sref
+      let sref = gs2
     end
-    if gs3$&p < sref
-      let sref = gs3$&p
+    if gs3 < sref
+      let sref = gs3
     end
-    if gs4$&p < sref
-      let sref = gs4$&p
+    if gs4 < sref
+      let sref = gs4
     end
     let fref = 0
-    if gfb$&p > gfa$&p
-      let fref = 12/(gfb$&p - gfa$&p)/1e6
+    if gfb > gfa
+      let fref = 12/(gfb - gfa)/1e6
     end
-    let vref = gv$&p
+    let vref = gv
     let vrbmv = vref*1000
     echo "known_good_vrb_mv_point$&p = $&vrbmv"
     echo "known_good_f_mhz_point$&p = $&fref"
@@ -86,11 +94,11 @@ if trim_ok = 1
     while q < 2
       if q = 0
         alter @vens[pwl] = [ 0 0 20n 0 20.2n $&vhi ]
-        tran 12.5p 230n 0 12.5p
+        tran 25p 230n 0 25p
         let half = vhi/2
-        let ha$&p$&q = 0
-        meas tran ha$&p$&q when v(en)=half rise=1
-        let t0 = ha$&p$&q
+        let ha = 0
+        meas tran ha when v(en)=half rise=1
+        let t0 = ha
       else
         alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
         let vneg = -vhi
@@ -106,45 +114,54 @@ if trim_ok = 1
       let wb = t0 + 100n
       let we = t0 + 180n
       let wf = t0 + 200n
-      meas tran hs1$&p$&q pp u1 from=$&wa to=$&wb
-      meas tran hs2$&p$&q pp u2 from=$&wa to=$&wb
-      meas tran hs3$&p$&q pp u3 from=$&wa to=$&wb
-      meas tran hs4$&p$&q pp vd from=$&wa to=$&wb
-      meas tran he1$&p$&q pp u1 from=$&we to=$&wf
-      meas tran he2$&p$&q pp u2 from=$&we to=$&wf
-      meas tran he3$&p$&q pp u3 from=$&we to=$&wf
-      meas tran he4$&p$&q pp vd from=$&we to=$&wf
-      meas tran hv$&p$&q avg v(xdut.xv2i.nrb) from=$&we to=$&wf
+      let hs1 = 0
+      let hs2 = 0
+      let hs3 = 0
+      let hs4 = 0
+      let he1 = 0
+      let he2 = 0
+      let he3 = 0
+      let he4 = 0
+      let hv = 0
+      let hfa = 0
+      let hfb = 0
+      meas tran hs1 pp u1 from=$&wa to=$&wb
+      meas tran hs2 pp u2 from=$&wa to=$&wb
+      meas tran hs3 pp u3 from=$&wa to=$&wb
+      meas tran hs4 pp vd from=$&wa to=$&wb
+      meas tran he1 pp u1 from=$&we to=$&wf
+      meas tran he2 pp u2 from=$&we to=$&wf
+      meas tran he3 pp u3 from=$&we to=$&wf
+      meas tran he4 pp vd from=$&we to=$&wf
+      meas tran hv avg v(xdut.xv2i.nrb) from=$&we to=$&wf
       let wg = t0 + 130n
-      let hfa$&p$&q = 0
-      let hfb$&p$&q = 0
-      meas tran hfa$&p$&q when vd=0.1 rise=1 td=$&wg
-      meas tran hfb$&p$&q when vd=0.1 rise=13 td=$&wg
-      let sw = hs1$&p$&q
-      if hs2$&p$&q < sw
-        let sw = hs2$&p$&q
+      meas tran hfa when vd=0.1 rise=1 td=$&wg
+      meas tran hfb when vd=0.1 rise=13 td=$&wg
+      let sw = hs1
+      if hs2 < sw
+        let sw = hs2
       end
-      if hs3$&p$&q < sw
-        let sw = hs3$&p$&q
+      if hs3 < sw
+        let sw = hs3
       end
-      if hs4$&p$&q < sw
-        let sw = hs4$&p$&q
+      if hs4 < sw
+        let sw = hs4
       end
-      let send = he1$&p$&q
-      if he2$&p$&q < send
-        let send = he2$&p$&q
+      let send = he1
+      if he2 < send
+        let send = he2
       end
-      if he3$&p$&q < send
-        let send = he3$&p$&q
+      if he3 < send
+        let send = he3
       end
-      if he4$&p$&q < send
-        let send = he4$&p$&q
+      if he4 < send
+        let send = he4
       end
       let fend = 0
-      if hfb$&p$&q > hfa$&p$&q
-        let fend = 12/(hfb$&p$&q - hfa$&p$&q)/1e6
+      if hfb > hfa & hfb < wf
+        let fend = 12/(hfb - hfa)/1e6
       end
-      let vend = hv$&p$&q
+      let vend = hv
       destroy all
       let ratio = sw/sref
       let vrbmv = vend*1000

@@ -9,7 +9,6 @@ supply: supply sensitivity at the 400 MHz setting (T2)
 .control
 let trim_full = 0
 .include lib/trim.ctl
-let fk = 0
 let fx = 0
 let k = 0
 let vs = 0

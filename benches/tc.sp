@@ -7,7 +7,6 @@ tc: temperature coefficient at fixed band and V_CTRL (S2, stretch)
 .control
 let trim_full = 0
 .include lib/trim.ctl
-let fk = 0
 let fx = 0
 let fm = 0
 let f27 = 0

@@ -124,7 +124,7 @@ each row with its figure and reason; the project is at SIGNOFF OPEN.
 | `benches/blocks/` | block-level bench of the converter |
 | `benches/scratch/` | `sweep0.sp`, a diagnostic deck with ideal sources that a design note names (no bench, no row) |
 | `gatvo/` | `measure.py` (edges, jitter, duty, Sv), `gmid.py` (sizing tables) |
-| `tests/` | pytest tests of the measurement code; `tests/faults/` planted faults; `tests/cases/review/` patches for the design-review runs |
+| `tests/` | pytest tests of the measurement code and of ngspice's reused measure names (`tests/cases/meas_reuse.sp`); `tests/faults/` planted faults; `tests/cases/review/` patches for the design-review runs |
 | `signoff/` | configuration, the locked limits' copy, the pending list |
 | `doc/` | design notes, the review table (`design_review.rst`), attempt records |
 | `tables/` | a small generated table (its first line names its generator) |

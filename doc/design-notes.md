@@ -64,6 +64,11 @@ note says what it is), and a note whose deck is not kept says so.
 - A vector made after an analysis lives in that analysis's plot and is
   gone after `destroy all`; state for a whole search is made in the const
   plot before the first analysis, where `let` then updates it.
+- A failed `meas` keeps the value that its name already holds in the
+  current plot; in a new plot it leaves no vector at all, and reading it
+  is an error. So a measure name is reused run after run only when it is
+  preset to 0 in the plot that it is measured in, before each measure
+  (`tests/cases/meas_reuse.sp`, held by `tests/test_ngspice_meas.py`).
 
 ## Replica OTA: tail in triode, then a dead pair (design review DR2)
 - Seen: the headroom bench (tt, `--schematic`) gave the OTA tail's
@@ -182,3 +187,40 @@ note says what it is), and a note whose deck is not kept says so.
   chosen bands came out as before (tune at tt, the ten duty samples at
   tt, osc at ss_cold and ff_hot, runs of 2026-12-25); the settings moved
   within the trim's 0.1% (osc at ss_cold: 400.20 against 399.97 MHz).
+
+## Benches: 207 core-minutes, more than a 2-core CI affords
+- Seen: the benches of the CI run of 2026-12-25 took 207 core-minutes
+  (README, bench costs), against at most 150 for everything once the
+  layout, model and logic benches join, if CI is to end within 120
+  minutes on 2 cores; the trims (one in every bench and in each of the 30
+  duty samples) took about two thirds of it. The cost of a run follows
+  its time points: 80 a ns at a 20 ps max step, 110 at 12.5 ps, 130 at
+  10 ps (the runs' logs: 12005 points in a 150 ns band-end run).
+- Cause: each of the fixture's noise values, held 100 ps, is a
+  breakpoint after which ngspice takes a short step, so every max step
+  under 100 ps adds about three points a hold to those it sets itself;
+  and the runs were longer and finer than their figures need.
+- Fix, from runs of 2026-12-25 at ss_cold at a fixed setting (band 1,
+  V_CTRL 0.970 V) on copies with one extra deck each (the decks are not
+  kept):
+  - band ends: 8-period windows in a 100 ns run at 50 ps read 281.42 and
+    491.81 MHz against 281.40 and 493.68 MHz from 12 periods in 150 ns at
+    20 ps, in 5124 points against 12005; the band choice needs a few
+    tenths of a percent. The trim reads 6 periods, the 1.2 V end from
+    13 ns after the step (fmax_b0_1v2_mhz read 0.8% low at 9 ns);
+  - the run at the setting: 8 periods from 75 ns at 25 ps read 400.037 MHz
+    against 400.051 at 12.5 ps and 400.034 over 12 periods, in 7355
+    points against 13205; the same run at reltol 1e-4 read 399.942, so
+    the simulator's own floor is about 0.04%;
+  - jitter at 25 ps: PJ 304.17 ps against 304.19 at 12.5 ps, APJ 124.62
+    against 124.48 ps, in 33325 points against 52365;
+  - a 1 us supply ramp at 50 ps read stage 4's swing 1.0% low against
+    25 ps: startup stays at 25 ps;
+  - tune: after a 50 mV step of V_CTRL, f is within 0.1% in about 17 ns
+    (0.75 V); 6-period readings wander by 0.1 to 0.25 MHz at 0.4 to
+    0.5 V, so the staircase's 50 ns steps read 6 periods from 30 ns
+    before their end, and its resolution is read on repeated 0.4 V steps;
+  - V_CTRL: an inverse quadratic through the band ends and the last run
+    took three runs at tt where regula falsi takes two (the band ends
+    carry a few tenths of a percent of error); regula falsi stays.
+
