@@ -175,6 +175,12 @@ note says what it is), and a note whose deck is not kept says so.
 - Open: the same headroom that T2 and T3 miss by (previous note); the
   cure is in the ring cell's common mode. The duty row stands in
   signoff/pending with this reason.
+- Seen again with the duty bench's per-sample rows (`signoff sim
+  signoff/gatvo.toml duty --corner ss_cold --samples 10`, 2026-12-25, the
+  ring cell before the provisional new cell): 9 of 10 samples found no
+  setting; in sample 5 the ring grew from its operating point at V_CTRL
+  0.993 V (404 MHz) and not at 0.984 V, so the start is marginal right at
+  the setting. ring_starts stands in signoff/pending.
 
 ## Benches: the trim cost more than the figures
 - Seen: the first whole CI run took 44.5 minutes on 8 cores (2026-12-25);
@@ -207,7 +213,8 @@ note says what it is), and a note whose deck is not kept says so.
     491.81 MHz against 281.40 and 493.68 MHz from 12 periods in 150 ns at
     20 ps, in 5124 points against 12005; the band choice needs a few
     tenths of a percent. The trim reads 6 periods, the 1.2 V end from
-    13 ns after the step (fmax_b0_1v2_mhz read 0.8% low at 9 ns);
+    13 ns after the step: from 9 ns, tune at tt read fmax_b0_1v2_mhz
+    991.4 MHz against 999.4 before, from 13 ns 999.7;
   - the run at the setting: 8 periods from 75 ns at 25 ps read 400.037 MHz
     against 400.051 at 12.5 ps and 400.034 over 12 periods, in 7355
     points against 13205; the same run at reltol 1e-4 read 399.942, so
@@ -216,6 +223,12 @@ note says what it is), and a note whose deck is not kept says so.
     against 124.48 ps, in 33325 points against 52365;
   - a 1 us supply ramp at 50 ps read stage 4's swing 1.0% low against
     25 ps: startup stays at 25 ps;
+  - wake's settled period read from 75 ns instead of 100 ns moved
+    t_settle at ss_cold and 0.7 V from 119.4 to 123.4 ns: it stays 16
+    periods from 100 ns. t_settle is that sensitive to its reference: the
+    same reference at 25 ps instead of 12.5 ps, 0.03% apart, moved it by
+    -1.9 ns at tt and +0.4 ns at ss_cold (74.95 to 73.07 and 119.44 to
+    119.88 ns); the wake run itself read the same at either step;
   - tune: after a 50 mV step of V_CTRL, f is within 0.1% in about 17 ns
     (0.75 V); 6-period readings wander by 0.1 to 0.25 MHz at 0.4 to
     0.5 V, so the staircase's 50 ns steps read 6 periods from 30 ns
@@ -223,4 +236,23 @@ note says what it is), and a note whose deck is not kept says so.
   - V_CTRL: an inverse quadratic through the band ends and the last run
     took three runs at tt where regula falsi takes two (the band ends
     carry a few tenths of a percent of error); regula falsi stays.
+- Gave (each bench alone at one corner, `signoff sim` with -j 1,
+  2026-12-25, on the ring cell before the provisional new cell; wall
+  clock on a shared machine): the benches but duty 43.4 core-minutes at
+  tt and 44.8 at ss_cold before, 27.5 and 28.6 after; a duty sample 2.3
+  minutes at tt before, 1.2 after. The figures agree with the CI run's
+  within their reading (tune at tt: 323.1 and 556.3 MHz, K_VCO 404 MHz/V;
+  duty samples within 0.06 points).
 
+## Startup: a shorter start read an unsettled end
+- Seen: with the start-up runs cut to 160 ns after the start (frequency
+  from 100 ns after it), the start from collapsed tails at ss_cold and
+  V_CTRL 0.4 V ended at 236.2 MHz against the known-good 244.2 MHz, so
+  it did not count and swing_ratio was withheld (startup at ss_cold,
+  2026-12-25).
+- Cause: at ss_cold and 0.4 V the ring's swing overshoots (1.19 of the
+  settled swing 90 to 100 ns after en) and the frequency is still 3% low
+  100 ns after en.
+- Fix: the end stays where it was, 180 to 200 ns after the start
+  (frequency from 130 ns after it): 242.9 MHz, within 0.6%; the cost
+  went into the known-good runs (130 ns) and the 25 ps step instead.
