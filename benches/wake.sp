@@ -1,8 +1,9 @@
 wake: from enable to a settled period (T4)
 * At V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band:
 * 1. the settled period: the macro awake from its operating point, 16
-*    periods from 100 ns (the amplitude settles to 0.1% by about 75 ns; at
-*    ss_cold and 0.7 V a period read from 75 ns moved t_settle by 4 ns);
+*    periods from 100 ns in a 240 ns run (so 125 MHz or more; the
+*    amplitude settles to 0.1% by about 75 ns, but at ss_cold and 0.7 V a
+*    period read from 75 ns moved t_settle by 4 ns);
 * 2. a wake: en low (collapsed tails, every bias cut) for 200 ns, then high
 *    through the fixture's kit buffer; the edges are the rising crossings
 *    of v(outp) - v(outn) through +0.1 V (above the noise floor, so none
@@ -45,7 +46,7 @@ if trim_ok = 1
     end
     alter @vctl[pwl] = [ 0 $&vcp 1 $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
-    tran 25p 180n 0 25p
+    tran 25p 240n 0 25p
     let vd = v(outp) - v(outn)
     let wra = 0
     let wrb = 0
