@@ -2,8 +2,7 @@ wake: from enable to a settled period (T4)
 * At V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band:
 * 1. the settled period: the macro awake from its operating point, 16
 *    periods from 100 ns in a 240 ns run (so 125 MHz or more; the
-*    amplitude settles to 0.1% by about 75 ns, but at ss_cold and 0.7 V a
-*    period read from 75 ns moved t_settle by 4 ns);
+*    amplitude settles to 0.1% by about 75 ns);
 * 2. a wake: en low (collapsed tails, every bias cut) for 200 ns, then high
 *    through the fixture's kit buffer; the edges are the rising crossings
 *    of v(outp) - v(outn) through +0.1 V (above the noise floor, so none

@@ -223,12 +223,14 @@ note says what it is), and a note whose deck is not kept says so.
     against 124.48 ps, in 33325 points against 52365;
   - a 1 us supply ramp at 50 ps read stage 4's swing 1.0% low against
     25 ps: startup stays at 25 ps;
-  - wake's settled period read from 75 ns instead of 100 ns moved
-    t_settle at ss_cold and 0.7 V from 119.4 to 123.4 ns: it stays 16
-    periods from 100 ns. t_settle is that sensitive to its reference: the
-    same reference at 25 ps instead of 12.5 ps, 0.03% apart, moved it by
-    -1.9 ns at tt and +0.4 ns at ss_cold (74.95 to 73.07 and 119.44 to
-    119.88 ns); the wake run itself read the same at either step;
+  - wake: the wake run read the same t_settle at 12.5 and 25 ps (77.127
+    and 77.129 ns at tt), but t_settle moves by a few ns with the noise
+    draw: trrandom's sequence runs on through an ngspice session, so a
+    run's noise depends on the runs before it. With the same settled
+    period to six digits (3.09466 ns), an awake run of 240 ns instead of
+    180 ns before the wake run moved t_settle at tt from 73.07 to
+    76.37 ns (74.95 ns before the cost cut); at ss_cold 119.44 before,
+    119.88 and 123.37 ns after. Its reading is good to about 3 ns;
   - tune: after a 50 mV step of V_CTRL, f is within 0.1% in about 17 ns
     (0.75 V); 6-period readings wander by 0.1 to 0.25 MHz at 0.4 to
     0.5 V, so the staircase's 50 ns steps read 6 periods from 30 ns
