@@ -224,9 +224,10 @@ note says what it is), and a note whose deck is not kept says so.
   - a 1 us supply ramp at 50 ps read stage 4's swing 1.0% low against
     25 ps: startup stays at 25 ps;
   - wake: the wake run read the same t_settle at 12.5 and 25 ps (77.127
-    and 77.129 ns at tt), but t_settle moves by a few ns with the noise
-    draw: trrandom's sequence runs on through an ngspice session, so a
-    run's noise depends on the runs before it. With the same settled
+    and 77.129 ns at tt), but t_settle moves by a few ns with the runs
+    before it in the session, most likely because trrandom's sequence
+    runs on through the session and the wake run gets another draw of
+    the noise (not shown by a run of its own). With the same settled
     period to six digits (3.09466 ns), an awake run of 240 ns instead of
     180 ns before the wake run moved t_settle at tt from 73.07 to
     76.37 ns (74.95 ns before the cost cut); at ss_cold 119.44 before,
