@@ -45,7 +45,7 @@ lock:
 	signoff lock
 
 # Design-review runs outside CI (the design review's DR2 to DR10); each
-# writes its log to build/review/ and docs/review.md records what they
+# writes its log to build/review/ and doc/design_review.rst records what they
 # gave. The copies get one patch each from tests/cases/review/ (deliberate
 # test bugs, never part of the product).
 REVIEW := build/review

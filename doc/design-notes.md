@@ -3,16 +3,19 @@
 Each design failure met while building Gatvo: what was seen, its cause, and
 the fix. Figures name the run that gave them; all runs are of 2026-12-25.
 A run named as a bench is `signoff sim signoff/gatvo.toml BENCH --corner C`
-on the design of its day. Scratch runs were plain `ngspice -b` on decks in
-`benches/scratch/` or on decks not kept; where the record does not name
-the deck, the note says so.
+on the design of its day. Scratch runs were plain `ngspice -b` on
+diagnostic decks; of those only `benches/scratch/sweep0.sp` is kept (its
+note says what it is), and a note whose deck is not kept says so.
 
 ## Ring: band bank too fine for the corner spread
 - Seen: with a 32 fF band unit, band 7 ran at 0.21 of band 0 at tt, far
   slower than needed; with 12.5 fF units the ff_hot band 7 still ran at
   0.38 of band 0, leaving ff_hot only 1.18 of margin at 0.7 V (scratch
   sweep of the core, bands 0..7 at V_CTRL 0.7 and 1.2 V, all corners:
-  `benches/scratch/sweep0.sp` as it then stood).
+  `benches/scratch/sweep0.sp` as it then stood). That deck is kept as a
+  diagnostic, not a bench: v2i, replica, ring and enable without the
+  converter, fed from ideal sources with an ideal current kick to start
+  the ring and no bench fixture, so no row reads it.
 - Cause: the fixed node capacitance is only about 45 to 60 fF (the cell is
   small and fast), and the MIM is at its low corner at ff_hot.
 - Fix: a 2.85 x 2.85 um unit (about 16 fF): ss_cold uses band 0 (margin
@@ -61,6 +64,11 @@ the deck, the note says so.
 - A vector made after an analysis lives in that analysis's plot and is
   gone after `destroy all`; state for a whole search is made in the const
   plot before the first analysis, where `let` then updates it.
+- A failed `meas` keeps the value that its name already holds in the
+  current plot; in a new plot it leaves no vector at all, and reading it
+  is an error. So a measure name is reused run after run only when it is
+  preset to 0 in the plot that it is measured in, before each measure
+  (`tests/cases/meas_reuse.sp`, held by `tests/test_ngspice_meas.py`).
 
 ## Replica OTA: tail in triode, then a dead pair (design review DR2)
 - Seen: the headroom bench (tt, `--schematic`) gave the OTA tail's
@@ -108,7 +116,7 @@ the deck, the note says so.
   the low level at vbp, so the pair's sources, one Vgs (with body effect)
   below, sit low; the replica's tail sits near 1.0 V and cannot copy them.
 - Open: this is what T2 and T3 miss by (signoff/pending); see
-  docs/attempts/supply_sensitivity.md.
+  doc/attempts/supply_sensitivity.md.
 
 ## Tune: the staircase read the start's settling as a fall
 - Seen: rise_min -0.59 and -0.43 MHz between 0.45 and 0.5 V (tune, tt),
@@ -167,6 +175,12 @@ the deck, the note says so.
 - Open: the same headroom that T2 and T3 miss by (previous note); the
   cure is in the ring cell's common mode. The duty row stands in
   signoff/pending with this reason.
+- Seen again with the duty bench's per-sample rows (`signoff sim
+  signoff/gatvo.toml duty --corner ss_cold --samples 10`, 2026-12-25, the
+  ring cell before the provisional new cell): 9 of 10 samples found no
+  setting; in sample 5 the ring grew from its operating point at V_CTRL
+  0.993 V (404 MHz) and not at 0.984 V, so the start is marginal right at
+  the setting. ring_starts stands in signoff/pending.
 
 ## Benches: the trim cost more than the figures
 - Seen: the first whole CI run took 44.5 minutes on 8 cores (2026-12-25);
@@ -179,3 +193,69 @@ the deck, the note says so.
   chosen bands came out as before (tune at tt, the ten duty samples at
   tt, osc at ss_cold and ff_hot, runs of 2026-12-25); the settings moved
   within the trim's 0.1% (osc at ss_cold: 400.20 against 399.97 MHz).
+
+## Benches: 207 core-minutes, more than a 2-core CI affords
+- Seen: the benches of the CI run of 2026-12-25 took 207 core-minutes
+  (README, bench costs), against at most 150 for everything once the
+  layout, model and logic benches join, if CI is to end within 120
+  minutes on 2 cores; the trims (one in every bench and in each of the 30
+  duty samples) took about two thirds of it. The cost of a run follows
+  its time points: 80 a ns at a 20 ps max step, 110 at 12.5 ps, 130 at
+  10 ps (the runs' logs: 12005 points in a 150 ns band-end run).
+- Cause: each of the fixture's noise values, held 100 ps, is a
+  breakpoint after which ngspice takes a short step, so every max step
+  under 100 ps adds about three points a hold to those it sets itself;
+  and the runs were longer and finer than their figures need.
+- Fix, from runs of 2026-12-25 at ss_cold at a fixed setting (band 1,
+  V_CTRL 0.970 V) on copies with one extra deck each (the decks are not
+  kept):
+  - band ends: 8-period windows in a 100 ns run at 50 ps read 281.42 and
+    491.81 MHz against 281.40 and 493.68 MHz from 12 periods in 150 ns at
+    20 ps, in 5124 points against 12005; the band choice needs a few
+    tenths of a percent. The trim reads 6 periods, the 1.2 V end from
+    13 ns after the step: from 9 ns, tune at tt read fmax_b0_1v2_mhz
+    991.4 MHz against 999.4 before, from 13 ns 999.7;
+  - the run at the setting: 8 periods from 75 ns at 25 ps read 400.037 MHz
+    against 400.051 at 12.5 ps and 400.034 over 12 periods, in 7355
+    points against 13205; the same run at reltol 1e-4 read 399.942, so
+    the simulator's own floor is about 0.04%;
+  - jitter at 25 ps: PJ 304.17 ps against 304.19 at 12.5 ps, APJ 124.62
+    against 124.48 ps, in 33325 points against 52365;
+  - a 1 us supply ramp at 50 ps read stage 4's swing 1.0% low against
+    25 ps: startup stays at 25 ps;
+  - wake: the wake run read the same t_settle at 12.5 and 25 ps (77.127
+    and 77.129 ns at tt), but t_settle moves by a few ns with the runs
+    before it in the session, most likely because trrandom's sequence
+    runs on through the session and the wake run gets another draw of
+    the noise (not shown by a run of its own). With the same settled
+    period to six digits (3.09466 ns), an awake run of 240 ns instead of
+    180 ns before the wake run moved t_settle at tt from 73.07 to
+    76.37 ns (74.95 ns before the cost cut); at ss_cold 119.44 before,
+    119.88 and 123.37 ns after. Its reading is good to about 3 ns;
+  - tune: after a 50 mV step of V_CTRL, f is within 0.1% in about 17 ns
+    (0.75 V); 6-period readings wander by 0.1 to 0.25 MHz at 0.4 to
+    0.5 V, so the staircase's 50 ns steps read 6 periods from 30 ns
+    before their end, and its resolution is read on repeated 0.4 V steps;
+  - V_CTRL: an inverse quadratic through the band ends and the last run
+    took three runs at tt where regula falsi takes two (the band ends
+    carry a few tenths of a percent of error); regula falsi stays.
+- Gave (each bench alone at one corner, `signoff sim` with -j 1,
+  2026-12-25, on the ring cell before the provisional new cell; wall
+  clock on a shared machine): the benches but duty 43.4 core-minutes at
+  tt and 44.8 at ss_cold before, 27.5 and 28.6 after; a duty sample 2.3
+  minutes at tt before, 1.2 after. The figures agree with the CI run's
+  within their reading (tune at tt: 323.1 and 556.3 MHz, K_VCO 404 MHz/V;
+  duty samples within 0.06 points).
+
+## Startup: a shorter start read an unsettled end
+- Seen: with the start-up runs cut to 160 ns after the start (frequency
+  from 100 ns after it), the start from collapsed tails at ss_cold and
+  V_CTRL 0.4 V ended at 236.2 MHz against the known-good 244.2 MHz, so
+  it did not count and swing_ratio was withheld (startup at ss_cold,
+  2026-12-25).
+- Cause: at ss_cold and 0.4 V the ring's swing overshoots (1.19 of the
+  settled swing 90 to 100 ns after en) and the frequency is still 3% low
+  100 ns after en.
+- Fix: the end stays where it was, 180 to 200 ns after the start
+  (frequency from 130 ns after it): 242.9 MHz, within 0.6%; the cost
+  went into the known-good runs (130 ns) and the 25 ps step instead.
