@@ -48,7 +48,11 @@ if trim_ok = 1
     if p = 1
       let vcp = vctrl_v
     end
-    alter @vctl[pwl] = [ 0 $&vcp 1 $&vcp ]
+    let vcs0 = 0.7
+    if vcp < 0.7
+      let vcs0 = vcp
+    end
+    alter @vctl[pwl] = [ 0 $&vcs0 20n $&vcs0 20.2n $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
     alter @vrmp[pwl] = [ 0 0 1 0 ]
     tran 25p 130n 0 25p

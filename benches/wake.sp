@@ -1,6 +1,7 @@
 wake: from enable to a settled period (T4)
 * At V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band:
-* 1. the settled period: the macro awake from its operating point, 16
+* 1. the settled period: the macro awake (V_CTRL from 0.7 V stepped to the
+*    point at 20 ns: see the trim), 16
 *    periods from 100 ns in a 240 ns run (so 125 MHz or more; the
 *    amplitude settles to 0.1% by about 75 ns);
 * 2. a wake: en low (collapsed tails, every bias cut) for 200 ns, then high
@@ -43,7 +44,7 @@ if trim_ok = 1
     if p = 2
       let vcp = 1.2
     end
-    alter @vctl[pwl] = [ 0 $&vcp 1 $&vcp ]
+    alter @vctl[pwl] = [ 0 0.7 20n 0.7 20.2n $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
     tran 25p 240n 0 25p
     let vd = v(outp) - v(outn)

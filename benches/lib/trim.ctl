@@ -25,7 +25,10 @@
 *    380/fa beyond every fb/420; a band in which the ring never grew out
 *    of its operating point at 0.7 V has margin 0 and is never picked.
 * 3. V_CTRL inside that band's bracket [0.7, 1.2] V to 400 MHz +- 0.1%,
-*    at most 6 runs of 110 ns from the operating point, each read over 8
+*    at most 6 runs of 110 ns, each started at 0.7 V and stepped to its
+*    V_CTRL at 20 ns (the ring is running before the step, as in use: from
+*    an operating point at ss_cold above about 1.05 V the solver can land
+*    in a second, latched solution; doc/design-notes.md), each read over 8
 *    periods from 75 ns (amplitude settled to 0.1%), max step 25 ps:
 *    regula falsi (Illinois) from the band ends, which lands in two runs
 *    where f is near linear in V_CTRL.
@@ -172,7 +175,7 @@ if best >= 1
   let vc = vlo + (400 - flo)*(vup - vlo)/(fup - flo)
   let si = 0
   while si < 6
-    alter @vctl[pwl] = [ 0 $&vc 1 $&vc ]
+    alter @vctl[pwl] = [ 0 0.7 20n 0.7 20.2n $&vc ]
     tran 25p 110n 0 25p
     let vd = v(outp) - v(outn)
     let sg = 0
