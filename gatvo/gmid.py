@@ -17,7 +17,7 @@ delay_cell_tt.csv
     the project's delay cell (ip/delay_cell.sp, included, never copied) in a
     four-stage ring whose last stage crosses back to the first, with an ideal
     load capacitor added on every output node (0 to 150 fF), at tt, 27 C,
-    VDD 1.8 V. vbn is fixed per row; vbp comes from a replica: one more
+    VDD 1.8 V. vbn is fixed per row, the tail cascodes' vcas 0.2 V above it; vbp comes from a replica: one more
     delay_cell with its input fully on (inp at VDD, inn at VSS) and its outn
     tied to vbp, which is the state the replica-bias loop forces (the loads'
     low level equal to vbp). A 0.3 ns current pulse between o1n and o1p
@@ -61,6 +61,8 @@ AC_FREQ_HZ = 1e6
 
 VDD_V = 1.8
 RING_VBN_V = (0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
+# the tail cascodes' gate: as ip/replica_bias.sp sets it, about 0.2 V above vbn
+VCAS_ABOVE_VBN_V = 0.2
 RING_CLOAD_FF = (0.0, 50.0, 100.0, 150.0)
 RING_MIN_PERIODS = 20        # settled periods in the measurement window
 RING_SETTLE_TOL = 0.01       # amplitude and period within 1 % of the last
@@ -285,17 +287,19 @@ def ring_deck(points, cell, tag):
              f"Vdd vdd 0 {VDD_V}",
              f"Vddr vddr 0 {VDD_V}",
              f"Vbn vbn 0 {points[0][0]}",
-             "X1 vdd 0 vbp vbn o4n o4p o1p o1n delay_cell",
-             "X2 vdd 0 vbp vbn o1p o1n o2p o2n delay_cell",
-             "X3 vdd 0 vbp vbn o2p o2n o3p o3n delay_cell",
-             "X4 vdd 0 vbp vbn o3p o3n o4p o4n delay_cell",
+             f"Vcas vcas 0 {points[0][0] + VCAS_ABOVE_VBN_V}",
+             "X1 vdd 0 vbp vbn vcas o4n o4p o1p o1n delay_cell",
+             "X2 vdd 0 vbp vbn vcas o1p o1n o2p o2n delay_cell",
+             "X3 vdd 0 vbp vbn vcas o2p o2n o3p o3n delay_cell",
+             "X4 vdd 0 vbp vbn vcas o3p o3n o4p o4n delay_cell",
              "* replica: input fully on, outn on vbp (own supply source)",
-             "XR vddr 0 vbp vbn vddr 0 xro vbp delay_cell"]
+             "XR vddr 0 vbp vbn vcas vddr 0 xro vbp delay_cell"]
     lines += [f"CL{n} {n} 0 0" for n in RING_NODES]
     lines.append("Ik o1n o1p pulse(0 100u 0.2n 20p 20p 0.3n 1)")
     lines += control_head()
     for m, (vbn, cl, tstop, tmax) in enumerate(points):
         lines.append(f"alter vbn dc = {vbn:g}")
+        lines.append(f"alter vcas dc = {vbn + VCAS_ABOVE_VBN_V:g}")
         lines += [f"alter cl{n} = {cl * 1e-15:g}" for n in RING_NODES]
         lines += [f"tran {tmax:g} {tstop:g} 0 {tmax:g}",
                   f"wrdata {tag}_{m}.txt v(o4p) v(o4n) i(vdd) v(vbp) i(vddr)",

@@ -115,8 +115,10 @@ note says what it is), and a note whose deck is not kept says so.
 - Cause: the symmetric loads' high level stays about 0.35 V below VDD and
   the low level at vbp, so the pair's sources, one Vgs (with body effect)
   below, sit low; the replica's tail sits near 1.0 V and cannot copy them.
-- Open: this is what T2 and T3 miss by (signoff/pending); see
-  doc/attempts/supply_sensitivity.md.
+- Fixed by the cell of the third supply-sensitivity attempt (the notes
+  below, from "Ring: the frequency followed VDD through three elements"):
+  a tail of low current density with a MIM to VDD on its node, and the
+  pair's body on its source.
 
 ## Tune: the staircase read the start's settling as a fall
 - Seen: rise_min -0.59 and -0.43 MHz between 0.45 and 0.5 V (tune, tt),
@@ -259,3 +261,276 @@ note says what it is), and a note whose deck is not kept says so.
 - Fix: the end stays where it was, 180 to 200 ns after the start
   (frequency from 130 ns after it): 242.9 MHz, within 0.6%; the cost
   went into the known-good runs (130 ns) and the 25 ps step instead.
+
+## Ring: the frequency followed VDD through three elements
+- Seen: supply sensitivity 15.1 / 37.1 / 9.0% (tt / ss_cold / ff_hot, CI
+  run of 32b30d3).
+- Runs: scratch decks of the ring with the replica loop and an ideal
+  converter current into the diode replica, VDD 1.62 and 1.98 V at each
+  corner (parametric decks outside the project, not kept, 2026-12-25).
+  With every tail an ideal current and the band capacitors linear, the
+  ring moved 0.00%: the symmetric-load ring is referenced to VDD
+  throughout. Three elements were not:
+  1. the off band units: each off bottom plate was biased through a pfet
+     whose gate sat on the band pin (Vsg = VDD) and whose resistance is of
+     the order of the plate's reactance, so the off units' capacitance
+     followed VDD: 5.3% at ss_cold in band 0 with ideal tails;
+  2. the tails: the ring's tail node fell to 0.08 to 0.2 V at each crossing
+     at ss_cold, so the tail's current over the cycle (not only its mean)
+     changed with VDD; the frequency moved 1.8 to 4.7 times the mean tail
+     current at a fixed vbp;
+  3. the replica OTA's tail current came from a resistor to VDD: its
+     current and its offset followed VDD (8 mV of regulation error over the
+     range at ff_hot).
+- Fix: off-unit bias pfets gated by vbp (Vsg = VDD - vbp); a tail of 100/0.5
+  (about 3 uA/um) with a 250 fF MIM from its node to VDD, which holds its
+  Vds over the cycle (0.31 V least at ss_cold, 1.62 V); the pair's body on
+  its source (isolated p-well); the OTA's tail biased from vbp. With an
+  ideal converter current: 0.65 / 0.84 / 1.0% (ff_hot / tt / ss_cold).
+  Tried and left: a replica gate below VDD so that its tail sat at the
+  ring's mean tail voltage (no gain: the mean was not the mechanism); a
+  200 fF capacitor on the narrow first-cut tail (the ring then stopped).
+
+## Converter and reference: their currents followed VDD
+- Runs: operating points of the converter with its diode replica, V_CTRL
+  0.4 to 1.2 V, VDD 1.62 and 1.98 V, each corner (scratch decks, not kept).
+- Seen: the V_CTRL device straight on vbp moved its current 0.9 to 1.3%;
+  through a pfet mirror and a cascoded nfet mirror (the plan's DR3 path)
+  5 to 10%, the mirrors' bias being the weak point; the beta-multiplier
+  reference 8 to 10%, up to 90% when its start-up device kept conducting
+  (a start-up pfet too strong against its shut-off nfet).
+- Cause: drains that ride vbp (and so VDD) on devices of low output
+  resistance; in the reference, MB2 and MB4 see VDD across them.
+- Fix: every sink on vbp and every reference device self-cascoded (a long
+  device below a short, wide one on the same gate); the reference in weak
+  inversion; the start-up's shut-off device 20 times stronger than its
+  pull-up. Converter 0.6 to 0.8% at the setting, reference 2 to 2.6%.
+
+## Ring: VDD's 25 MHz ripple reached the tails through vbn
+- Seen: period jitter 115 ps at tt (`jitter`, 2026-12-25) with static
+  supply sensitivity already down to 1.4 to 1.9%.
+- Cause: the tail node rides VDD; the tails' Cgd (about 0.12 pF for four
+  100 um tails) coupled it into vbn (8 mV p-p in a scratch run) and their
+  output conductance into their current; the replica loop has no gain
+  left at 25 MHz to correct either.
+- Fix: a cascode on every tail (ring and replica alike, 100/0.15 at vcas,
+  which a pfet at vbp into a diode of the tails' length sets about 0.2 V
+  above the tails' own need): 95, then 46 ps with the bias nodes held
+  (next note); the remaining paths are in doc/attempts/period_jitter.md.
+
+## 25 MHz: vbp, vbn and the reference moved with the ripple
+- Runs: the jitter bench's deck with its control section replaced by one
+  ripple run that writes the bias nodes, amplitudes taken at 25 MHz
+  (copies of the run folder, not kept, tt, 2026-12-25).
+- Seen: vbp lagged VDD by 7.8 mV in 100 (the sinks' Cgd and junctions,
+  about 0.2 pF, against 2 pF of Cbp and the diode's gm); nb1 (the
+  reference, weak inversion: 1 mV is 3% of its current) moved 16.7 mV;
+  vbn 2 mV, the OTA passing on the replica's own 25 MHz error.
+- Tried: Cbp 8 pF, Cbn 5 pF, 1 pF from pb to VDD and from nb1 to VSS, 1 pF
+  on vcas: 109 to 46 ps. Those capacitances made the trim's 1.2 V band
+  ends read during vbp's settling (trim_ok = 0 at ss_cold) and slowed the
+  wake past 200 ns, so they were taken back to Cbp 2 pF and Cbn 2 pF.
+
+## Wake: the bias came up long after en
+- Seen: the ring did not restart within 220 ns of en at 0.7 V (wake, tt,
+  after the cascoded cell); runs of the wake deck with the bias nodes
+  written showed why, one after the other: the OTA's tail at L = 0.3 um
+  carried about 1 uA at V_CTRL 0.7 V (vbn crept at 0.1 mV/ns); a 4x copy
+  of the converter put 10 pF of gate on V_CTRL, whose 10 kohm source then
+  took 100 ns to recover after the copy switched; the offset reference
+  with its 25 MHz capacitors settled over 100 ns; a vbn preset from a
+  copy of the replica's load and tail landed 25 mV off.
+- Fix: OTA tail at the loads' length (10/0.15); a short 8x copy of the
+  converter and of the offset and an 8.8x copy of the diode replica
+  switched onto vbp during a 50 ns window timed by an RC on en; the OTA
+  given 300 uA more tail current in that window (the loop itself sets vbn,
+  so it lands where the loop wants it); the reference without its
+  capacitors; the off-unit bias pfets at minimum length (a plate that
+  took over 100 ns to settle after a start made the awake reference run
+  read 0.9% off the woken ring). tt, 0.7 V: settled 85 ns after en
+  (scratch copy of the wake deck, not kept); ss_cold: see pending.
+
+## Benches: a second, latched solution at ss_cold
+- Seen: the trim found no setting at ss_cold on the extracted ring: from
+  the operating point at V_CTRL 1.01 V the ring never grew (osc, ss_cold,
+  2026-12-25); a deck stepping V_CTRL 0.8, 0.9, 1.0, 1.1 V from fresh
+  operating points left the ring at 1.1 V with stage 4's outputs both at
+  VDD and stage 1's both low (a common-mode latch), while the same 1.1 V
+  run on its own oscillated.
+- Cause: above about 1.05 V at ss_cold the balanced common mode of a stage
+  is too low for the next pair's Vgs at half the tail current, so a latched
+  DC solution exists beside the balanced one, and which one the operating
+  point finds depends on the solver's history. From sleep or a supply
+  ramp the ring starts at low tail current and never meets it (wake,
+  startup).
+- Fix (benches): the trim's setting runs, wake's awake runs and startup's
+  known-good runs start at 0.7 V (or their own lower point) and step to
+  their V_CTRL at 20 ns, with the ring already running, as in use.
+
+## Ring layout: design failures met
+
+Each entry: what `signoff run signoff/ring.toml --only drc,lvs` (or
+`signoff extract signoff/ring.toml ring`) reported on the script as it then
+stood, the cause and the fix; all runs of 2026-12-25. Where the draft was
+not kept, the entry says so.
+
+### Ring layout: one tc node a unit
+- Seen: LVS, 96 nfets in the layout against 40 in the schematic (parallel
+  ones as one), 76 nets against 48, on the first cut of the cascoded cell.
+- Cause: each cascode unit was joined to the tail unit under it by a
+  metal1 bridge alone, so every unit pair had its own tc node; the
+  schematic has one tc a stage (one XMC and one XMT), and eight series
+  pairs in parallel are not one series pair of parallel devices.
+- Fix: one tc track a stage between the two rows; each bridge lies on
+  its stage's track with via1 onto it.
+
+### Ring layout: tail and cascode rows 0.35 um apart
+- Seen: KLayout nsdm.1 (1) between the tail row and the cascode row, in
+  the same first cut.
+- Cause: with the bridges alone between them the rows stood 0.6 um apart,
+  their N+ implants 0.35 um (0.38 um needed).
+- Fix: the tc tracks now stand between the rows (2.5 um).
+
+### Ring layout: gate contacts on shared strips
+- Seen: KLayout poly.2 (16) and Magic poly.2 (56) in the switch rows,
+  after the gate-contact rule was changed to put the pairs' gates above
+  the row (contacts on the tail strips), so that inputs and outputs would
+  leave on one side (draft not kept).
+- Cause: the new rule put XS0's gate bar above the row, contacted on the
+  strip it shares with XS1, whose gates are contacted below: XS1's first
+  finger ended 0.04 um under XS0's bar. In A B B A the same rule cannot
+  contact A's gates on a shared tail strip without its bar reaching the
+  dummy's or B's finger.
+- Fix: the earlier rule back (a gate contacted on a strip of its own net,
+  else on one whose metal1 leaves on the other side); the pairs' gates
+  stay below the row, contacted on the drain strips, and the input risers
+  pass beside the pair row to the link channel.
+
+### Ring layout: via1 at the ends of the tc bridges
+- Seen: KLayout via.4a (64) and Magic via.5a/via.4a (256) at the tc
+  bridges.
+- Cause: the bridge ended 0.115 um beyond its outer strips' centres, so
+  the via1 there had 0.04 um of metal1 beside it (0.055 um needed).
+- Fix: the bridge runs 0.16 um beyond its outer strips.
+
+### Ring layout: the spine short of the top unit
+- Seen: KLayout m4.3 (8) in a copy with 3.4 um units (below).
+- Cause: the spine ended 0.14 um below the top unit's edge; with 3.4 um
+  units the last via3 stood 0.06 um from the spine's end.
+- Fix: the spine runs to the top unit's edge.
+
+### Ring layout: the nodes' wire load (open)
+- Seen: the first cell's layout carried 30.3 to 36.5 fF of wiring a node
+  (o1n to o1p 3.4 fF), against the 4 fF a node that the cell was first
+  sized with.
+- Cause: long node runs: each bank stood above its switch rows and the
+  link channel, and the inputs rose from below the pair row past the
+  loads to the link channel, 0.3 um beside the node spines; a column's p
+  and n banks faced each other at its middle.
+- Fix so far, on the cascoded cell (each step's range from
+  `tools/node_wiring.py`): the link channel between the pairs and the
+  loads, the banks at the columns' edges with every other column mirrored,
+  a metal4 plate inside each unit's capm: 26.4 to 32.4 fF (o1n to o1p
+  1.25 fF), but the s2 risers of a column's two banks stood 0.5 um apart
+  (2.2 fF between the s2 of o_kp and that of o_kn, which couples the two
+  nodes through their banks while the switches are off); the spine as the
+  units' only metal4: 23.4 to 29.5 fF; the banks set on the loads with
+  their switch rows above them, C2 reached by a tongue and the s0 risers
+  2.5 um apart: 21.9 to 28.4 fF, and the ring alone at tt (300 uA a tail)
+  from 438.5 to 450.9 MHz in band 0. Still open: the ring alone runs 18 to
+  22% below its schematic in band 0, and the macro finds no 400 MHz setting
+  at tt with the extracted ring (below).
+
+### Ring layout: the size table moved (cascoded cell)
+The script was run on copies with other sizes written into both its table
+and `ip/delay_cell.sp` or `ip/ring.sp`, then `signoff run signoff/ring.toml
+--only drc,lvs` on each: tail 80/0.4 and cascode 80/0.15 with a 10 um tail
+capacitor; tail 120/0.6 and cascode 120/0.18 with 12.5 um; tail and cascode
+in 20 fingers; band units of 2.0, 3.0 and 3.4 um.
+- Seen: the 3.4 um units first failed DRC (the spine, above); with the
+  script as it now stands every copy passes DRC and LVS.
+- The tail at 0.4 um runs only since the tail row's strip step became at
+  least half a cascode unit and its gap (0.71 um), the gates centred in it:
+  a cascode unit (1.15 um, and 0.27 um to the next) must fit over a tail
+  unit of two fingers, 2 x (0.28 + L) um, and the script had refused a tail
+  shorter than 0.43 um.
+
+## Ring layout, first cell (before the cascodes): design failures met
+
+These entries are from the layout of the first cell (no cascode, pair
+body on VSS), kept because the script still holds their fixes.
+
+### Ring layout: vias stacked on the tap rails
+- Seen: KLayout via.1a_b (226 via1 longer than 0.15 um) and via.2 (123),
+  Magic via1 spacing (122), on every tap rail (the first draft, not kept).
+- Cause: a strip that ends on a tap rail got its own via1 and landing pad
+  on top of the rail's via1 row, so cuts overlapped or stood 0.1 um apart.
+- Fix: a strip that reaches a rail joins the rail's own metal1, whose via1
+  row takes it to the rail; only tracks get a via1 per strip.
+
+### Ring layout: landing pads of one net too close
+- Seen: KLayout m1.2 (8) and Magic met1.2 (48) on the pair's tail track.
+- Cause: the dummy's outer strip and its neighbour are both on the tail;
+  their 0.32 um via1 landing pads on the same track stood 0.11 um apart.
+- Fix: landing pads of one net on one track closer than 0.3 um are joined
+  into one metal1 bar.
+
+### Ring layout: metal3 pads of one riser, 20 nm apart
+- Seen: KLayout m3.2 (4) and Magic met3.2 (56) where the node spines land
+  on the outputs.
+- Cause: each spine had a 0.5 um metal3 pad on the pair's output track and
+  another on the load's, on tracks 0.52 um apart.
+- Fix: one metal3 pad spans all the tracks a riser lands on.
+
+### Ring layout: via2 at the foot of the bank risers
+- Seen: KLayout m3.4 (24) and Magic met3.4 (24), metal3 enclosure of via2,
+  at the lowest s track of every bank.
+- Cause: the metal3 riser ended 0.06 um below the via2 (0.065 um needed).
+- Fix: risers end 0.25 um beyond their lowest track.
+
+### Ring layout: risers beside wide bank plates
+- Seen: KLayout m3.3cd (3, later 8) and Magic met3.3c and met3.3d: 0.4 um
+  spacing for metal3 wider than 3 um.
+- Cause: the four-unit group's plate is 3.13 um wide; the s risers joined
+  to such plates stood 0.3 um from their neighbours (the next bank's riser,
+  and later each other).
+- Fix: 0.5 um between banks and between a bank's two risers.
+
+### Ring layout: n-well at the ends of the VDD tap rails
+- Seen: Magic diff/tap.10 (32), n-well overlap of n-tap under 0.18 um, at
+  both ends of both VDD tap rails.
+- Cause: the n-well ended where the tap rail ended.
+- Fix: the n-well runs 0.4 um beyond the rails.
+
+### Ring layout: node spines off their link tracks
+- Seen: after the banks were turned to face the column's middle, LVS
+  found every ring node open (63 nets in the layout, 43 in the schematic)
+  and KLayout via3.4_a and Magic met3.6 at the spines' link vias.
+- Cause: the spines' positions were computed from the column's middle, but
+  the banks still stood at the column's edges; the spine and the tracks it
+  should reach missed each other.
+- Fix: each bank stands against the column's middle, so that spine,
+  link track and output tracks all follow from the same position.
+
+### Ring layout: the size table moved, the script broke (first cell)
+The script was run on copies with other sizes in its table (1: pair
+30/0.18 in 8 fingers, tail 80/0.6 in 16, unit 3.2 um; 2: switches 3, 6 and
+12 um, tail capacitor 8 x 14 um, loads 12 um in 4 fingers, bias pfets
+0.42/3; 3: pair 16 um, tail 150/1, unit 2 um, two dummies at each end),
+then `signoff run signoff/ring.toml --only drc,lvs` on each.
+- Seen: copy 3, LVS found every ring node shorted to every other; copy 2,
+  the script stopped (a bias row wider than its bank), then KLayout psdm.1
+  between the bias rows of two banks; copy 1, Magic met4.5a where the
+  unit's metal4 plates, wider than 3 um, met the node spine.
+- Cause: with a 2 um unit the node spines, placed from the unit's centre,
+  ran into the input risers (metal4 touching metal4 is no DRC error, but a
+  short); a bank's width followed its MIM units alone, and a row wider than
+  those ran out of the bank and to 0.25 um from the next bank's row; each
+  unit had its own metal4 plate, so the spine bridged 0.84 um notches.
+- Fix: the input risers stand at a fixed distance from the column's middle
+  and the node spines at least a riser and a space beyond them, the units'
+  distance from the bank's inner side following from that; a bank is as
+  wide as its widest row plus 0.4 um outside; one metal4 plate covers each
+  unit group. All three copies then passed DRC, and LVS differed only in the
+  sizes; copy 1 with the same sizes written into `ip/delay_cell.sp` and
+  `ip/ring.sp` passed LVS too.
