@@ -47,12 +47,13 @@ lock:
 # Design-review runs outside CI (the design review's DR2 to DR10); each
 # writes its log to build/review/ and doc/design_review.rst records what they
 # gave. The copies get one patch each from tests/cases/review/ (deliberate
-# test bugs, never part of the product).
+# test bugs, never part of the product); they run on the schematic, since a
+# copy holds no built layout.
 REVIEW := build/review
 review-copy = rm -rf $(REVIEW)/$(1) && mkdir -p $(REVIEW)/$(1) && \
 	git ls-files -z | xargs -0 cp --parents -t $(REVIEW)/$(1) && \
 	cd $(REVIEW)/$(1) && patch -s -p1 < $(CURDIR)/tests/cases/review/$(1).patch && \
-	signoff sim signoff/gatvo.toml $(2) --corner $(3) > ../$(1).log 2>&1; \
+	signoff sim signoff/gatvo.toml $(2) --schematic --corner $(3) > ../$(1).log 2>&1; \
 	tail -n 3 $(CURDIR)/$(REVIEW)/$(1).log
 
 review: review-bias
@@ -61,7 +62,7 @@ review: review-bias
 	$(call review-copy,dr4_unit_x3,osc,ss_cold)
 	$(call review-copy,dr4_unit_third,osc,ff_hot)
 	$(call review-copy,dr6_no_startup,startup,ss_cold)
-	$(call review-copy,dr10_cbp_2pf,wake,tt)
+	$(call review-copy,dr10_cbp_1pf,wake,tt)
 	$(call review-copy,dr10_cbp_4pf,wake,tt)
 	$(call review-copy,dr10_cbp_10pf,wake,tt)
 
