@@ -50,9 +50,10 @@ XMOTB cs preb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * steeply with L); n-well on the common source; separate instances for mismatch
 XMO1 nm inp cs cs sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMO2 out inn cs cs sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* nfet mirror load, 4/1: its Vgs near the tails' vbn, little systematic offset
-XMO3 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO4 out nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet mirror load, 12/1: its Vgs near vbn at the OTA's current, so the two
+* sides see equal Vds and the regulation error stays within a few mV
+XMO3 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMO4 out nm VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Cbn: 2 pF MIM (31.6 x 31.6 um) from vbn to VSS: it holds vbn against the
 * replica's own 25 MHz error, which the OTA passes on
 XCBN out VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
