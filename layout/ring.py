@@ -35,8 +35,8 @@ import gdstk
 # of two fingers that share a drain.
 PAIR = dict(w=24, l=0.15, nf=4)      # XMN1, XMN2: A B B A in units
 LOAD = dict(w=10, l=0.15, nf=2)      # XMPD1, XMPB1, XMPB2, XMPD2
-CASC = dict(w=100, l=0.15, nf=16)    # XMC of each stage, one unit over each tail unit
-TAIL = dict(w=100, l=0.5, nf=16)     # XMT of each stage, in the tail row
+CASC = dict(w=100, l=0.15, nf=12)    # XMC of each stage, one unit over each tail unit
+TAIL = dict(w=100, l=0.5, nf=12)     # XMT of each stage, in the tail row
 CTAIL = dict(w=11.2, l=11.2)         # XCT, tail to VDD
 UNIT = dict(w=2.85, l=2.85)          # one band unit capacitor
 UNITS = (1, 2, 4)                    # units of XC0, XC1, XC2 (their m)
