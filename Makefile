@@ -7,12 +7,13 @@
 #                 make review-bias runs its bias benches alone (doc/crossings.md)
 #   make crossings  each block's shortest bench at the four crossings, outside
 #                 CI (benches/crossings.toml), and doc/crossings.md's table
+#   make bands    both ends of all eight bands at each corner (DR1), outside CI
 #   make layout   the drawn ring, build/gds/ring.gds (layout/ring.py, gdstk)
 #   make layout-png  doc/ring_layout.png from that GDS (KLayout's Python)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim tables pytest layout layout-png signoff pending test review review-bias crossings crossings-table lock clean
+.PHONY: all sim tables pytest layout layout-png signoff pending test bands review review-bias crossings crossings-table lock clean
 
 all: sim
 
@@ -55,6 +56,10 @@ review-copy = rm -rf $(REVIEW)/$(1) && mkdir -p $(REVIEW)/$(1) && \
 	cd $(REVIEW)/$(1) && patch -s -p1 < $(CURDIR)/tests/cases/review/$(1).patch && \
 	signoff sim signoff/gatvo.toml $(2) --schematic --corner $(3) > ../$(1).log 2>&1; \
 	tail -n 3 $(CURDIR)/$(REVIEW)/$(1).log
+
+# Both ends of all eight bands at each corner (DR1), outside CI.
+bands:
+	for c in tt ss_cold ff_hot; do signoff sim signoff/gatvo.toml bands --corner $$c --out $(REVIEW)/bands.$$c; done
 
 review: review-bias
 	signoff sim signoff/gatvo.toml headroom --schematic --corner ss_cold --at vdd=1.52,1.62 --out $(REVIEW)/headroom.trough

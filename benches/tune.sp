@@ -1,8 +1,9 @@
 tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
-* 1. Both ends of all eight bands (the trim's 16 end points: printed as
-*    band_f0v7_mhz_bK and band_f1v2_mhz_bK, and f at band 0 and 1.2 V as
-*    fmax_b0_1v2_mhz), the band with the widest margin round 380..420 MHz,
-*    and the 400 MHz setting in it (trim.ctl).
+* 1. Both ends of the bands the trim runs (printed as band_f0v7_mhz_bK and
+*    band_f1v2_mhz_bK; f at band 0 and 1.2 V as fmax_b0_1v2_mhz when band 0
+*    ran), the band with the widest margin round 380..420 MHz, and the
+*    400 MHz setting in it (trim.ctl). Both ends of all eight bands at
+*    each corner (DR1) are the bands bench's (make bands), outside CI.
 * 2. In that band, one run of V_CTRL as a staircase: 0.4 V for 200 ns (the
 *    start settles), 0.4 V twice more, then 0.45 to 1.2 V in 16 steps of
 *    50 mV; every step after the first holds 50 ns. One fixed time grid,
@@ -24,7 +25,7 @@ tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
 * in the staircase's plot (tests/cases/meas_reuse.sp).
 .include lib/fixture.inc
 .control
-let trim_full = 1
+let trim_full = 0
 .include lib/trim.ctl
 let nst = 19
 let tst = 50n
@@ -46,14 +47,18 @@ let bfa = 0
 let bfb = 0
 let bi = 0
 while bi < 8
-  let bfa = fa[bi]
-  let bfb = fb[bi]
-  echo "band_f0v7_mhz_b$&bi = $&bfa"
-  echo "band_f1v2_mhz_b$&bi = $&bfb"
+  if ran[bi] = 1
+    let bfa = fa[bi]
+    let bfb = fb[bi]
+    echo "band_f0v7_mhz_b$&bi = $&bfa"
+    echo "band_f1v2_mhz_b$&bi = $&bfb"
+  end
   let bi = bi + 1
 end
-let bfb = fb[0]
-echo "fmax_b0_1v2_mhz = $&bfb"
+if ran[0] = 1
+  let bfb = fb[0]
+  echo "fmax_b0_1v2_mhz = $&bfb"
+end
 if trim_ok = 1
   let tmx = 1/(200*fb[band]*1e6)
   set pw = ( 0 0.4 )

@@ -26,10 +26,10 @@ XLCK clk 0 0 VDD VDD lck sky130_fd_sc_hd__buf_4
 XLDV clk_div2 0 0 VDD VDD ldv sky130_fd_sc_hd__buf_4
 CLCK clk 0 20f
 CLDV clk_div2 0 20f
-* INZ: white current noise of 0.41 uA sigma held 100 ps (one-sided density
-* sqrt(2 x 100 ps) x 0.41 uA = 5.8 pA/rtHz, flat to 5 GHz, above the
+* INZ: white current noise of 0.29 uA sigma held 200 ps (one-sided density
+* sqrt(2 x 200 ps) x 0.29 uA = 5.8 pA/rtHz, flat to 2.5 GHz, above the
 * fastest ring frequency), the order of sqrt(4kT x 2 mS) for one stage;
-* the pn bench prints the .noise density at a stage output. A 10 ps hold
-* cost four times the time points for the same density (speed test at tt,
-* 2026-12-25: 44160 against 11005 points in 100 ns).
-INZ outp outn dc 0 trrandom(2 100p 0 0.41u 0)
+* the pn bench prints the .noise density at a stage output. Each new value
+* is a time point: a 10 ps hold cost four times the points of a 100 ps one
+* (speed test at tt, 2026-12-25), and 200 ps halves them again.
+INZ outp outn dc 0 trrandom(2 200p 0 0.29u 0)

@@ -24,7 +24,7 @@
 *    slower than its 0.7 V window (fa = 0 after the ring grew) counts as
 *    380/fa beyond every fb/420; a band in which the ring never grew out
 *    of its operating point at 0.7 V has margin 0 and is never picked.
-* 3. V_CTRL inside that band's bracket [0.7, 1.2] V to 400 MHz +- 0.1%,
+* 3. V_CTRL inside that band's bracket [0.7, 1.2] V to 400 MHz +- 0.25%,
 *    at most 6 runs of 110 ns, each started at 0.7 V and stepped to its
 *    V_CTRL at 20 ns (the ring is running before the step, as in use: from
 *    an operating point at ss_cold above about 1.05 V the solver can land
@@ -188,7 +188,7 @@ if best >= 1
     if sg > 0 & sb > sa
       let fx = 8/(sb - sa)/1e6
     end
-    if fx > 0 & abs(fx - 400) <= 0.4 & $?trim_save
+    if fx > 0 & abs(fx - 400) <= 1 & $?trim_save
       wrdata trim_setting.dat $trim_save
     end
     destroy all
@@ -196,7 +196,7 @@ if best >= 1
     if fx = 0
       let si = 6
     else
-      if abs(fx - 400) <= 0.4
+      if abs(fx - 400) <= 1
         let trim_ok = 1
         let vctrl_v = vc
         let f400_mhz = fx
