@@ -7,7 +7,7 @@ pn: phase noise at 1 MHz offset, an ESTIMATE (S1, stretch)
 * with N = 4 stages; in^2 the differential current noise density of one
 * stage at its balanced point (the .noise input-referred density to a
 * current source across its outputs), from a copy of the delay cell biased
-* at the macro's own vbp and vbn at the 400 MHz setting; and
+* at the macro's own vbp, vbn and vcas at the 400 MHz setting; and
 * qmax = Itail x T/(2N), the charge one tail moves in a stage delay at
 * 400 MHz (Itail: the copy's supply current). It also prints in_pa_rthz,
 * the density that sizes the fixture's noise current.
@@ -16,7 +16,8 @@ VNSD vnsd 0 {vdd}
 VNBP vnbp 0 0.9
 VNBN vnbn 0 0.7
 VNIN vnin 0 1.4
-XNS vnsd 0 vnbp vnbn vnin vnin nsp nsn delay_cell
+VNCS vncs 0 0.9
+XNS vnsd 0 vnbp vnbn vncs vnin vnin nsp nsn delay_cell
 INI nsp nsn dc 0 ac 1
 .control
 let trim_full = 0
@@ -26,6 +27,7 @@ let itua = 0
 let pn = 0
 let itail = 0
 let vbpo = 0
+let vcso = 0
 let vbno = 0
 let vbal = 0
 let n1 = 0
@@ -33,10 +35,12 @@ if trim_ok = 1
   op
   let vbpo = v(xdut.vbp)
   let vbno = v(xdut.vbn)
+  let vcso = v(xdut.vcas)
   let vbal = v(xdut.o1p)
   destroy all
   alter vnbp dc = $&vbpo
   alter vnbn dc = $&vbno
+  alter vncs dc = $&vcso
   alter vnin dc = $&vbal
   op
   let itail = -i(vnsd)

@@ -6,10 +6,10 @@ tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
 *    each corner (DR1) are the bands bench's (make bands), outside CI.
 * 2. In that band, one run of V_CTRL as a staircase: 0.4 V for 200 ns (the
 *    start settles), 0.4 V twice more, then 0.45 to 1.2 V in 16 steps of
-*    50 mV; every step after the first holds 50 ns. One fixed time grid,
+*    50 mV; every step after the first holds 60 ns. One fixed time grid,
 *    max step T/200 at the band's 1.2 V end. Each step is read over 6
-*    periods of v(outp) - v(outn) (rising zero crossings) from 30 ns
-*    before its end; stair_mhz_atK is step K from 0.4 V (K = 0, the last
+*    periods of v(outp) - v(outn) (rising zero crossings) from 45 ns
+*    before its end (so 135 MHz or more); stair_mhz_atK is step K from 0.4 V (K = 0, the last
 *    of the three 0.4 V steps) to 1.2 V (K = 16).
 * repeat_diff_mhz is the bench's resolution: the larger change between
 * the three readings at 0.4 V, steps of 0 V read just as the others are,
@@ -28,8 +28,8 @@ tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
 let trim_full = 0
 .include lib/trim.ctl
 let nst = 19
-let tst = 50n
-let twin = 30n
+let tst = 60n
+let twin = 45n
 let k = 0
 let ok = 1
 let fr = vector(19)*0

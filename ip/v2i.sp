@@ -29,20 +29,22 @@ XMLB vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 * ---- offset reference: self-cascoded beta multiplier in weak inversion ----
 * K = 4 (MB2 against MB1), RB about 12 kohm: Iref = n Ut ln K / RB, 4.5 to
 * 7.5 uA over the corners; each device a long one below a wide, short one on
-* its gate: about 2.5% over 1.62 to 1.98 V; small gates (0.6 pF on nb1), so
-* that it settles in a few ns after en
+* its gate: about 1.5% over 1.62 to 1.98 V; gates of about 0.9 pF on nb1,
+* so that it settles in a few ns after en
 XMB1 y1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1C nb1 nb1 y1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMB1C nb1 nb1 y1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMB2 y2 nb1 nrb VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMB2C pb nb1 y2 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.3 ad=18.6 as=18.6 pd=70 ps=70
+XMB2C pb nb1 y2 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 ad=18.6 as=18.6 pd=70 ps=70
 XRB nrb VSS VSS sky130_fd_pr__res_high_po w=1 l=37
 XMB3 x3 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB3C pb pb x3 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=9.28 as=9.28 pd=40 ps=40
+XMB3C pb pb x3 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=9.28 as=9.28 pd=40 ps=40
 XMB4 x4 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB4C nb1 pb x4 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=9.28 as=9.28 pd=40 ps=40
-* Ioff: MB1's current times 2 onto vbp, self-cascoded like the converter
-XMO yo nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMOC vbp nb1 yo VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=3.5 as=3.5 pd=16 ps=16
+XMB4C nb1 pb x4 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=9.28 as=9.28 pd=40 ps=40
+* Ioff: MB1's current times 8 onto vbp (about a third of the converter's
+* current at the setting: the ring runs near 150 MHz at V_CTRL 0.4 V and
+* starts, wakes and tunes there), self-cascoded like the converter
+XMO yo nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMOC vbp nb1 yo VSS sky130_fd_pr__nfet_01v8 w=96 l=0.3 ad=14 as=14 pd=64 ps=64
 * start-up: MSU1 (0.42/4) pulls nsu high while the reference is dead;
 * MSU3 (2/0.5) then pulls pb low and current starts within a few ns; once
 * nb1 rises, MSU2 (8 um, strong against MSU1) pulls nsu low and MSU3 lets go. It works on a
@@ -65,8 +67,8 @@ XMNVP dvp vctrl nsp VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 ad=27.8 as=27.8 pd=1
 XRSP nsp nrs VSS sky130_fd_pr__res_high_po w=64 l=30
 XMSWV vbp pre dvp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * the offset's copy at about eight times (short: little charge on nb1 at release)
-XMOP dop nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSWO vbp pre dop VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOP dop nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.25 ad=18.6 as=18.6 pd=128.58 ps=128.58
+XMSWO vbp pre dop VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLDP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.8 as=12.8 pd=88.58 ps=88.58
 XMLBP dlp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.8 as=12.8 pd=88.58 ps=88.58
 XMSWL vbp pre dlp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
