@@ -7,11 +7,11 @@ startup: start-up from collapsed tails and from a supply ramp
 * Each is compared with a known-good run at the same band, V_CTRL and
 * supply: the macro awake from its operating point, its least stage swing
 * (peak to peak of v(o_kp) - v(o_kn) over the four stages, 110 to 130 ns),
-* its frequency (12 periods from 75 ns, the amplitude settled to 0.1%, in a
+* its frequency (6 periods from 75 ns, the amplitude settled to 0.1%, in a
 * 130 ns run) and the voltage across the offset reference's resistor
 * (vrb_mv, the reference current times RB, 110 to 130 ns). The start
 * counts only if, at its end (swing and vrb 180 to 200 ns after the start,
-* frequency over 12 periods from 130 ns after it: at ss_cold and 0.4 V the
+* frequency over 6 periods from 130 ns after it: at ss_cold and 0.4 V the
 * frequency is still 3% low 100 ns after en), frequency, swing and vrb
 * agree with the known-good run within 2%; its figure is its least stage
 * swing 90 to 100 ns after the start (en's rise at the macro pin, or the
@@ -73,7 +73,7 @@ if trim_ok = 1
     meas tran gs4 pp vd from=110n to=130n
     meas tran gv avg v(xdut.xv2i.nrb) from=110n to=130n
     meas tran gfa when vd=0.1 rise=1 td=75n
-    meas tran gfb when vd=0.1 rise=13 td=75n
+    meas tran gfb when vd=0.1 rise=7 td=75n
     let sref = gs1
     if gs2 < sref
       let sref = gs2
@@ -86,7 +86,7 @@ if trim_ok = 1
     end
     let fref = 0
     if gfb > gfa
-      let fref = 12/(gfb - gfa)/1e6
+      let fref = 6/(gfb - gfa)/1e6
     end
     let vref = gv
     let vrbmv = vref*1000
@@ -140,7 +140,7 @@ if trim_ok = 1
       meas tran hv avg v(xdut.xv2i.nrb) from=$&we to=$&wf
       let wg = t0 + 130n
       meas tran hfa when vd=0.1 rise=1 td=$&wg
-      meas tran hfb when vd=0.1 rise=13 td=$&wg
+      meas tran hfb when vd=0.1 rise=7 td=$&wg
       let sw = hs1
       if hs2 < sw
         let sw = hs2
@@ -163,7 +163,7 @@ if trim_ok = 1
       end
       let fend = 0
       if hfb > hfa & hfb < wf
-        let fend = 12/(hfb - hfa)/1e6
+        let fend = 6/(hfb - hfa)/1e6
       end
       let vend = hv
       destroy all

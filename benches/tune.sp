@@ -6,10 +6,11 @@ tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
 *    each corner (DR1) are the bands bench's (make bands), outside CI.
 * 2. In that band, one run of V_CTRL as a staircase: 0.4 V for 200 ns (the
 *    start settles), 0.4 V twice more, then 0.45 to 1.2 V in 16 steps of
-*    50 mV; every step after the first holds 60 ns. One fixed time grid,
+*    50 mV; the steps to 0.7 V hold 90 ns (read over their last 75 ns: the
+*    ring runs near 100 MHz at 0.4 V at ss_cold), the others 60 ns. One fixed time grid,
 *    max step T/200 at the band's 1.2 V end. Each step is read over 6
-*    periods of v(outp) - v(outn) (rising zero crossings) from 45 ns
-*    before its end (so 135 MHz or more); stair_mhz_atK is step K from 0.4 V (K = 0, the last
+*    periods of v(outp) - v(outn) (rising zero crossings) from 75 or 45 ns
+*    before its end (so 80 or 135 MHz or more); stair_mhz_atK is step K from 0.4 V (K = 0, the last
 *    of the three 0.4 V steps) to 1.2 V (K = 16).
 * repeat_diff_mhz is the bench's resolution: the larger change between
 * the three readings at 0.4 V, steps of 0 V read just as the others are,
@@ -30,6 +31,10 @@ let trim_full = 0
 let nst = 19
 let tst = 60n
 let twin = 45n
+let tlo = 90n
+let wlo = 75n
+let tend = vector(19)*0
+let tw = 0
 let k = 0
 let ok = 1
 let fr = vector(19)*0
@@ -61,11 +66,20 @@ if ran[0] = 1
 end
 if trim_ok = 1
   let tmx = 1/(200*fb[band]*1e6)
+  let const.tend[0] = 200n
+  let k = 1
+  while k < nst
+    let const.tend[k] = tend[k - 1] + tst
+    if k <= 7
+      let const.tend[k] = tend[k - 1] + tlo
+    end
+    let k = k + 1
+  end
   set pw = ( 0 0.4 )
   let vk = 0.4
   let k = 3
   while k < nst
-    let te = 200n + tst*(k - 1)
+    let te = tend[k - 1]
     let t1 = te + 0.2n
     let vn = vk + 0.05
     set pw = ( $pw $&te $&vk $&t1 $&vn )
@@ -73,13 +87,17 @@ if trim_ok = 1
     let k = k + 1
   end
   alter @vctl[pwl] = [ $pw ]
-  let te = 200n + tst*(nst - 1)
+  let te = tend[nst - 1]
   tran $&tmx $&te 0 $&tmx
   let vd = v(outp) - v(outn)
   let k = 0
   while k < nst
-    let te = 200n + tst*k
-    let t1 = te - twin
+    let te = tend[k]
+    let tw = twin
+    if k <= 7
+      let tw = wlo
+    end
+    let t1 = te - tw
     let tua = 0
     let tub = 0
     meas tran tua when vd=0 rise=1 td=$&t1
