@@ -32,7 +32,7 @@ while k < 9
   op
   let rg = (v(xdut.xrep.rep) - v(xdut.vbp))*1000
   let ot = (abs(@m.xdut.xrep.xota.xmot.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xota.xmot.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-  let vi = (@m.xdut.xv2i.xmnv.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xv2i.xmnv.msky130_fd_pr__nfet_01v8[vdsat])*1000
+  let vi = (@m.xdut.xv2i.xmnvc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xv2i.xmnvc.msky130_fd_pr__nfet_01v8[vdsat])*1000
   let tn = v(xdut.xring.x1.tail)*1000
   destroy all
   echo "reg_mv_at$&k = $&rg"

@@ -7,7 +7,7 @@ ripple: supply ripple to the biases and the ring's tail at 25 MHz (design review
 * ngspice's .ac holds no small-signal device current (a device's [id] there
 * is the operating point's value), so the tail current is the tail
 * device's own linearisation at the operating point: its drain current
-* moves by gm v(vbn) + gds v(tail) (source and body on VSS), with gm and
+* moves by gm v(vbn) + gds v(tc) (tc: the drain under the tail's cascode) (source and body on VSS), with gm and
 * gds read from the operating point. tail_ua is that device's dc current,
 * and tail_pct_per_100mv the 25 MHz figure as % of it per 100 mV of
 * supply. Device quantities need the schematic:
@@ -39,13 +39,13 @@ if trim_ok = 1
   let a1 = abs(v(xdut.vbn))
   let a2 = abs(v(vdd) - v(xdut.vbp))
   let a3 = abs(v(xdut.xrep.rep) - v(xdut.vbp))
-  let a4 = abs(gmt*v(xdut.vbn) + gdt*v(xdut.xring.x1.tail))*1e6
+  let a4 = abs(gmt*v(xdut.vbn) + gdt*v(xdut.xring.x1.tc))*1e6
   destroy all
   ac lin 1 1k 1k
   let d1 = abs(v(xdut.vbn))
   let d2 = abs(v(vdd) - v(xdut.vbp))
   let d3 = abs(v(xdut.xrep.rep) - v(xdut.vbp))
-  let d4 = abs(gmt*v(xdut.vbn) + gdt*v(xdut.xring.x1.tail))*1e6
+  let d4 = abs(gmt*v(xdut.vbn) + gdt*v(xdut.xring.x1.tc))*1e6
   destroy all
   let pct = a4*0.1/idt*100
   echo "vbn_per_v_25mhz = $&a1"

@@ -20,12 +20,15 @@ RBLK vblk VDD 1
 VDR vdr 0 {vdd}
 VHALF hlf 0 {vdd/2}
 * bias, standing for the replica loop: vbn from a diode-connected copy of
-* the ring's tail (W = 24 um, L = 0.5 um) fed by ibias; vbp from two
+* the ring's tail (W = 100 um, L = 0.5 um) fed by ibias; vcas from a 4/0.5
+* diode at 0.16 ibias (as ip/replica_bias.sp sets it); vbp from two
 * diode-connected copies of the ring's 10 um loads carrying the same current
 * (a half cell with the whole tail on one side: its low level is vbp).
 IB vdr vbn PWL(0 0 0.5n {ibias} {tsl} {ibias} {tsl+1n} 0)
-XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XBR vbp vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XBR vbp vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+IVC vdr vcas PWL(0 0 0.5n {0.16*ibias} {tsl} {0.16*ibias} {tsl+1n} 0)
+XVC vcas vcas 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBP1 vbp vbp vdr vdr sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBP2 vbp vbp vdr vdr sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * en through a kit buffer; in sleep the macro's enable block pulls vbn to
@@ -39,7 +42,7 @@ XSW vbn enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 * the sines stop when the bench goes to sleep, as the ring does
 BSP sp 0 V = {vdd-0.45} + 0.45*sin(6.283185307*{fin}*time)*u({tsl}-time)
 BSN sn 0 V = {vdd-0.45} - 0.45*sin(6.283185307*{fin}*time)*u({tsl}-time)
-XDRV vdr 0 vbp vbn sp sn inp inn delay_cell
+XDRV vdr 0 vbp vbn vcas sp sn inp inn delay_cell
 * the rest of a ring node: the next stage's pair gates and the band bank
 * switched in at a mid band, about 100 fF in all with the cell's own
 * (cnode = 70 fF); at band 0, for the fast runs, 20 fF

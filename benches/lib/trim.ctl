@@ -2,14 +2,14 @@
 * fragment of every bench's .control. It leaves the sources at the setting
 * and, in the const plot, trim_ok, band, vctrl_v, f400_mhz, vhi (the
 * corner's VDD), and the band ends fa (V_CTRL 0.7 V) and fb (1.2 V) in MHz.
-* 1. Band ends: one 100 ns run a band, V_CTRL at 0.7 V, then a step up to
-*    1.2 V at 62 ns (vbp follows a step up in a few ns; a step down waits
+* 1. Band ends: one 80 ns run a band, V_CTRL at 0.7 V, then a step up to
+*    1.2 V at 50 ns (vbp follows a step up in a few ns; a step down waits
 *    on its slow rise through the diode replica). Each end is 6 periods of
-*    v(outp) - v(outn) in rising zero crossings, at 0.7 V from 30 ns (the
-*    amplitude within 1%: a few % of f is all the band choice needs) and
-*    before the step, at 1.2 V from 75 ns (13 ns after it). A window that
-*    does not fit leaves 0: at 0.7 V the band is slower than about
-*    220 MHz, at 1.2 V slower than about 280 MHz (too slow for T1). Max
+*    v(outp) - v(outn) in rising zero crossings, at 0.7 V from 25 ns (the
+*    amplitude within a few %: a few % of f is all the band choice needs)
+*    and before the step, at 1.2 V from 62 ns (12 ns after it). A window
+*    that does not fit leaves 0: at 0.7 V the band is slower than about
+*    240 MHz, at 1.2 V slower than about 330 MHz (too slow for T1). Max
 *    step 50 ps. A deck that sets trim_full = 1 runs all eight bands (tune
 *    prints every band end); the others run only the bands that step 2
 *    needs.
@@ -25,7 +25,8 @@
 *    380/fa beyond every fb/420; a band in which the ring never grew out
 *    of its operating point at 0.7 V has margin 0 and is never picked.
 * 3. V_CTRL inside that band's bracket [0.7, 1.2] V to 400 MHz +- 0.25%,
-*    at most 6 runs of 110 ns, each started at 0.7 V and stepped to its
+*    at most 6 runs of 100 ns (110 ns where the run is saved for a post
+*    script), each started at 0.7 V and stepped to its
 *    V_CTRL at 20 ns (the ring is running before the step, as in use: from
 *    an operating point at ss_cold above about 1.05 V the solver can land
 *    in a second, latched solution; doc/design-notes.md), each read over 8
@@ -48,6 +49,10 @@ else
   let trim_full = 0
 end
 let vhi = 0
+let tset = 100n
+if $?trim_save
+  let tset = 110n
+end
 let fx = 0
 let vc = 0
 let v0 = 0
@@ -89,8 +94,8 @@ while nxt >= 0
   alter vb0s dc = $&v0
   alter vb1s dc = $&v1
   alter vb2s dc = $&v2
-  alter @vctl[pwl] = [ 0 0.7 62n 0.7 62.2n 1.2 ]
-  tran 50p 100n 0 50p
+  alter @vctl[pwl] = [ 0 0.7 50n 0.7 50.2n 1.2 ]
+  tran 50p 80n 0 50p
   let vd = v(outp) - v(outn)
   let tg = 0
   let th = 0
@@ -98,14 +103,14 @@ while nxt >= 0
   let tj = 0
   let tk = 0
   meas tran tg when vd=0.2 rise=1
-  meas tran th when vd=0 rise=1 td=30n
-  meas tran ti when vd=0 rise=7 td=30n
-  meas tran tj when vd=0 rise=1 td=75n
-  meas tran tk when vd=0 rise=7 td=75n
+  meas tran th when vd=0 rise=1 td=25n
+  meas tran ti when vd=0 rise=7 td=25n
+  meas tran tj when vd=0 rise=1 td=62n
+  meas tran tk when vd=0 rise=7 td=62n
   let grew = 0
   if tg > 0
     let grew = 1
-    if ti > th & ti < 62n
+    if ti > th & ti < 50n
       let const.fa[bi] = 6/(ti - th)/1e6
     end
   end
@@ -176,7 +181,7 @@ if best >= 1
   let si = 0
   while si < 6
     alter @vctl[pwl] = [ 0 0.7 20n 0.7 20.2n $&vc ]
-    tran 25p 110n 0 25p
+    tran 25p $&tset 0 25p
     let vd = v(outp) - v(outn)
     let sg = 0
     let sa = 0
