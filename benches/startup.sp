@@ -7,10 +7,11 @@ startup: start-up from collapsed tails and from a supply ramp
 * Each is compared with a known-good run at the same band, V_CTRL and
 * supply: the macro awake (V_CTRL stepped from 0.7 V at 20 ns where it is
 * higher: see the trim), its least stage swing (peak to peak of
-* v(o_kp) - v(o_kn) over the four stages, 160 to 180 ns), its frequency (6
-* periods from 100 ns, in a 180 ns run: the ring runs near 110 MHz at
-* 0.4 V at ss_cold) and the voltage across the offset reference's resistor
-* (vrb_mv, the reference current times RB, 160 to 180 ns). The start
+* v(o_kp) - v(o_kn) over the four stages, 230 to 250 ns), its frequency (6
+* periods from 150 ns, in a 250 ns run: at 0.4 V at ss_cold the ring runs
+* near 110 MHz and grows slowly out of its operating point) and the voltage
+* across the offset reference's resistor (vrb_mv, the reference current
+* times RB, 230 to 250 ns). The start
 * counts only if, at its end (swing and vrb 180 to 200 ns after the start,
 * frequency over 6 periods from 130 ns after it: at ss_cold and 0.4 V the
 * frequency is still 3% low 100 ns after en), frequency, swing and vrb
@@ -56,7 +57,7 @@ if trim_ok = 1
     alter @vctl[pwl] = [ 0 $&vcs0 20n $&vcs0 20.2n $&vcp ]
     alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
     alter @vrmp[pwl] = [ 0 0 1 0 ]
-    tran 25p 180n 0 25p
+    tran 25p 250n 0 25p
     let vd = v(outp) - v(outn)
     let u1 = v(xdut.o1p) - v(xdut.o1n)
     let u2 = v(xdut.o2p) - v(xdut.o2n)
@@ -68,13 +69,13 @@ if trim_ok = 1
     let gv = 0
     let gfa = 0
     let gfb = 0
-    meas tran gs1 pp u1 from=160n to=180n
-    meas tran gs2 pp u2 from=160n to=180n
-    meas tran gs3 pp u3 from=160n to=180n
-    meas tran gs4 pp vd from=160n to=180n
-    meas tran gv avg v(xdut.xv2i.nrb) from=160n to=180n
-    meas tran gfa when vd=0.1 rise=1 td=100n
-    meas tran gfb when vd=0.1 rise=7 td=100n
+    meas tran gs1 pp u1 from=230n to=250n
+    meas tran gs2 pp u2 from=230n to=250n
+    meas tran gs3 pp u3 from=230n to=250n
+    meas tran gs4 pp vd from=230n to=250n
+    meas tran gv avg v(xdut.xv2i.nrb) from=230n to=250n
+    meas tran gfa when vd=0.1 rise=1 td=150n
+    meas tran gfb when vd=0.1 rise=7 td=150n
     let sref = gs1
     if gs2 < sref
       let sref = gs2
