@@ -158,7 +158,7 @@ note says what it is), and a note whose deck is not kept says so.
   to 51.95% (ss_cold), 49.62 to 51.73% (ff_hot) at 400 MHz; current 303 uA
   at tt with the bench's 300 uA ring bias.
 
-## Ring: no start at ss_cold near the setting under mismatch (open)
+## Ring: no start at ss_cold near the setting under mismatch (fixed)
 - Seen: in 9 of 10 ss_cold mismatch samples of the duty bench (the first
   CI run of 2026-12-25; 8 of 10 in the second) the trim's run at the
   interpolated V_CTRL, 0.92 to 1.02 V, showed no oscillation in 120 ns
@@ -183,6 +183,11 @@ note says what it is), and a note whose deck is not kept says so.
   setting; in sample 5 the ring grew from its operating point at V_CTRL
   0.993 V (404 MHz) and not at 0.984 V, so the start is marginal right at
   the setting. ring_starts stands in signoff/pending.
+- Fixed with the cell of the third supply-sensitivity attempt (tails of
+  low density with a MIM on their node, cascoded; the pair's body on its
+  source): every duty sample at every corner started in the whole run of
+  2026-12-25 (ring_starts 1 in 30 of 30 samples, swing ratio 0.998 to
+  0.9995).
 
 ## Benches: the trim cost more than the figures
 - Seen: the first whole CI run took 44.5 minutes on 8 cores (2026-12-25);
@@ -366,6 +371,37 @@ note says what it is), and a note whose deck is not kept says so.
 - Fix (benches): the trim's setting runs, wake's awake runs and startup's
   known-good runs start at 0.7 V (or their own lower point) and step to
   their V_CTRL at 20 ns, with the ring already running, as in use.
+
+## Converter: too little offset current for the low end
+- Seen: in a whole run (`.ci/run` on a fresh clone, 2026-12-25, the
+  converter with twice MB1's current as offset) tune read no step below
+  0.7 V and startup no frequency at 0.4 V: at 0.4 V the ring ran near
+  40 MHz and, from a supply ramp, had not started 100 ns after it.
+- Cause: with the V_CTRL device's current at 0.4 V only its subthreshold
+  leak, the offset current alone (about 12 uA) set the ring's current.
+- Fix: offset at eight times MB1's current, a third of the converter's at
+  the setting (ring near 110 MHz at 0.4 V at ss_cold, 220 MHz at tt), and
+  the reference's cascodes at L = 0.5 um, so that its larger share of the
+  current does not bring VDD back in (1.3 to 1.7%); tune's low steps and
+  startup's known-good run read longer windows.
+
+## Replica OTA: regulation error of 30 mV
+- Seen: the duty bench's replica_regulation read -38 to -4 mV (the same
+  whole run), the loop bench -31 mV at V_CTRL 1.2 V at tt.
+- Cause: with its tail at the loads' length the OTA runs 10 to 60 uA; its
+  4/1 mirror then sits well above vbn, and the two input devices see
+  Vds apart by that much.
+- Fix: mirror 12/1: -5 to +3 mV at tt (loop bench), phase margin 63 to
+  67 deg at the three corners.
+
+## cml2cmos: clk's duty 2% long behind the new ring
+- Seen: the converter's duty error (duty bench, per sample) +1.8% on
+  average, up to 4.1% (the same whole run); duty up to 54.8%.
+- Cause: the new ring swings 1.3 to 1.9 V differential, against about 1 V
+  for which the first inverter's ratio had centred the duty.
+- Fix: the first inverter's nfet from 0.7 to 1 um: -0.3 to +1.3% over three
+  samples at tt (`signoff sim signoff/gatvo.toml duty --corner tt
+  --samples 3`).
 
 ## Ring layout: design failures met
 

@@ -37,3 +37,25 @@ The row stands unmet at ss_cold. Figures are from
   per step well above about 0.5 MHz at ss_cold below 0.5 V, that is a
   V_CTRL device that conducts from 0.4 V at every corner (v2i), and a
   reading over more periods.
+
+## Attempt 3: a converter that conducts from 0.4 V, a reading of its own resolution
+- Change: the converter became a self-cascoded, source-degenerated nfet
+  whose weak conduction from 0.4 V at every corner moves the current at
+  every step (the supply-sensitivity attempt 3), with the offset current a
+  third of the converter's at the setting (so that the ring starts, wakes
+  and tunes near 100 to 220 MHz at 0.4 V); tune reads its resolution on
+  three steps held at 0.4 V and prints each step's rise over it, reading
+  each step over its last 75 ns up to 0.7 V (the ring near 110 MHz at
+  0.4 V at ss_cold), 45 ns above.
+- Gave: MONO_RESULTS
+
+## Analysis: why ss_cold stays at the noise of the reading
+- At ss_cold the V_CTRL device is 0.25 V below its threshold at 0.4 V:
+  its current rises by about 0.3 uA per 50 mV against an offset of about
+  35 uA, so f rises by about 0.2% (0.2 MHz at 110 MHz) per step from 0.4
+  to 0.45 V, and the reading's resolution (the fixture's noise over 6
+  periods) is of the same size. Ten times the resolution would need either
+  a tenth of the offset (then the ring runs near 40 MHz at 0.4 V and does
+  not start within the startup row's window, design notes) or ten times
+  the periods per step (tune then costs about as much as the rest of CI).
+  The row stays pending with its best figure.

@@ -25,3 +25,33 @@ V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band.
 - Left: at ss_cold and 0.7 V the currents are lowest and the ring's tails
   sit in triode (headroom bench); the plan's preset of vbp and vbn on wake
   (enable block) is not built yet (signoff/pending, enable-preset).
+
+## Attempt 3: the preset of vbp and vbn on wake, timed inside the macro
+- Change (the enable block, the converter and the replica OTA): an RC on en
+  (res_high_po and a MIM) times a window pre of about 50 ns after en
+  rises; in it the converter switches onto vbp a short copy of itself and
+  of the offset at about eight times their current with an 8.8x copy of
+  its diode replica, so that vbp falls to near its own final value within
+  about 20 ns, and the replica OTA gets 300 uA more tail current, so that
+  vbn follows the loop's own value within a few ns once vbp is there. The
+  offset reference lost its 25 MHz capacitors (it settled over 100 ns with
+  them), the OTA's tail came to the loads' length (at L = 0.3 um it had
+  about 1 uA at 0.7 V), the off band units' bias pfets to minimum length
+  (design notes: "Wake: the bias came up long after en").
+- Gave: WAKE_RESULTS
+
+## Analysis: why ss_cold misses
+- At ss_cold and V_CTRL 0.7 V the ring runs near 160 MHz on the offset
+  current and the converter's subthreshold current; every bias is slowest
+  there: the reference starts within about 20 ns, vbp (2 pF of Cbp and
+  the converter's copies) reaches its value about 40 ns after en, vbn then
+  takes the OTA's boost, so the ring starts 60 to 90 ns after en, and the
+  last period more than 1% off ends after the window releases the copies
+  (their vbp is a few mV off the final one, and 1 mV of vbp is about 1% of
+  f at ss_cold). A longer window helps ss_cold and costs tt (the release
+  comes later: 103 ns at tt with a 65 ns window, scratch copy of the wake
+  deck, not kept); a shorter one cuts the preset short at ss_cold.
+- What would reach it: a window that ends on the loop's own state (the
+  replica's error within a few mV) instead of a fixed RC, or a preset of
+  vbp from a sampled value; both are blocks of their own, not built. Best
+  figure: WAKE_BEST.
