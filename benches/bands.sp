@@ -4,6 +4,7 @@ bands: both ends of all eight bands (design review DR1, DR12); no row
 * `make bands` runs it at the three corners; doc/design_review.rst records
 * what it gave.
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 1
 .include lib/trim.ctl

@@ -16,6 +16,7 @@ duty: duty cycle of clk at the 400 MHz setting (T5), and per sample the start, t
 *                      crossing offset adds, in points of the period
 * No file is written when the trim fails, so no figure is printed.
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 set trim_save = ( v(clk) v(outp) v(outn) v(xdut.xrep.rep) v(xdut.vbp) )

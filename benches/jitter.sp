@@ -10,6 +10,7 @@ jitter: period jitter under supply ripple (T3)
 * fixture adds its random part. Max step 25 ps, which reads the same
 * jitter as 12.5 ps (design notes, bench cost).
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

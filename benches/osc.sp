@@ -13,6 +13,7 @@ osc: the main function, the divided clock at the 400 MHz setting
 * fastest setting (100 points a period at 2 GHz). Each measure name is
 * preset in its run's own plot.
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

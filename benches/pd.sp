@@ -4,6 +4,7 @@ pd: power-down current (T7)
 * 1 us after en falls, from a transient (a dc operating point could leave
 * the divider's latch undecided).
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

@@ -12,6 +12,7 @@ pn: phase noise at 1 MHz offset, an ESTIMATE (S1, stretch)
 * 400 MHz (Itail: the copy's supply current). It also prints in_pa_rthz,
 * the density that sizes the fixture's noise current.
 .include lib/fixture.inc
+.include lib/balanced.inc
 VNSD vnsd 0 {vdd}
 VNBP vnbp 0 0.9
 VNBN vnbn 0 0.7

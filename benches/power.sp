@@ -4,6 +4,7 @@ power: supply current at the 400 MHz setting (T6)
 * buffers that drive en and the band pins are fed from the same VDD and
 * counted in (a few nA standing). Max step 25 ps.
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

@@ -13,6 +13,7 @@ ripple: supply ripple to the biases and the ring's tail at 25 MHz (design review
 * supply. Device quantities need the schematic:
 *   signoff sim signoff/gatvo.toml ripple --schematic --corner C
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

@@ -11,11 +11,11 @@ startup: start-up from collapsed tails and from a supply ramp
 * periods from 150 ns, in a 250 ns run: at 0.4 V at ss_cold the ring runs
 * near 110 MHz and grows slowly out of its operating point) and the voltage
 * across the offset reference's resistor (vrb_mv, the reference current
-* times RB, 230 to 250 ns). The start
-* counts only if, at its end (swing and vrb 180 to 200 ns after the start,
-* frequency over 6 periods from 130 ns after it: at ss_cold and 0.4 V the
-* frequency is still 3% low 100 ns after en), frequency, swing and vrb
-* agree with the known-good run within 2%; its figure is its least stage
+* times RB, 230 to 250 ns). The start counts only if, at its end (swing
+* and vrb 230 to 250 ns after the start, frequency over 6 periods from
+* 180 ns after it: at ss_cold and 0.4 V the swing overshoots 6% 150 ns
+* after en and settles near 230 ns), frequency, swing and vrb agree with
+* the known-good run within 2%; its figure is its least stage
 * swing 90 to 100 ns after the start (en's rise at the macro pin, or the
 * end of the ramp) over the known-good swing. swing_ratio is the worst of
 * the four, printed only when all four count: a macro whose reference
@@ -100,7 +100,7 @@ if trim_ok = 1
     while q < 2
       if q = 0
         alter @vens[pwl] = [ 0 0 20n 0 20.2n $&vhi ]
-        tran 25p 230n 0 25p
+        tran 25p 270n 0 25p
         let half = vhi/2
         let ha = 0
         meas tran ha when v(en)=half rise=1
@@ -109,7 +109,7 @@ if trim_ok = 1
         alter @vens[pwl] = [ 0 $&vhi 1 $&vhi ]
         let vneg = -vhi
         alter @vrmp[pwl] = [ 0 $&vneg 1u 0 ]
-        tran 25p 1.2u 0 25p
+        tran 25p 1.25u 0 25p
         let t0 = 1u
       end
       let vd = v(outp) - v(outn)
@@ -118,8 +118,8 @@ if trim_ok = 1
       let u3 = v(xdut.o3p) - v(xdut.o3n)
       let wa = t0 + 90n
       let wb = t0 + 100n
-      let we = t0 + 180n
-      let wf = t0 + 200n
+      let we = t0 + 230n
+      let wf = t0 + 250n
       let hs1 = 0
       let hs2 = 0
       let hs3 = 0
@@ -140,7 +140,7 @@ if trim_ok = 1
       meas tran he3 pp u3 from=$&we to=$&wf
       meas tran he4 pp vd from=$&we to=$&wf
       meas tran hv avg v(xdut.xv2i.nrb) from=$&we to=$&wf
-      let wg = t0 + 130n
+      let wg = t0 + 180n
       meas tran hfa when vd=0.1 rise=1 td=$&wg
       meas tran hfb when vd=0.1 rise=7 td=$&wg
       let sw = hs1

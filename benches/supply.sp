@@ -6,6 +6,7 @@ supply: supply sensitivity at the 400 MHz setting (T2)
 * oscillator in 0.18 um CMOS process", section IV), printed only when all
 * five runs gave a frequency.
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

@@ -13,6 +13,7 @@ tails: the ring's and the replica's tail nodes over a period at the 400 MHz sett
 * need the schematic:
 *   signoff sim signoff/gatvo.toml tails --schematic --corner C
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

@@ -4,6 +4,7 @@ tc: temperature coefficient at fixed band and V_CTRL (S2, stretch)
 * tc_abs_ppm_per_c is the larger of |f(T) - f(27)| / (f(27) |T - 27|) for
 * T = -20 and 85 C, in ppm/C (Gargouri et al., section IV).
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

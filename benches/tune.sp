@@ -25,6 +25,7 @@ tune: tuning range, K_VCO and monotonicity (T1; design review DR1, DR8, DR12)
 * The crossing names tua and tub are preset before each of their measures
 * in the staircase's plot (tests/cases/meas_reuse.sp).
 .include lib/fixture.inc
+.include lib/balanced.inc
 .control
 let trim_full = 0
 .include lib/trim.ctl

@@ -4,9 +4,10 @@
 * series, 0 V but for the start-up bench's supply ramp); V_CTRL through 10 kohm; en and the
 * band pins through kit buffers (real edges, the user's logic); clk and
 * clk_div2 each drive a sky130_fd_sc_hd__buf_4 input plus 20 fF of wire.
-* No .ic anywhere: the ring starts from its operating point, disturbed only
-* by INZ, a seeded trrandom current between the stage-4 outputs that stands
-* for device noise (design review DR5). INZ is no part of the macro.
+* No .ic here: the ring starts from its operating point, disturbed only
+* by INZ, a seeded trrandom current between the stage-4 outputs that
+* stands for device noise (design review DR5). INZ is no part of the
+* macro. Decks that start with en high also include lib/balanced.inc.
 .include ../../ip/gatvo.sp
 VSUP vsup0 0 DC {vdd} AC 0 SIN({vdd} 0 25MEG)
 VRMP vsup vsup0 PWL(0 0 1 0)

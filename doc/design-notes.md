@@ -157,6 +157,14 @@ note says what it is), and a note whose deck is not kept says so.
 - Block-bench figures (10 samples each): duty 49.19 to 51.60% (tt), 48.24
   to 51.95% (ss_cold), 49.62 to 51.73% (ff_hot) at 400 MHz; current 303 uA
   at tt with the bench's 300 uA ring bias.
+- Open: since the block bench biases the cascoded ring cell (commit
+  07bd6ea), its 1.2 and 2 GHz runs give no clock at the four crossings
+  (`make crossings`, 2026-12-26): clk sits at VDD while the driving
+  stage's outputs swing 0.71 to 1.59 V. In the macro the converter follows
+  the ring at its fastest setting at every corner and crossing (osc, 652
+  to 1450 MHz), so the block bench's drive at those frequencies (one stage
+  from ideal sines, its own bias) is the suspect; not shown by a run.
+  Listed in `signoff/pending` (key crossings-cml-fast).
 
 ## Ring: no start at ss_cold near the setting under mismatch (fixed)
 - Seen: in 9 of 10 ss_cold mismatch samples of the duty bench (the first
@@ -371,6 +379,55 @@ note says what it is), and a note whose deck is not kept says so.
 - Fix (benches): the trim's setting runs, wake's awake runs and startup's
   known-good runs start at 0.7 V (or their own lower point) and step to
   their V_CTRL at 20 ns, with the ring already running, as in use.
+- Seen again (CI run of 2026-12-26 on commit b1fd493, and `signoff sim
+  signoff/gatvo.toml duty --corner ss_cold --samples 10` the same day):
+  sample 6 at ss_cold found no setting. Its log prints the operating point
+  of every run: at V_CTRL 0.7 V in bands 4 and 2, and at the setting's
+  first guess in band 1, the ring sat latched (o1p 1.454, o1n 1.471 V;
+  o2p, o2n 0.685, 0.691 V; o3 both near 1.45 V; stage 4 both near
+  0.69 V), and stayed so; in band 1 at 0.7 V the solver returned the
+  opposite latch and the ring left it within 3.1 ns.
+- How strong the latch is (plain ngspice on copies of that day's ss_cold
+  run deck, the extracted ring, no mismatch; the ring's eight outputs
+  held in the latched pattern by .ic for the operating point, then let
+  go; decks not kept): at V_CTRL 0.7 V in band 4 the ring left the latch
+  in 4.9 ns; at 0.9 V and at 1.1 V in band 0 it stayed latched for the
+  whole 60 ns. With the input pairs and the replica's input device
+  changed to nfet_01v8_lvt it left the latch at 0.7 and 0.9 V but not at
+  1.1 V; with the pairs twice as wide, standard or LVT, it stayed latched
+  at 1.0, 1.1 and 1.2 V. The latch is the ring's: in it a stage whose
+  inputs sit at the low level (0.65 to 0.69 V, just above vbp) has its
+  pair almost off (Vgs of the standard device about 0.65 V at -20 C with
+  its source near 0 V), so its outputs rise near VDD and turn the next
+  stage fully on. A stage conducts its tail current with its inputs at the
+  low level only if that level exceeds the pair's Vgs at half the current
+  plus the tail's saturation voltage, about 0.9 V at ss_cold against the
+  0.65 to 0.69 V there; at the balanced point the tails are in triode
+  (56 to 69 mV in the note above), where the stage's common-mode gain is
+  above 1, so the alternating common-mode mode grows beside the
+  oscillation. No size of the pair alone removes it; a larger low level
+  (wider or LVT loads, with the v2i's diode replica scaled with them) or
+  a latch breaker is the next design step, not made here.
+- What stands: from collapsed tails and from a supply ramp the ring
+  starts at every corner without mismatch (startup at 0.4 V and at the
+  setting; wake at 0.7 V, the setting and 1.2 V): there the oscillation
+  begins at low tail current, where no latch holds, and a running ring
+  never latches. A start from sleep is not run on each mismatch sample;
+  the duty samples start from the balanced state below. The latch stands
+  in `signoff/pending` (key ring-cm-latch).
+- Fix (benches): the benches that start with en high include
+  `benches/lib/balanced.inc`, an .ic that holds the ring's eight outputs
+  at one common voltage, 1.05 V, while the operating point is found and
+  lets go at t = 0: no differential kick (INZ alone starts the ring,
+  design review DR5), and no latched start. A .nodeset to the same values
+  did not do: the supply bench at ss_cold got the latched operating point
+  after the trim's runs (f read 858 MHz from noise crossings). In a trim
+  that started its 1.2 V band ends there instead of stepping up from
+  0.7 V (tried, not kept), the .ic start at 1.05 V did not grow in one of
+  four bands at ss_cold and at 0.84 V in none of four: so every run still
+  starts at 0.7 V or below and steps up with the ring running. startup
+  and wake, whose starts must be from collapsed tails or VDD = 0 with no
+  initial condition, keep the operating point.
 
 ## Converter: too little offset current for the low end
 - Seen: in a whole run (`.ci/run` on a fresh clone, 2026-12-25, the
