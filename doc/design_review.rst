@@ -4,9 +4,13 @@ Design review: findings, runs and state
 The project's review table. Each finding of a design review is entered with
 the run or test that shows it and its state: **shown** (the run was made and
 shows what the finding asks), **failing** (the run was made and the design
-does not yet do what the finding asks), **not yet run**. Runs are of
-2026-12-25, on the circuits as committed when each entry was written;
-``signoff sim`` runs name their bench and corner.
+does not yet do what the finding asks), **not yet run**. Unless an entry
+says otherwise, its runs are of 2026-12-26 on the design of commit ef569bd
+(ip/ unchanged since 07bd6ea): "the CI run" is `.ci/run` on a fresh clone
+of ef569bd with an empty HOME (README, results), which simulates the
+extracted ring with the other blocks as schematic; ``make review`` and
+``make review-bias`` runs are on the schematic (a review copy holds no
+built layout).
 
 Review of the plan (DR1 to DR12)
 --------------------------------
@@ -22,118 +26,115 @@ Review of the plan (DR1 to DR12)
      - state
    * - DR1
      - bands must cover the corner spread
-     - ``tune`` at tt, ss_cold, ff_hot (whole ``signoff run``, and single
-       runs ``signoff sim signoff/gatvo.toml tune --corner C``)
-     - both ends of all eight bands at each corner; chosen bands: tt 3
-       (324 / 556 MHz at 0.7 / 1.2 V), ss_cold 1 (282 / 494), ff_hot 7
-       (297 / 513); margins round 380..420 MHz 1.17, 1.18, 1.22 (single
-       runs)
+     - ``tune`` at tt, ss_cold, ff_hot (the CI run)
+     - chosen bands tt 2, ss_cold 0, ff_hot 7; T1's ends in them 186.3 to
+       323.8 MHz at 0.7 V (limit 380) and 751.0 to 832.1 MHz at 1.2 V
+       (limit 420); ff_hot needs band 7, the slowest, whose 0.7 V end is
+       323.8 MHz
      - shown
    * - DR2
      - the 5T OTA's inputs at vbp everywhere; a floor on Ioff
-     - ``make review``: ``headroom --schematic`` at tt, ss_cold, ff_hot,
-       V_CTRL 0.4 to 1.2 V
-     - replica low level - vbp: -5 to 10 mV (tt), 0 to 9 mV (ss_cold),
-       -14 to 9 mV (ff_hot); OTA tail Vsd - Vdsat: +112 to +232 mV (tt),
-       +86 to +196 (ss_cold), +182 to +309 (ff_hot). The first cut had
-       -283 mV at tt (design notes)
+     - ``make review-bias``: ``headroom`` at tt, ss_cold, ff_hot, V_CTRL
+       0.4 to 1.2 V (ip/ of 07bd6ea)
+     - replica low level - vbp: -6.3 to 2.4 mV (tt), -1.5 to 3.4 mV
+       (ss_cold), -17.6 to -3.1 mV (ff_hot, -17.6 at 1.2 V); OTA tail
+       Vsd - Vdsat: +48 to +154 mV (tt), +22 to +114 (ss_cold), +84 to
+       +194 (ff_hot). At the setting, per mismatch sample (project row
+       replica_regulation, the CI run): -10.6 to 6.2 mV, limit 15
      - shown
    * - DR3
      - v2i device and tails short of headroom at ss_cold
      - ``headroom --schematic --corner ss_cold --at vdd=1.52,1.62``
-     - v2i Vds - Vdsat at V_CTRL 1.2 V: 103 mV (1.62 V), 7.5 mV (1.52 V);
-       ring tail node at the balanced operating point: 59 to 85 mV (1.62
-       V), 42 to 63 mV (1.52 V): the ring's tails are in triode there
-     - failing (ring tails)
+       (``make review``, ip/ of 07bd6ea)
+     - the converter's upper device: Vds - Vdsat at V_CTRL 1.1 V +38 mV,
+       at 1.2 V -55 mV (1.62 V; pending ``v2i-top-headroom``); ring tail
+       node at the balanced operating point 57 to 64 mV (1.52 V) and 78 to
+       95 mV (1.62 V): the tails are in triode there, which also leaves the
+       ring a latched state (pending ``ring-cm-latch``); running, the tail
+       node swings 387 to 515 mV (R1)
+     - failing (the balanced point; V_CTRL 1.2 V)
    * - DR4
      - the trim can fail silently
      - ``make review``: copies with the band unit x3 (osc at ss_cold) and
        x1/3 (osc at ff_hot)
-     - x1/3 at ff_hot: no band brackets 380..420 MHz, ``trim_ok = 0``,
-       and no other figure: function, function_typical and
-       clock_follows_ring all have no value. x3 at ss_cold: the trim
-       still succeeds (band 0, which has no unit switched in; fdiv 198.5
-       MHz), so this design needs the x1/3 case to show the failure
+     - x1/3 at ff_hot: no band brackets 380..420 MHz, ``trim_ok = 0`` and
+       no other figure, so function, function_typical and
+       clock_follows_ring have no value. x3 at ss_cold: the trim still
+       succeeds in band 0, which has no unit switched in (fdiv 200.08 MHz),
+       so this design needs the x1/3 case to show the failure
      - shown
    * - DR5
      - start-up from an exact equilibrium is numerical
      - ``make review``: ``startnum`` at tt (reltol 1e-4 and 1e-6); pytest
        ``tests/test_measure.py`` (refusal of 1 uV of noise)
-     - start 41.16 ns and 41.32 ns after en: 0.06 of a period apart; the
-       pytest case passes (measure refuses the trace)
+     - start 24.42 and 24.29 ns after en: 0.05 of a period apart; the
+       pytest case passes. The benches that start with en high hold the
+       ring's outputs at one common voltage for the operating point (no
+       differential kick, ``benches/lib/balanced.inc``), since at ss_cold
+       the operating point can be the ring's latched state
      - shown
    * - DR6
      - the offset reference's start-up is never shown
-     - ``startup`` at every corner (prints the reference's voltage after
-       each start against a known-good run); ``make review``: copy with
+     - ``startup`` at every corner (the CI run); ``make review``: copy with
        the start-up device's gate on VSS, startup at ss_cold
-     - unpatched: swing_ratio 0.991 (tt), 0.999 (ss_cold), reference
-       within 0.0002% of the known-good run after every start; the copy:
-       reference error 100% (it never starts after en), swing_ratio
-       withheld, startup_reference missed
+     - unpatched: swing_ratio 0.9999 (tt), 0.9991 (ss_cold), 0.9912
+       (ff_hot); the reference within 0.02% of the known-good run after
+       every start. The copy: the reference's voltage 0 mV after every
+       start against 60.0 mV, ref_err 100%, swing_ratio withheld,
+       startup_reference missed
      - shown
    * - DR7
      - the loop bench can't see a wrong sign or a railed loop
      - planted fault ``tests/faults/ota_inputs_swapped.patch`` (signoff's
-       faults check); a copy with it run by hand: ``loop`` at tt
-     - the copy: dc phase 90 to 180 deg, no crossover at any V_CTRL,
-       ``loop_ok = 0`` and no pm_deg; unpatched: PM 75.0 (tt), 79.0
-       (ss_cold), 75.4 (ff_hot) deg
+       faults check, the CI run)
+     - caught (loop_phase_margin fails on the copy); unpatched PM 64.0
+       (tt), 66.4 (ss_cold), 62.1 (ff_hot) deg
      - shown
    * - DR8
      - monotonic and kvco_positive read numerical noise
-     - ``tune`` prints its resolution (``repeat_diff_mhz``: the 0.7 V
-       point run again on its own) and each step (``stair_mhz_atK``)
-     - tt: 0.31 MHz before the settle fix; ss_cold: repeat_diff 0.063
-       MHz, but two runs differing only in the first step's length read
-       0.45 V 0.50 MHz apart (doc/attempts/monotonic.md, 2026-12-25):
-       below 0.55 V the ring runs on the offset current alone and the
-       steps' rise is within the noise of the reading
-     - failing
+     - ``tune`` prints its resolution (three steps at 0.4 V) and each
+       step's rise over it (the CI run)
+     - resolution 0.030 (tt), 0.081 (ss_cold), 0.014 (ff_hot) MHz; every
+       step at least 15 times it at tt and 209 times at ff_hot; at ss_cold
+       the steps 0.40 to 0.45 V and 0.45 to 0.50 V rise -0.49 and +4.0
+       times it, the rest 39.8 times or more (doc/attempts/monotonic.md)
+     - failing (ss_cold below 0.5 V)
    * - DR9
      - little loop gain left at 25 MHz
-     - ``make review``: ``ripple`` at tt (.ac on the supply source);
-       ``jitter`` at every corner
-     - per volt of supply at 25 MHz: vbn 27.9 mV, VDD - vbp 30.8 mV,
-       replica low level - vbp 27.3 mV (dc: 5.4, 9.9, 12.8 mV); jitter at
-       tt 126.7 ps (limit 25): the biases are quiet, and the supply
-       reaches the frequency through the ring's tails (supply-sensitivity
-       attempts); in the CI run of 2026-12-25: 303.6 ps at ss_cold, 93.0
-       ps at ff_hot
+     - ``make review-bias``: ``ripple`` at tt, ss_cold, ff_hot (.ac on the
+       supply source, ip/ of 07bd6ea); ``jitter`` at every corner (the CI
+       run)
+     - per volt of supply at 25 MHz: vbn 54, 35, 58 mV; VDD - vbp 131,
+       133, 133 mV; ring tail current 11.4%, 27.1%, 9.0% per 100 mV (tt,
+       ss_cold, ff_hot); jitter 129.5, 155.9, 117.0 ps against 25 ps
+       (doc/attempts/period_jitter.md)
      - failing
    * - DR10
      - Cbp breaks wake; the preset
-     - ``wake`` at every corner; ``make review``: copies with Cbp 2, 4,
-       10 pF, wake at tt (2026-12-25)
-     - t_settle at tt: 74.2 ns with the design's 1 pF (single run), 77.6
-       ns (2 pF), 89.3 ns (4 pF); 10 pF: 164.4 ns at 0.7 V, 117.3 ns at
-       the setting, 72.6 ns at 1.2 V, and the figure is withheld because
-       fewer than 20 settled periods follow the 0.7 V point in the 220 ns
-       after en. Wake slows with Cbp as the plan warned; at ss_cold the 1
-       pF design misses (117.1 ns, pending). The preset of vbp and vbn is
-       not built (pending ``enable-preset``)
-     - failing (ss_cold; preset not built)
+     - ``wake`` at every corner (the CI run); ``make review``: copies with
+       Cbp 1, 4, 10 pF against the design's 2 pF, wake at tt
+     - with the preset: 79.4 (tt), 110.8 (ss_cold), 62.3 (ff_hot) ns, the
+       worst of three points; at tt on the schematic 78.1 ns (1 pF), 80.9
+       (2 pF), 88.3 (4 pF), 109.5 (10 pF). The wake bench does not print
+       vbp's error at the window's release or at 60 ns
+     - failing (ss_cold, 0.7 V)
    * - DR11
      - the CI time budget
-     - the whole CI run (``.ci/run`` on a fresh clone, 2026-12-25) and
-       each bench's core-minutes (``tools/bench_costs.py``)
-     - 33.0 minutes whole, ``signoff run`` about 31 of them; 207
-       core-minutes of benches against the plan's 92 for the same benches
-       (README, bench costs). The first whole run took 44.5 minutes (284
-       core-minutes) before the trim ran only the bands its rule needs
-     - failing (over the 30-minute aim; pending ``ci-time``)
+     - the CI run and each bench's core-minutes
+       (``tools/bench_costs.py``)
+     - 45.9 minutes, 269.7 core-minutes of benches (README, bench costs)
+       against 30 minutes and 150
+     - failing (pending ``ci-time``)
    * - DR12
      - the logic's clock and the converter at the fastest setting
      - ``tune`` prints ``fmax_b0_1v2_mhz``; ``osc`` runs band 0 at 1.2 V
        at every corner and withholds fdiv_mhz unless clk and clk_div2
-       follow
-     - f at band 0, 1.2 V: 1002 (tt), 652 (ss_cold), 1334 (ff_hot) MHz
-       (tune, single runs). osc in the CI run of 2026-12-25: at that
-       setting the ring ran 1004.8 (tt), 652.4 (ss_cold), 1336.1 (ff_hot)
-       MHz, clk followed and clk_div2 ran at half; worst difference over
-       both settings 0.0073% (ss_cold; project row clock_follows_ring,
-       limit 0.2%)
-     - shown
+       follow (the CI run)
+     - the ring at band 0, 1.2 V: 1046.5 (tt), 767.3 (ss_cold), 1476.3
+       (ff_hot) MHz; clk followed and clk_div2 ran at half; worst
+       difference over both settings 0.0078% (project row
+       clock_follows_ring, limit 0.2%). The logic's flow is not built
+     - shown (converter and divider)
 
 Second review of the plan: cases and their state
 ------------------------------------------------
@@ -169,9 +170,12 @@ with the widest margin round 380..420 MHz, min(380/f(0.7 V), f(1.2 V)/420)
 benches run only the bands that the rule needs: f falls with the band
 code at both ends, so the best band is next to the first band whose low
 end is the tighter side, found by bisection; a band not run can never be
-picked, and the choice is tune's. In the CI runs of 2026-12-25 (``.ci/run``
-on a fresh clone) every bench without mismatch printed tune's band: 3 at
-tt, 1 at ss_cold, 7 at ff_hot.
+picked, and the choice is tune's. In the CI run every bench without
+mismatch printed tune's band (2 at tt, 0 at ss_cold, 7 at ff_hot) but one:
+pn at tt printed band 3, as its extra delay-cell copy on the bias nodes
+moves the band ends by a little and bands 2 and 3 are near a tie at tt
+(pn is a stretch row). The duty samples at tt took bands 1 to 3 (2 in 5
+of 10), each its own trim under its own mismatch.
 
 3. The start-up row passes when the offset reference never starts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -212,57 +216,113 @@ to 0.2%.
 Review of the first circuit (R1 to R10)
 ---------------------------------------
 
-Its findings, in short, with the run that shows each; none has been run yet.
+Its findings, in short, with the run that shows each, what it gave and
+its state.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 44 10
+   :widths: 6 22 26 36 10
 
    * - id
      - finding, in short
      - run that shows it
+     - what it gave
      - state
    * - R1
      - the tails do not hold their current over the supply range, least
        of all at ss_cold
-     - ``supply`` at all three corners; ring and replica tail traces and
-       tail current over a period at ss_cold
-     - not yet run
+     - ``supply`` at all three corners (the CI run); ``make review-bias``:
+       ``tails`` at each corner, the ring's and the replica's tail node and
+       current over four periods at the setting (doc/crossings.md, bias
+       runs, before and after)
+     - Sv 2.44% (tt), 2.65% (ss_cold), 2.45% (ff_hot), limit 3 (was 15.1,
+       37.1, 9.0%). At ss_cold the ring's tail node over a period: before,
+       80 to 322 mV with the current 100.7 to 140.1 uA; after, 387 to
+       515 mV with 214.9 to 220.2 uA (cascoded tails with a MIM on the
+       node). doc/attempts/supply_sensitivity.md
+     - shown
    * - R2
      - the 25 MHz path is worse than the static one
-     - ``ripple`` and ``jitter`` at every corner
-     - not yet run
+     - ``make review-bias``: ``ripple`` at every corner; ``jitter`` at
+       every corner (the CI run)
+     - see DR9: jitter 129.5, 155.9, 117.0 ps against 25 (was 127, 304,
+       93); the ring's tail current moves 9 to 27% per 100 mV at 25 MHz
+       against 0.2 to 1.4% at dc. Three attempts and the analysis:
+       doc/attempts/period_jitter.md
+     - failing (pending)
    * - R3
      - the v2i's current follows VDD
-     - ``headroom`` extended: load current at 1.62 and 1.98 V at each
-       corner
-     - not yet run
+     - ``make review-bias``: ``headroom``, the load current at 1.62 and
+       1.98 V over V_CTRL 0.4 to 1.2 V at each corner
+     - the change from 1.62 to 1.98 V: 1.05 to 3.16% (tt), 1.31 to 4.55%
+       (ss_cold), 0.92 to 2.52% (ff_hot), the largest at 0.4 V, where the
+       offset current alone runs (was 5 to 6%)
+     - shown
    * - R4
      - the ring does not start at ss_cold under mismatch
-     - every ``duty`` sample at every corner starts; a project row on it
-       from the same runs
-     - not yet run
+     - every ``duty`` sample at every corner prints whether it started,
+       the replica's regulation error and the converter's duty error;
+       project rows ring_starts, replica_regulation, converter_offset with
+       10 samples a corner (the CI run)
+     - every sample started (swing ratio 0.9985 to 0.9997); regulation
+       -10.6 to 6.2 mV (limit 15); converter duty error -1.22 to 3.50
+       points (limit 3: sample 8 at ff_hot misses, pending); T5 49.09 to
+       53.51%. The samples start from the balanced state; a start from
+       sleep per sample is not run (pending ``ring-cm-latch``)
+     - shown (start); failing (converter_offset, one sample)
    * - R5
      - monotonic reads noise at ss_cold
-     - ``tune`` at ss_cold
-     - not yet run
+     - ``tune`` at ss_cold (the CI run), its resolution printed and each
+       step's rise over it
+     - see DR8: -0.039 MHz between 0.40 and 0.45 V; the two lowest steps
+       under ten times the resolution
+     - failing (pending)
    * - R6
      - wake misses at ss_cold
-     - ``wake`` at every corner with the preset; the Cbp copies again
-     - not yet run
+     - ``wake`` at every corner with the preset (the CI run); the Cbp
+       copies again (``make review``)
+     - see DR10: 110.8 ns at ss_cold (0.7 V), 79.4 ns at tt, 62.3 ns at
+       ff_hot; Cbp 1 to 10 pF at tt 78.1 to 109.5 ns
+     - failing (ss_cold; pending)
    * - R7
      - CI would not land on a 2-core machine
      - the README's bench-cost table from the CI run
-     - not yet run
+     - 269.7 core-minutes, 45.9 minutes on 8 cores
+     - failing (pending ``ci-time``)
    * - R8
      - the drawn ring's schematic holds ideal capacitors
-     - LVS of the ring; extracted rows
-     - not yet run
+     - ``signoff run signoff/ring.toml`` (LVS, DRC, the ring alone's row,
+       the layout fault); every row of ``signoff/gatvo.toml`` on the
+       extracted ring
+     - the ideal wire loads are gone from delay_cell.sp and ring.sp (the
+       undrawn blocks keep theirs); LVS matched, DRC clean in Magic and
+       KLayout, ring_alone_span met, SIGNOFF PASS; the planted slip
+       ``tests/faults/band_unit_via_missing.patch`` (a band unit's via
+       left out) is caught by LVS. signoff notes every gatvo row as
+       simulated with the ring extracted and the other blocks from their
+       netlists
+     - shown
    * - R9
      - the house is hard to read
-     - read on the next landing
-     - not yet run
+     - read on this landing
+     - device comments cut to their reasons, the history in
+       doc/design-notes.md; one doc/ folder; ``benches/scratch/`` holds one
+       deck, which a design note names; one reused name per measure, so
+       the may_fail lists hold at most 15 names a bench, eight of them the
+       trim's
+     - shown
    * - R10
      - the phase-noise estimate sits far above the ring's thermal bound
      - ``pn`` at tt with the density's sources printed
+     - not run: the pn bench prints the estimate (-90.6 dBc/Hz at tt in
+       the CI run) and the density, not its sources; the datasheet, which
+       must check this before quoting phase noise, is not written
      - not yet run
+
+The crossings (``make crossings``) are entered in doc/crossings.md. The
+planted faults, each a patch that signoff's faults check applies to a copy:
+``tests/faults/ota_inputs_swapped.patch`` (loop_phase_margin) and
+``tests/faults/divider_d_on_q.patch`` (function_typical), both caught in
+the CI run; ``tests/faults/band_unit_via_missing.patch`` in
+``signoff/ring.toml`` (LVS), caught by ``signoff run signoff/ring.toml``
+on commit ef569bd (2026-12-26).

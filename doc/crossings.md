@@ -89,9 +89,10 @@ its 400 MHz setting at all four, and at band 0, 1.2 V clk and clk_div2
 follow it (923 to 1450 MHz); the enable block puts the macro to sleep at
 0.11 to 0.47 uA. The converter's current rises at every V_CTRL step at all
 four, but its upper device (the self-cascode's XMNVC) leaves saturation at
-V_CTRL 1.2 V at ss_hot (-16 mV) and ss_cold_rcl (-84 mV): there the top of
-the tuning range is set partly by VDD; not mended, and listed in
-`signoff/pending` (key crossings-v2i). The converter's block bench follows
+V_CTRL 1.2 V at ss_hot (-16 mV) and ss_cold_rcl (-84 mV), as it does at
+the locked ss_cold (-55 mV, bias runs below): there the top of the tuning
+range is set partly by VDD; not mended, and listed in `signoff/pending`
+(key v2i-top-headroom). The converter's block bench follows
 400 MHz at every crossing and not 1.2 or 2 GHz: its one-stage drive, not
 the converter, limits that bench (design notes, cml2cmos), and in the
 macro clk follows the ring at its fastest setting at every crossing (osc).

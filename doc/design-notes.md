@@ -1,7 +1,8 @@
 # Design notes
 
 Each design failure met while building Gatvo: what was seen, its cause, and
-the fix. Figures name the run that gave them; all runs are of 2026-12-25.
+the fix. Figures name the run that gave them; runs are of 2026-12-25
+unless a note names 2026-12-26.
 A run named as a bench is `signoff sim signoff/gatvo.toml BENCH --corner C`
 on the design of its day. Scratch runs were plain `ngspice -b` on
 diagnostic decks; of those only `benches/scratch/sweep0.sp` is kept (its
@@ -161,8 +162,8 @@ note says what it is), and a note whose deck is not kept says so.
   07bd6ea), its 1.2 and 2 GHz runs give no clock at the four crossings
   (`make crossings`, 2026-12-26): clk sits at VDD while the driving
   stage's outputs swing 0.71 to 1.59 V. In the macro the converter follows
-  the ring at its fastest setting at every corner and crossing (osc, 652
-  to 1450 MHz), so the block bench's drive at those frequencies (one stage
+  the ring at its fastest setting at every corner and crossing (osc, 767
+  to 1476 MHz), so the block bench's drive at those frequencies (one stage
   from ideal sines, its own bias) is the suspect; not shown by a run.
   Listed in `signoff/pending` (key crossings-cml-fast).
 
@@ -183,19 +184,24 @@ note says what it is), and a note whose deck is not kept says so.
   left of the ring's loop gain at its balanced point no longer carries it
   out of its offsets. Not yet shown by a small-signal run.
 - Open: the same headroom that T2 and T3 miss by (previous note); the
-  cure is in the ring cell's common mode. The duty row stands in
-  signoff/pending with this reason.
+  cure is in the ring cell's common mode. The duty row stood in
+  signoff/pending with this reason until the fix below.
 - Seen again with the duty bench's per-sample rows (`signoff sim
   signoff/gatvo.toml duty --corner ss_cold --samples 10`, 2026-12-25, the
   ring cell before the provisional new cell): 9 of 10 samples found no
   setting; in sample 5 the ring grew from its operating point at V_CTRL
   0.993 V (404 MHz) and not at 0.984 V, so the start is marginal right at
-  the setting. ring_starts stands in signoff/pending.
+  the setting. ring_starts stood in signoff/pending until the fix below.
 - Fixed with the cell of the third supply-sensitivity attempt (tails of
   low density with a MIM on their node, cascoded; the pair's body on its
   source): every duty sample at every corner started in the whole run of
   2026-12-25 (ring_starts 1 in 30 of 30 samples, swing ratio 0.998 to
   0.9995).
+- Seen again in the CI run of 2026-12-26 on commit b1fd493: sample 6 at
+  ss_cold found no setting; its operating points were the ring's latched
+  state (the latched-solution note below). Fixed with the balanced start
+  of the benches: every sample at every corner started in the CI run on
+  commit ef569bd (swing ratio 0.9985 to 0.9997).
 
 ## Benches: the trim cost more than the figures
 - Seen: the first whole CI run took 44.5 minutes on 8 cores (2026-12-25);
@@ -262,6 +268,35 @@ note says what it is), and a note whose deck is not kept says so.
   within their reading (tune at tt: 323.1 and 556.3 MHz, K_VCO 404 MHz/V;
   duty samples within 0.06 points).
 
+## Benches: 270 core-minutes on the extracted ring (open)
+- Seen: the CI run of 2026-12-26 (`.ci/run` on a fresh clone of commit
+  ef569bd) took 45.9 minutes on 8 cores, its benches 269.7 core-minutes
+  (README, bench costs; four wake runs of `make review` shared the machine
+  for its first ten minutes), against 30 minutes and 150 core-minutes.
+  duty (77), tune (55), startup (37) and wake (36) are most of it.
+- Cause: every bench and each of the 30 duty samples runs its own trim,
+  and each run of the macro costs more than the plan's: the extracted ring
+  alone holds 320 devices (fingers, banks and switches), and a 100 ns run
+  at the setting takes about 5,600 time points at 3.6 Newton iterations
+  each (`rusage all` on a copy of the osc deck at tt; device loading is
+  two thirds of the time).
+- Tried (copies with one change each, 2026-12-26; not kept):
+  - every run started at its own V_CTRL instead of stepping up from 0.7 V
+    at 20 ns: the frequency read from 15 ns was settled within 0.02%
+    (400.60 against 400.54 to 400.58 MHz later, tt), since a V_CTRL step
+    settles with the pin's 10 kohm and the converter's gates (about 8 ns:
+    1.3% low 25 ns after a step, 0.2% 40 ns after), so the setting runs
+    could be 42 ns instead of 100. Not kept: at ss_cold a start at 1.2 V
+    fell into the ring's latched state (the latched-solution note), so the
+    runs keep starting at 0.7 V;
+  - KLU as the solver: 7% faster on the same run, the same frequency to
+    six digits; a 500 ps noise hold at the same density: 6%; neither kept.
+  - One thread a run: signoff's own start-up file already sets it; plain
+    ngspice on a copy starts two OpenMP threads and, without that file's
+    ngbehavior=hsa, draws other noise (so scratch runs take
+    SPICE_USERINIT_DIR, as the cml2cmos note says).
+- Open: `signoff/pending`, key ci-time.
+
 ## Startup: a shorter start read an unsettled end
 - Seen: with the start-up runs cut to 160 ns after the start (frequency
   from 100 ns after it), the start from collapsed tails at ss_cold and
@@ -274,6 +309,18 @@ note says what it is), and a note whose deck is not kept says so.
 - Fix: the end stays where it was, 180 to 200 ns after the start
   (frequency from 130 ns after it): 242.9 MHz, within 0.6%; the cost
   went into the known-good runs (130 ns) and the 25 ps step instead.
+- Seen again on the redesigned macro (the CI run of 2026-12-26 on commit
+  b1fd493, and `signoff sim signoff/gatvo.toml startup --corner ss_cold`
+  the same day): the start from collapsed tails at ss_cold and 0.4 V
+  ended with its swing 2.1% above the known-good run's (1.553 against
+  1.521 V, 180 to 200 ns after en), so swing_ratio was withheld. A copy
+  that read the swing every 50 ns for 600 ns (plain ngspice on the run's
+  deck, not kept): after en the swing overshoots to 1.74 V about 140 ns
+  after en and settles near 230 ns; the known-good run holds 1.516 to
+  1.519 V from 100 ns on.
+- Fix: the end is read 230 to 250 ns after the start (frequency from
+  180 ns after it), in runs 40 ns longer (270 ns from en, 1.25 us with
+  the supply ramp): 1.521 against 1.516 V at ss_cold (0.4%).
 
 ## Ring: the frequency followed VDD through three elements
 - Seen: supply sensitivity 15.1 / 37.1 / 9.0% (tt / ss_cold / ff_hot, CI
@@ -460,6 +507,21 @@ note says what it is), and a note whose deck is not kept says so.
   samples at tt (`signoff sim signoff/gatvo.toml duty --corner tt
   --samples 3`).
 
+## Converter: one mismatch sample adds 3.5 points of duty (open)
+- Seen: in the CI run of 2026-12-26 (commit ef569bd) duty sample 8 gave a
+  converter duty error (clk's duty less the ring's own) of 2.94 points at
+  tt, 2.81 at ss_cold and 3.50 at ff_hot, over the project's limit of 3;
+  the other 29 samples gave -1.22 to +1.48, and T5 held in every sample
+  (49.09 to 53.51%).
+- Cause, as far as the runs show: one draw of the converter's small
+  devices (pairs 2/0.15, mirrors and first stages 3/0.2, the buffer's
+  first inverter 1/0.15); the same sample is worst at every corner, so it
+  is that draw, not a corner. Which device carries it was not run apart.
+- Open: larger pairs and mirrors would cut the draw's spread but load
+  ring stage 4 and slow the converter at the ring's fastest setting (the
+  fast margin above); not tried in this cut. `signoff/pending`, row
+  converter_offset.
+
 ## Ring layout: design failures met
 
 Each entry: what `signoff run signoff/ring.toml --only drc,lvs` (or
@@ -532,7 +594,9 @@ not kept, the entry says so.
   2.5 um apart: 21.9 to 28.4 fF, and the ring alone at tt (300 uA a tail)
   from 438.5 to 450.9 MHz in band 0. Still open: the ring alone runs 18 to
   22% below its schematic in band 0, and the macro finds no 400 MHz setting
-  at tt with the extracted ring (below).
+  at tt with the extracted ring (below). Closed since: every bench finds
+  its setting on the extracted ring at every corner (doc/layout-notes.md,
+  the CI run of 2026-12-26).
 
 ### Ring layout: the size table moved (cascoded cell)
 The script was run on copies with other sizes written into both its table

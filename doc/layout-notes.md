@@ -103,6 +103,17 @@ its V_CTRL search) found band 0 at V_CTRL 0.781 V, 399.87 MHz, fdiv_mhz =
 199.89 (band 0 ends 275.4 and 451.6 MHz): the cascoded cell leaves no
 margin for the layout's wiring.
 
+That is closed. Since then the ring's layout and the bias blocks changed
+(commits 4ce620b to 63c9943: the wake preset, the off units' bias at
+minimum length, the tails and cascodes in 12 fingers, the OTA's mirror,
+the converter's larger offset current), and every bench finds its setting
+on the extracted ring at every corner. In the CI run of 2026-12-26 (`.ci/run` on a fresh
+clone of commit ef569bd): tt band 2 at V_CTRL 0.849 V, ss_cold band 0 at
+0.890 V, ff_hot band 7 at 0.773 V; T1's ends 186 to 324 MHz at 0.7 V and
+751 to 832 MHz at 1.2 V in those bands; band 0 at 1.2 V 1046.5 (tt),
+767.3 (ss_cold) and 1476.3 MHz (ff_hot), which clk and clk_div2 follow
+(osc). Which of the three changes closed it was not run apart.
+
 The extracted netlist keeps the schematic's net names, flattened: the ring's
 ports are unchanged (`v(xdut.o1p)` and the like reach them), but an inner
 net such as stage 1's tail is `x1_tail`, so `v(xdut.xring.x1.tail)` (the

@@ -47,7 +47,14 @@ The row stands unmet at ss_cold. Figures are from
   three steps held at 0.4 V and prints each step's rise over it, reading
   each step over its last 75 ns up to 0.7 V (the ring near 110 MHz at
   0.4 V at ss_cold), 45 ns above.
-- Gave: MONO_RESULTS
+- Gave (the CI run of 2026-12-26, `.ci/run` on a fresh clone of commit
+  ef569bd, the extracted ring): ss_cold -0.039 MHz (112.811 to
+  112.772 MHz from 0.40 to 0.45 V), its resolution 0.081 MHz, and each
+  step's rise over it -0.49 (0.40 to 0.45 V), +4.0 (0.45 to 0.50 V), then
+  39.8 and more; tt +0.46 MHz with every step at least 15 times its
+  resolution (0.030 MHz); ff_hot +2.99 MHz, at least 209 times
+  (0.014 MHz). So below 0.5 V at ss_cold the rise per step is still
+  within ten times the noise of the reading (design review DR8, R5).
 
 ## Analysis: why ss_cold stays at the noise of the reading
 - At ss_cold the V_CTRL device is 0.25 V below its threshold at 0.4 V:
@@ -58,4 +65,5 @@ The row stands unmet at ss_cold. Figures are from
   a tenth of the offset (then the ring runs near 40 MHz at 0.4 V and does
   not start within the startup row's window, design notes) or ten times
   the periods per step (tune then costs about as much as the rest of CI).
-  The row stays pending with its best figure.
+  The row stays pending: best figure -0.030 MHz at ss_cold (attempt 1),
+  -0.039 MHz for the design as built (attempt 3).

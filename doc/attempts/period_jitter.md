@@ -42,7 +42,10 @@ run folder, 2026-12-25), so the figure is the ripple's.
 - Change: the capacitances of attempt 2 traded back for wake (T4) and the
   trim; the reference without its capacitors (it must settle within the
   wake); the OTA's tail at the loads' length (more current, faster loop).
-- Gave: FIGURES_FROM_CI.
+- Gave (the CI run of 2026-12-26, `.ci/run` on a fresh clone of commit
+  ef569bd, the extracted ring): 129.5 ps (tt), 155.9 ps (ss_cold),
+  117.0 ps (ff_hot); adjacent-period jitter 50.5, 61.3 and 45.9 ps. The
+  static sensitivity of the same design is 2.4 to 2.7% (T2, met).
 
 ## Analysis: why 25 ps is out of reach in this cut
 - 25 ps of period-jitter sigma from a sinusoidal modulation is a peak
@@ -50,9 +53,10 @@ run folder, 2026-12-25), so the figure is the ripple's.
   f by at most 14% per volt of supply at 25 MHz. Static T2 allows
   3% / 0.36 V = 8.3% per volt, so the 25 MHz path must be as good as the
   static one.
-- At 25 MHz the replica loop has no gain (its crossover is near
-  UNITY_GAIN; the OTA's tail comes from vbp, so it has 10 to 60 uA and
-  drives Cbn with the tails' gates, about 4 pF): every bias node must
+- At 25 MHz the replica loop has little gain left (the plan's review,
+  DR9, estimated 1 + T of 1.6 to 2.6 there; the loop bench prints the
+  phase margin, 62 to 66 deg, not the crossover; the OTA's tail comes
+  from vbp, so it has 10 to 60 uA and drives Cbn with the tails' gates, about 4 pF): every bias node must
   follow its reference (VDD for vbp and pb, VSS for vbn, nb1, vcas) by its
   own capacitance. f moves about 1% per mV of vbp error (the loads' current
   goes with (VDD - vbp - |Vtp|)^2 over a swing of 0.8 to 1.1 V with 0.2 to

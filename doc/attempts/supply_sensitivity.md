@@ -70,4 +70,7 @@ unless stated.
   reference a self-cascoded beta multiplier in weak inversion with a start-up
   that lets go; diode replica twice the replica half at twice its current.
 - Gave (`signoff sim signoff/gatvo.toml supply --corner C`, 2026-12-25, on
-  the schematic): SUPPLY_RESULTS
+  the schematic): 2.44% (tt), 2.64% (ss_cold), 2.43% (ff_hot, on the
+  extracted ring). On the extracted ring, in the CI run of 2026-12-26
+  (`.ci/run` on a fresh clone of commit ef569bd; README, results): 2.44%
+  (tt), 2.65% (ss_cold), 2.45% (ff_hot), met at every corner.

@@ -24,7 +24,7 @@ V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band.
   (0.7 V; 97.0 ns at the setting, 77.6 ns at 1.2 V).
 - Left: at ss_cold and 0.7 V the currents are lowest and the ring's tails
   sit in triode (headroom bench); the plan's preset of vbp and vbn on wake
-  (enable block) is not built yet (signoff/pending, enable-preset).
+  (enable block) was not built yet (attempt 3 builds it).
 
 ## Attempt 3: the preset of vbp and vbn on wake, timed inside the macro
 - Change (the enable block, the converter and the replica OTA): an RC on en
@@ -38,7 +38,12 @@ V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band.
   them), the OTA's tail came to the loads' length (at L = 0.3 um it had
   about 1 uA at 0.7 V), the off band units' bias pfets to minimum length
   (design notes: "Wake: the bias came up long after en").
-- Gave: WAKE_RESULTS
+- Gave (the CI run of 2026-12-26, `.ci/run` on a fresh clone of commit
+  ef569bd, the extracted ring; V_CTRL 0.7 V / the setting / 1.2 V):
+  tt 79.4 / 70.6 / 66.4 ns, ss_cold 110.8 / 76.8 / 84.6 ns, ff_hot 62.3 /
+  60.3 / 56.7 ns. The Cbp copies (`make review`, wake at tt on the
+  schematic, 2026-12-26): Cbp 1 pF 78.1 ns, the design's 2 pF 80.9 ns,
+  4 pF 88.3 ns, 10 pF 109.5 ns (each the 0.7 V point, the worst).
 
 ## Analysis: why ss_cold misses
 - At ss_cold and V_CTRL 0.7 V the ring runs near 160 MHz on the offset
@@ -54,4 +59,4 @@ V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band.
 - What would reach it: a window that ends on the loop's own state (the
   replica's error within a few mV) instead of a fixed RC, or a preset of
   vbp from a sampled value; both are blocks of their own, not built. Best
-  figure: WAKE_BEST.
+  figure: 110.8 ns at ss_cold, V_CTRL 0.7 V (attempt 3).
