@@ -7,8 +7,9 @@ shows what the finding asks), **failing** (the run was made and the design
 does not yet do what the finding asks), **not yet run**. Unless an entry
 says otherwise, its runs are of 2026-12-26 on the design of commit ef569bd
 (ip/ unchanged since 07bd6ea): "the CI run" is `.ci/run` on a fresh clone
-of ef569bd with an empty HOME (README, results), which simulates the
-extracted ring with the other blocks as schematic; ``make review`` and
+of ef569bd with an empty HOME, repeated on b63ec15 (README, results) with
+the same figures; it simulates the extracted ring with the other blocks as
+schematic; ``make review`` and
 ``make review-bias`` runs are on the schematic (a review copy holds no
 built layout).
 
@@ -122,8 +123,9 @@ Review of the plan (DR1 to DR12)
      - the CI time budget
      - the CI run and each bench's core-minutes
        (``tools/bench_costs.py``)
-     - 45.9 minutes, 269.7 core-minutes of benches (README, bench costs)
-       against 30 minutes and 150
+     - 45.9 minutes, 269.7 core-minutes of benches, against 30 minutes
+       and 150; again on b63ec15 (README, bench costs), with no other run
+       on the machine: 44.0 minutes, 245.0 core-minutes
      - failing (pending ``ci-time``)
    * - DR12
      - the logic's clock and the converter at the fastest setting
@@ -287,7 +289,8 @@ its state.
    * - R7
      - CI would not land on a 2-core machine
      - the README's bench-cost table from the CI run
-     - 269.7 core-minutes, 45.9 minutes on 8 cores
+     - 245.0 core-minutes, 44.0 minutes on 8 cores (the run on b63ec15
+       that README names; see DR11)
      - failing (pending ``ci-time``)
    * - R8
      - the drawn ring's schematic holds ideal capacitors
@@ -324,5 +327,6 @@ planted faults, each a patch that signoff's faults check applies to a copy:
 ``tests/faults/ota_inputs_swapped.patch`` (loop_phase_margin) and
 ``tests/faults/divider_d_on_q.patch`` (function_typical), both caught in
 the CI run; ``tests/faults/band_unit_via_missing.patch`` in
-``signoff/ring.toml`` (LVS), caught by ``signoff run signoff/ring.toml``
-on commit ef569bd (2026-12-26).
+``signoff/ring.toml`` (LVS), caught in the CI run on b63ec15 (on ef569bd
+the gatvo run's failure stopped ``make`` before ``signoff/ring.toml``,
+which ``signoff run signoff/ring.toml`` then passed on its own).

@@ -55,16 +55,45 @@ the fastest, 7 the slowest. The drawn ring: `layout/ring.py`
 ## Results
 
 From the CI run of 2026-12-26: `.ci/run` (that is, `make test`) with an
-empty HOME on a fresh clone of commit CI_COMMIT, signoff 1.6c, CI_MINUTES
+empty HOME on a fresh clone of commit b63ec15, signoff 1.6c, 44.0
 minutes on this 8-core machine. This is signoff's
 `build/signoff/gatvo/spec/table.md` of that run, unedited. Every row
-simulates the ring's extracted layout with the other blocks as schematic
-(signoff's status column says "on the schematic" while any block is
-undrawn). The verdict was SIGNOFF OPEN for `signoff/gatvo.toml` and
+simulates the ring's extracted layout with the other blocks as schematic:
+the status column reads "on the schematic", and signoff's notes name the
+blocks simulated from their netlists, all but the ring. The verdict was SIGNOFF OPEN for `signoff/gatvo.toml` and
 SIGNOFF PASS for `signoff/ring.toml`; each row not met, and each part not
 built, stands in `signoff/pending` with its figure and reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| T1: frequency at V_CTRL = 0.7 V in the chosen band | at most 380 | 323.8 | MHz | ff_hot | 186.31 | 323.8 | met on the schematic |
+| T1: frequency at V_CTRL = 1.2 V in the chosen band | at least 420 | 751.03 | MHz | ss_cold | 751.03 | 832.06 | met on the schematic |
+| T1: least K_VCO between successive V_CTRL points from 0.7 to 1.2 V, chosen band (positive: at least the bench's 1 MHz/V resolution) | at least 1 | 847.98 | MHz/V | ss_cold | 847.98 | 955.62 | met on the schematic |
+| T1: least frequency rise between successive V_CTRL points from 0.4 to 1.2 V, chosen band | at least 0 | -0.039438 | MHz | ss_cold | -0.039438 | 2.9875 | missed on the schematic |
+| T2: (fmax - fmin)/fc over VDD 1.62 to 1.98 V at the 400 MHz setting | at most 3 | 2.6511 | % | ss_cold | 2.4439 | 2.6511 | met on the schematic |
+| T3: period-jitter sigma, 100 mV peak of 25 MHz supply ripple through a real source impedance, ten ripple periods | at most 25 | 155.93 | ps | ss_cold | 117.05 | 155.93 | missed on the schematic |
+| T3: adjacent-period jitter sigma, printed with no limit | no limit | 50.519 | ps | tt | 45.891 | 61.343 | measured on the schematic (stretch) |
+| T4: from enable to a period within 1% of its settled value | at most 100 | 110.83 | ns | ss_cold | 62.252 | 110.83 | missed on the schematic |
+| T5: duty cycle at the 400 MHz CMOS output, untrimmed, every mismatch sample at every corner | at least 45, at most 55 | 53.51 | % | ff_hot sample 8 | 49.09 | 53.51 | met on the schematic |
+| T6: supply current at the 400 MHz setting | at most 3.5 | 1.8599 | mA | tt | 1.8599 | 1.8599 | met on the schematic |
+| T7: supply current with en low | at most 2 | 0.50279 | uA | ff_hot | 0.50279 | 0.50279 | met on the schematic |
+| S1: phase noise at 1 MHz offset, an estimate from .noise densities and a charge-injection impulse sensitivity function | at most -100 | -89.331 | dBc/Hz | ss_cold | -91.953 | -89.331 | missed on the schematic (stretch) |
+| S2: magnitude of the temperature coefficient over -20 to 85 C at fixed band and V_CTRL | at most 600 | 3326 | ppm/C | tt | 2934.5 | 3326 | missed on the schematic (stretch) |
+| The whole macro at the 400 MHz setting: the divided clock | at least 198, at most 202 | 200.13 | MHz | tt | 200.13 | 200.13 | met on the schematic |
+| The whole macro at the 400 MHz setting, every corner: the divided clock | at least 198, at most 202 | 200.13 | MHz | tt | 199.88 | 200.13 | met on the schematic |
+| Least phase margin of the replica-bias loop over V_CTRL 0.4 to 1.2 V | at least 60 | 62.087 | deg | ff_hot | 62.087 | 66.399 | met on the schematic |
+| From collapsed tails and from a supply ramp, with no initial condition: least differential swing of the four stages 90 to 100 ns after start, over its settled value | at least 0.9 | 0.99119 |  | ff_hot | 0.99119 | 0.9999 | met on the schematic |
+| Largest frequency difference between the real-number model and the transistors at points held out of its fit | at most 2 |  | % |  |  |  | not measured |
+| Failed checks of the logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| clk against the ring, and clk_div2 against half of it, over the same 20 ring periods, at the 400 MHz and the fastest setting: worst difference | at most 0.2 | 0.007843 | % | ss_cold | 0.0033178 | 0.007843 | met on the schematic |
+| Offset reference's current (its resistor's voltage) at the end of each start against a known-good run: worst difference | at most 2 | 0.019709 | % | ss_cold | 0.0020857 | 0.019709 | met on the schematic |
+| Each mismatch sample at the 400 MHz setting, from the balanced start (the bench's lib/balanced.inc): 1 when the ring has started and grown to its settled swing (least whole-period differential swing from 75 ns at least 0.9 of the mean of the run's last four periods); every sample must start. No value where the trim found no setting | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| Each mismatch sample at the 400 MHz setting: the replica's low level less vbp, averaged over whole ring periods. At most 15 mV either way, 3% of a 0.5 V single-ended swing (VDD - vbp): room for the OTA's offset under mismatch and the loop's finite dc gain, which gave -5.6 to +8.7 mV over the 21 samples that started at the three corners (runs of 2026-12-25) | at least -15, at most 15 | -10.59 | mV | ff_hot sample 10 | -10.59 | 6.159 | met on the schematic |
+| Each mismatch sample at the 400 MHz setting: clk's duty less the ring's own differential duty, the error that the converter's crossing offset adds, in points of the period. At most 3 points either way: T5 allows 5, and the ring's own duty under mismatch took up to 1.4 of them (48.6 to 51.0% over the same 21 samples), so 3 for the converter leaves room; the converter gave -1.7 to +2.0 | at least -3, at most 3 | 3.504 | % | ff_hot sample 8 | -1.217 | 3.504 | missed on the schematic |
 
 In short: the macro runs at 400 MHz at all three corners (the divided
 clock at 199.9 to 200.1 MHz) and its converter and divider follow the
@@ -107,8 +136,9 @@ as no package registry carries `signoff`) and calls `make test`.
 that stand outside CI (`make review-bias` their bias benches alone);
 `make crossings` runs each block's shortest bench at the four crossings,
 outside CI (`benches/crossings.toml`), and writes the table of
-`doc/crossings.md`; `make bands` runs the ring alone over its bands; `make
-tables` writes the gm/ID and delay tables to `build/tables/`.
+`doc/crossings.md`; `make bands` prints both ends of all eight bands at
+each corner; `make tables` writes the gm/ID and delay tables to
+`build/tables/`.
 
 ## Sign-off
 
@@ -147,13 +177,27 @@ Core-minutes of each bench in that CI run (`python3 tools/bench_costs.py`
 on its `build/signoff/gatvo`: wall time of each ngspice run, one thread
 each, no more runs at once than cores), against the plan's estimate:
 
-COSTS_TABLE
+| bench | runs | core-minutes | plan (core-minutes a run x runs) |
+|---|---|---|---|
+| duty | 30 | 73.3 | 1 x 30 = 30 |
+| jitter | 3 | 12.2 | 3 x 3 = 9 |
+| loop | 3 | 0.4 | 0.3 x 3 = 0.9 |
+| osc | 3 | 12.6 | 1 x 3 = 3 |
+| pd | 1 | 3.3 | 0.5 x 1 = 0.5 |
+| pn | 3 | 7.2 | 4 x 3 = 12 |
+| power | 1 | 3.3 | 1 x 1 = 1 |
+| startup | 3 | 37.1 | 2 x 3 = 6 |
+| supply | 3 | 13.5 | 2 x 3 = 6 |
+| tc | 3 | 11.8 | 2 x 3 = 6 |
+| tune | 3 | 44.7 | 4 x 3 = 12 |
+| wake | 3 | 25.5 | 2 x 3 = 6 |
+| all | 59 | 245.0 | 92.4; the plan's total, about 160, also holds the model, logic and flow benches |
 
-The whole CI run took CI_MINUTES minutes (aim: 30): the sizing tables
+The whole CI run took 44.0 minutes (aim: 30): the sizing tables
 1.5 minutes, pytest 2 s, the layout 1 s, `signoff run signoff/gatvo.toml`
 the rest but for `signoff/ring.toml` (about 1 minute). Both figures are
 over their aims, and `signoff/pending` says so (key `ci-time`): every
 bench and each of the 30 duty samples runs its own 400 MHz trim, on a
 macro whose extracted ring holds 320 devices; on a 2-core machine CI would
 not end inside its 120 minutes. What was tried is in the design notes
-("Benches: 270 core-minutes on the extracted ring").
+("Benches: 245 to 270 core-minutes on the extracted ring").

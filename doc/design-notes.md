@@ -268,12 +268,13 @@ note says what it is), and a note whose deck is not kept says so.
   within their reading (tune at tt: 323.1 and 556.3 MHz, K_VCO 404 MHz/V;
   duty samples within 0.06 points).
 
-## Benches: 270 core-minutes on the extracted ring (open)
-- Seen: the CI run of 2026-12-26 (`.ci/run` on a fresh clone of commit
-  ef569bd) took 45.9 minutes on 8 cores, its benches 269.7 core-minutes
-  (README, bench costs; four wake runs of `make review` shared the machine
-  for its first ten minutes), against 30 minutes and 150 core-minutes.
-  duty (77), tune (55), startup (37) and wake (36) are most of it.
+## Benches: 245 to 270 core-minutes on the extracted ring (open)
+- Seen: the CI run of 2026-12-26 on a fresh clone of commit b63ec15 took
+  44.0 minutes on 8 cores, its benches 245.0 core-minutes (README, bench
+  costs), against 30 minutes and 150 core-minutes; on ef569bd, with four
+  wake runs of `make review` sharing the machine for its first ten
+  minutes, 45.9 minutes and 269.7. duty (73), tune (45), startup (37) and
+  wake (26) are most of it.
 - Cause: every bench and each of the 30 duty samples runs its own trim,
   and each run of the macro costs more than the plan's: the extracted ring
   alone holds 320 devices (fingers, banks and switches), and a 100 ns run
