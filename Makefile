@@ -1,5 +1,7 @@
 # Gatvo: build, simulate and sign off the 400 MHz replica-biased ring VCO.
-#   make          the main job: the whole macro at tt, its frequencies (osc bench)
+#   make          the main job: the whole macro at tt, its frequencies (osc bench);
+#                 on a fresh machine it first installs the project's Python
+#                 packages (numpy, gdstk, pytest) and draws the ring
 #   make test     everything CI runs: sizing tables, pytest, signoff run on
 #                 each configuration in signoff/, then the pending list
 #   make tables   gm/ID and delay tables from the kit (build/tables/)
@@ -17,17 +19,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sim
 
-sim:
+# Set-up, once a clone: the project's Python packages (pyproject.toml), as
+# .ci/run installs them.
+SETUP := build/setup.stamp
+$(SETUP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
+	mkdir -p build && touch $@
+
+sim: layout
 	signoff sim signoff/gatvo.toml osc --corner tt
 
-tables:
+tables: $(SETUP)
 	$(PYTHON) gatvo/gmid.py --out build/tables --summary tables/vgs_at_density.csv
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # The ring's GDS is built, never committed; signoff/ring.toml checks it.
-layout:
+layout: $(SETUP)
 	$(PYTHON) layout/ring.py --out build/gds/ring.gds
 
 layout-png: layout
@@ -58,7 +67,7 @@ review-copy = rm -rf $(REVIEW)/$(1) && mkdir -p $(REVIEW)/$(1) && \
 	tail -n 3 $(CURDIR)/$(REVIEW)/$(1).log
 
 # Both ends of all eight bands at each corner (DR1), outside CI.
-bands:
+bands: layout
 	for c in tt ss_cold ff_hot; do signoff sim signoff/gatvo.toml bands --corner $$c --out $(REVIEW)/bands.$$c; done
 
 review: review-bias
@@ -106,7 +115,7 @@ cross-flags = $(if $(filter headroom,$(1)),--schematic)
 # to ip/ not yet committed
 stamp-design = { date +%F; git log -1 --format='%h %cs' -- ip/; git status --porcelain -- ip/; } > $(1)
 
-crossings:
+crossings: layout
 	signoff validate signoff/gatvo.toml
 	signoff validate benches/crossings.toml
 	rm -rf $(CROSS)
