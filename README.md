@@ -127,10 +127,13 @@ command `signoff`):
     make          # the main job: the whole macro at tt, its frequencies (osc bench)
     make test     # what CI runs (.ci/run): tables, pytest, the ring's layout, signoff run, pending list
 
-`.ci/run` installs what the project uses (`pip install -e '.[test]'`:
-numpy, gdstk and pytest; `make` and `patch` from Debian if missing; it
-fails at once if ngspice, Magic, netgen, KLayout or `signoff` is missing,
-as no package registry carries `signoff`) and calls `make test`.
+Each does its own set-up on a fresh clone: the project's Python packages
+(`pip install -e '.[test]'`: numpy, gdstk and pytest, once a clone) and
+the drawn ring (`build/gds/ring.gds`) before any run that needs them.
+`.ci/run` also installs `make` and `patch` from Debian if missing, fails
+at once if ngspice, Magic, netgen, KLayout or `signoff` is missing (the
+machine provides them; no package registry carries `signoff`), and calls
+`make test`.
 `make layout` draws the ring (`build/gds/ring.gds`, never committed) and
 `make layout-png` its picture; `make review` runs the design-review runs
 that stand outside CI (`make review-bias` their bias benches alone);
