@@ -126,19 +126,20 @@ them.
   pfets' drain currents on vbp) at VDD 1.62 and 1.98 V, and its change
   between them relative to the 1.62 V value.
 
-What they gave on the design as it stands (table below): the trim fails at
-all three corners, so R1 and R2 print no figure today: at tt and ff_hot
-every band is too fast (band 7 at 829 and 1106 MHz at V_CTRL 0.7 V), and
-at ss_cold the trim picks band 3 (328.8 / 446.5 MHz at 0.7 / 1.2 V), reads
-394.8 MHz at its first V_CTRL step and then the ring does not start from
-its operating point at the second step (its 0.2 V measure finds nothing
-in 120 ns). R3 gives figures: the v2i's load current rises by 2.4 to 8.1%
-from 1.62 to 1.98 V, most at low V_CTRL where the offset current carries
-it (7.2 to 8.1% at 0.4 V) and least at 1.2 V (2.4 to 2.9%); the design
-review's aim is a current that does not follow VDD.
+What they gave on the design as it stands (the table below: `make
+review-bias` of 2026-12-26, ip/ of commit 07bd6ea, the schematic ring):
+R1, the ring's tail node over a period at the setting is 587 to 765 mV
+(tt), 387 to 515 mV (ss_cold) and 916 to 1082 mV (ff_hot), and its tail
+current moves by 1.2%, 2.4% and 0.5% of its mean over the period (the
+cascoded tails with a MIM on the node); R2, per 100 mV of supply the
+ring's tail current moves 11.4%, 27.1% and 9.0% at 25 MHz against 2.1%,
+13.7% and 0.8% at dc: the 25 MHz path is the larger (design review R2,
+doc/attempts/period_jitter.md); R3, the v2i's load current rises by 0.9
+to 4.5% from 1.62 to 1.98 V, most at V_CTRL 0.4 V, where the offset
+current carries it alone.
 
-To show that R1 and R2 measure what they should, both ran on a copy of
-this commit with the previous ring (ip/ring.sp and ip/delay_cell.sp of
+R1's "before", and a check that R1 and R2 measure what they should: both
+ran on a copy of the project with the previous ring (ip/ring.sp and ip/delay_cell.sp of
 commit 32b30d3, the ring of the CI run of 2026-12-25), `signoff sim
 signoff/gatvo.toml tails --schematic --corner C` and the same for ripple,
 2026-12-25; their figures agree with the waveforms that the design
