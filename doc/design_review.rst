@@ -7,8 +7,8 @@ shows what the finding asks), **failing** (the run was made and the design
 does not yet do what the finding asks), **not yet run**. Unless an entry
 says otherwise, its runs are of 2026-12-26 on the design of commit ef569bd
 (ip/ unchanged since 07bd6ea): "the CI run" is `.ci/run` on a fresh clone
-of ef569bd with an empty HOME, repeated on b63ec15 (README, results) with
-the same figures; it simulates the extracted ring with the other blocks as
+of ef569bd with an empty HOME, repeated on b63ec15 and a1e3f61 (README,
+results) with the same figures; it simulates the extracted ring with the other blocks as
 schematic; ``make review`` and
 ``make review-bias`` runs are on the schematic (a review copy holds no
 built layout).
@@ -124,8 +124,8 @@ Review of the plan (DR1 to DR12)
      - the CI run and each bench's core-minutes
        (``tools/bench_costs.py``)
      - 45.9 minutes, 269.7 core-minutes of benches, against 30 minutes
-       and 150; again on b63ec15 (README, bench costs), with no other run
-       on the machine: 44.0 minutes, 245.0 core-minutes
+       and 150; with no other run on the machine 44.0 minutes and 245.0
+       on b63ec15, 42.2 and 235.6 on a1e3f61 (README, bench costs)
      - failing (pending ``ci-time``)
    * - DR12
      - the logic's clock and the converter at the fastest setting
@@ -289,7 +289,7 @@ its state.
    * - R7
      - CI would not land on a 2-core machine
      - the README's bench-cost table from the CI run
-     - 245.0 core-minutes, 44.0 minutes on 8 cores (the run on b63ec15
+     - 235.6 core-minutes, 42.2 minutes on 8 cores (the run on a1e3f61
        that README names; see DR11)
      - failing (pending ``ci-time``)
    * - R8
@@ -327,6 +327,7 @@ planted faults, each a patch that signoff's faults check applies to a copy:
 ``tests/faults/ota_inputs_swapped.patch`` (loop_phase_margin) and
 ``tests/faults/divider_d_on_q.patch`` (function_typical), both caught in
 the CI run; ``tests/faults/band_unit_via_missing.patch`` in
-``signoff/ring.toml`` (LVS), caught in the CI run on b63ec15 (on ef569bd
-the gatvo run's failure stopped ``make`` before ``signoff/ring.toml``,
-which ``signoff run signoff/ring.toml`` then passed on its own).
+``signoff/ring.toml`` (LVS), caught in the CI runs on b63ec15 and
+a1e3f61 (on ef569bd the gatvo run's failure stopped ``make`` before
+``signoff/ring.toml``, which ``signoff run signoff/ring.toml`` then passed
+on its own).

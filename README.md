@@ -55,14 +55,15 @@ the fastest, 7 the slowest. The drawn ring: `layout/ring.py`
 ## Results
 
 From the CI run of 2026-12-26: `.ci/run` (that is, `make test`) with an
-empty HOME on a fresh clone of commit b63ec15, signoff 1.6c, 44.0
-minutes on this 8-core machine. This is signoff's
-`build/signoff/gatvo/spec/table.md` of that run, unedited. Every row
-simulates the ring's extracted layout with the other blocks as schematic:
-the status column reads "on the schematic", and signoff's notes name the
-blocks simulated from their netlists, all but the ring. The verdict was SIGNOFF OPEN for `signoff/gatvo.toml` and
-SIGNOFF PASS for `signoff/ring.toml`; each row not met, and each part not
-built, stands in `signoff/pending` with its figure and reason.
+empty HOME on a fresh clone of commit a1e3f61, signoff 1.6c, 42.2 minutes
+on this 8-core machine (the same table as the run on b63ec15). This is
+signoff's `build/signoff/gatvo/spec/table.md` of that run, unedited.
+Every row simulates the ring's extracted layout with the other blocks as
+schematic: the status column reads "on the schematic", and signoff's
+notes name the blocks simulated from their netlists, all but the ring.
+The verdict was SIGNOFF OPEN for `signoff/gatvo.toml` and SIGNOFF PASS
+for `signoff/ring.toml`; each row not met, and each part not built,
+stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -182,25 +183,25 @@ each, no more runs at once than cores), against the plan's estimate:
 
 | bench | runs | core-minutes | plan (core-minutes a run x runs) |
 |---|---|---|---|
-| duty | 30 | 73.3 | 1 x 30 = 30 |
-| jitter | 3 | 12.2 | 3 x 3 = 9 |
+| duty | 30 | 69.0 | 1 x 30 = 30 |
+| jitter | 3 | 12.1 | 3 x 3 = 9 |
 | loop | 3 | 0.4 | 0.3 x 3 = 0.9 |
-| osc | 3 | 12.6 | 1 x 3 = 3 |
-| pd | 1 | 3.3 | 0.5 x 1 = 0.5 |
-| pn | 3 | 7.2 | 4 x 3 = 12 |
+| osc | 3 | 11.3 | 1 x 3 = 3 |
+| pd | 1 | 3.1 | 0.5 x 1 = 0.5 |
+| pn | 3 | 6.8 | 4 x 3 = 12 |
 | power | 1 | 3.3 | 1 x 1 = 1 |
-| startup | 3 | 37.1 | 2 x 3 = 6 |
+| startup | 3 | 34.7 | 2 x 3 = 6 |
 | supply | 3 | 13.5 | 2 x 3 = 6 |
-| tc | 3 | 11.8 | 2 x 3 = 6 |
-| tune | 3 | 44.7 | 4 x 3 = 12 |
-| wake | 3 | 25.5 | 2 x 3 = 6 |
-| all | 59 | 245.0 | 92.4; the plan's total, about 160, also holds the model, logic and flow benches |
+| tc | 3 | 10.6 | 2 x 3 = 6 |
+| tune | 3 | 44.6 | 4 x 3 = 12 |
+| wake | 3 | 26.2 | 2 x 3 = 6 |
+| all | 59 | 235.6 | 92.4; the plan's total, about 160, also holds the model, logic and flow benches |
 
-The whole CI run took 44.0 minutes (aim: 30): the sizing tables
+The whole CI run took 42.2 minutes (aim: 30): the sizing tables
 1.5 minutes, pytest 2 s, the layout 1 s, `signoff run signoff/gatvo.toml`
 the rest but for `signoff/ring.toml` (about 1 minute). Both figures are
 over their aims, and `signoff/pending` says so (key `ci-time`): every
 bench and each of the 30 duty samples runs its own 400 MHz trim, on a
 macro whose extracted ring holds 320 devices; on a 2-core machine CI would
 not end inside its 120 minutes. What was tried is in the design notes
-("Benches: 245 to 270 core-minutes on the extracted ring").
+("Benches: 236 to 270 core-minutes on the extracted ring").

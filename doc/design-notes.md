@@ -268,13 +268,14 @@ note says what it is), and a note whose deck is not kept says so.
   within their reading (tune at tt: 323.1 and 556.3 MHz, K_VCO 404 MHz/V;
   duty samples within 0.06 points).
 
-## Benches: 245 to 270 core-minutes on the extracted ring (open)
-- Seen: the CI run of 2026-12-26 on a fresh clone of commit b63ec15 took
-  44.0 minutes on 8 cores, its benches 245.0 core-minutes (README, bench
-  costs), against 30 minutes and 150 core-minutes; on ef569bd, with four
-  wake runs of `make review` sharing the machine for its first ten
-  minutes, 45.9 minutes and 269.7. duty (73), tune (45), startup (37) and
-  wake (26) are most of it.
+## Benches: 236 to 270 core-minutes on the extracted ring (open)
+- Seen: the CI runs of 2026-12-26 on fresh clones took 42.2 minutes on 8
+  cores with 235.6 core-minutes of benches (commit a1e3f61; README, bench
+  costs) and 44.0 with 245.0 (b63ec15), the same figures in both; on
+  ef569bd, with four wake runs of `make review` sharing the machine for
+  its first ten minutes, 45.9 minutes and 269.7; against 30 minutes and
+  150 core-minutes. duty (69), tune (45), startup (35) and wake (26) are
+  most of it.
 - Cause: every bench and each of the 30 duty samples runs its own trim,
   and each run of the macro costs more than the plan's: the extracted ring
   alone holds 320 devices (fingers, banks and switches), and a 100 ns run
