@@ -174,9 +174,9 @@ code at both ends, so the best band is next to the first band whose low
 end is the tighter side, found by bisection; a band not run can never be
 picked, and the choice is tune's. In the CI run every bench without
 mismatch printed tune's band (2 at tt, 0 at ss_cold, 7 at ff_hot) but one:
-pn at tt printed band 3, as its extra delay-cell copy on the bias nodes
-moves the band ends by a little and bands 2 and 3 are near a tie at tt
-(pn is a stretch row). The duty samples at tt took bands 1 to 3 (2 in 5
+pn at tt printed band 3: bands 2 and 3 are near a tie at tt, and pn's
+deck differs from the others by its extra delay-cell copy on the bias
+nodes, the likely cause (not run apart; pn is a stretch row). The duty samples at tt took bands 1 to 3 (2 in 5
 of 10), each its own trim under its own mismatch.
 
 3. The start-up row passes when the offset reference never starts
