@@ -1,36 +1,11 @@
-* Gatvo bench fixture (the plan, section 5), included by every bench deck.
-* VDD comes from {vdd} through 1 ohm (VSUP carries a sine of zero
-* amplitude that the jitter bench sets to 100 mV at 25 MHz, and VRMP in
-* series, 0 V but for the start-up bench's supply ramp); V_CTRL through 10 kohm; en and the
-* band pins through kit buffers (real edges, the user's logic); clk and
-* clk_div2 each drive a sky130_fd_sc_hd__buf_4 input plus 20 fF of wire.
-* No .ic here: the ring starts from its operating point, disturbed only
-* by INZ, a seeded trrandom current between the stage-4 outputs that
-* stands for device noise (design review DR5). INZ is no part of the
-* macro. Decks that start with en high also include lib/balanced.inc.
-.include ../../ip/gatvo.sp
-VSUP vsup0 0 DC {vdd} AC 0 SIN({vdd} 0 25MEG)
-VRMP vsup vsup0 PWL(0 0 1 0)
-RSUP vsup VDD 1
-VCTL vcs 0 PWL(0 0.9 1 0.9)
-RCTL vcs vctrl 10k
+* Gatvo bench fixture (the plan, section 5), included by every bench deck
+* in which the SoC drives en itself: en from VENS through a kit buffer,
+* straight to the macro's en pin. The gate deck includes
+* lib/fixture_ctrl.inc instead, in which the control logic drives en.
+* The sources (lib/fixture_sources.inc) and the band pins, the macro, its
+* loads and the ring's noise current (lib/fixture_pins.inc) are shared.
+* Decks that start with en high also include lib/balanced.inc.
+.include fixture_sources.inc
 VENS ens 0 PWL(0 {vdd} 1 {vdd})
 XBEN ens 0 0 VDD VDD en sky130_fd_sc_hd__buf_2
-VB0S b0s 0 0
-VB1S b1s 0 0
-VB2S b2s 0 0
-XBB0 b0s 0 0 VDD VDD b0 sky130_fd_sc_hd__buf_2
-XBB1 b1s 0 0 VDD VDD b1 sky130_fd_sc_hd__buf_2
-XBB2 b2s 0 0 VDD VDD b2 sky130_fd_sc_hd__buf_2
-XDUT VDD 0 vctrl en b0 b1 b2 outp outn clk clk_div2 gatvo
-XLCK clk 0 0 VDD VDD lck sky130_fd_sc_hd__buf_4
-XLDV clk_div2 0 0 VDD VDD ldv sky130_fd_sc_hd__buf_4
-CLCK clk 0 20f
-CLDV clk_div2 0 20f
-* INZ: white current noise of 0.29 uA sigma held 200 ps (one-sided density
-* sqrt(2 x 200 ps) x 0.29 uA = 5.8 pA/rtHz, flat to 2.5 GHz, above the
-* fastest ring frequency), the order of sqrt(4kT x 2 mS) for one stage;
-* the pn bench prints the .noise density at a stage output. Each new value
-* is a time point: a 10 ps hold cost four times the points of a 100 ps one
-* (speed test at tt, 2026-12-25), and 200 ps halves them again.
-INZ outp outn dc 0 trrandom(2 200p 0 0.29u 0)
+.include fixture_pins.inc
