@@ -11,7 +11,8 @@ loop: phase margin of the replica-bias loop, broken at vbn
 * gain, the phase margin and the regulation error v(rep) - v(vbp) at the
 * operating point; pm_deg is the least PM, printed only if at every point
 * the loop is negative at dc with at least 20 dB and has one crossover
-* (design review DR7).
+* (design review DR7). ugf_mhz, printed with it, is the least crossover
+* frequency over the same points (the loop's bandwidth, for the datasheet).
 .include ../ip/v2i.sp
 .include ../ip/replica_bias.sp
 .include ../ip/ring.sp
@@ -50,6 +51,8 @@ let ph0 = 0
 let pm = 0
 let ncross = 0
 let regmv = 0
+let fcx = 0
+let ugfmin = 1e15
 while k < 5
   let vc = 0.4 + 0.2*k
   alter vctl dc = $&vc
@@ -65,12 +68,14 @@ while k < 5
   let npts = length(mag)
   let ncross = 0
   let pm = 0
+  let fcx = 0
   let i = 1
   while i < npts
     if mag[i-1] >= 1
       if mag[i] < 1
         let ncross = ncross + 1
         let pm = 180 + ph[i-1] + (ph[i] - ph[i-1])*(mag[i-1] - 1)/(mag[i-1] - mag[i])
+        let fcx = real(frequency[i-1]) + real(frequency[i] - frequency[i-1])*(mag[i-1] - 1)/(mag[i-1] - mag[i])
       end
     end
     let i = i + 1
@@ -93,11 +98,16 @@ while k < 5
     if pm < pmin
       let pmin = pm
     end
+    if fcx < ugfmin
+      let ugfmin = fcx
+    end
   end
   let k = k + 1
 end
 if okall = 1
   echo "pm_deg = $&pmin"
+  let ugfmin = ugfmin/1e6
+  echo "ugf_mhz = $&ugfmin"
 else
   echo "loop_ok = 0"
 end

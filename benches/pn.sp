@@ -10,7 +10,12 @@ pn: phase noise at 1 MHz offset, an ESTIMATE (S1, stretch)
 * at the macro's own vbp, vbn and vcas at the 400 MHz setting; and
 * qmax = Itail x T/(2N), the charge one tail moves in a stage delay at
 * 400 MHz (Itail: the copy's supply current). It also prints in_pa_rthz,
-* the density that sizes the fixture's noise current.
+* the density that sizes the fixture's noise current, and that density's
+* sources (design review R10): pn_src_DEV_thermal_pa_rthz and
+* pn_src_DEV_flicker_pa_rthz, each device's channel thermal and flicker
+* parts at 1 MHz, input-referred like in_pa_rthz; pn_src_thermal_pa_rthz
+* and pn_src_flicker_pa_rthz their root sums of squares over the copy's
+* devices (the rest of in_pa_rthz is their resistances' noise).
 .include lib/fixture.inc
 .include lib/balanced.inc
 VNSD vnsd 0 {vdd}
@@ -46,15 +51,17 @@ if trim_ok = 1
   op
   let itail = -i(vnsd)
   destroy all
-  noise v(nsp,nsn) ini dec 10 100k 10meg
+  noise v(nsp,nsn) ini dec 10 100k 10meg 1
   setplot noise1
   let inz = inoise_spectrum
   let fr = frequency
   let kk = 0
   let n1 = 0
+  let srk = 0
   while kk < length(fr)
     if abs(fr[kk] - 1e6) < 1
       let n1 = inz[kk]
+      let srk = kk
     end
     let kk = kk + 1
   end
@@ -65,6 +72,29 @@ if trim_ok = 1
   let lin = nst*gr2*n1^2/(2*qmax^2*(2*pi*1e6)^2)
   let pn = 10*log10(lin)
   let itua = itail*1e6
+  let srh = onoise_spectrum[srk]/inoise_spectrum[srk]
+  let srth = 0
+  let srfl = 0
+  foreach d xmn1 xmn2 xmc xmt
+    let srt = onoise.m.xns.{$d}.msky130_fd_pr__nfet_01v8.id[srk]/srh*1e12
+    let srf = onoise.m.xns.{$d}.msky130_fd_pr__nfet_01v8.1overf[srk]/srh*1e12
+    echo "pn_src_{$d}_thermal_pa_rthz = $&srt"
+    echo "pn_src_{$d}_flicker_pa_rthz = $&srf"
+    let srth = srth + srt^2
+    let srfl = srfl + srf^2
+  end
+  foreach d xmpd1 xmpd2 xmpb1 xmpb2
+    let srt = onoise.m.xns.{$d}.msky130_fd_pr__pfet_01v8.id[srk]/srh*1e12
+    let srf = onoise.m.xns.{$d}.msky130_fd_pr__pfet_01v8.1overf[srk]/srh*1e12
+    echo "pn_src_{$d}_thermal_pa_rthz = $&srt"
+    echo "pn_src_{$d}_flicker_pa_rthz = $&srf"
+    let srth = srth + srt^2
+    let srfl = srfl + srf^2
+  end
+  let srth = sqrt(srth)
+  let srfl = sqrt(srfl)
+  echo "pn_src_thermal_pa_rthz = $&srth"
+  echo "pn_src_flicker_pa_rthz = $&srfl"
   setplot const
   echo "in_pa_rthz = $&inpa"
   echo "itail_ua = $&itua"
