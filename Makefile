@@ -42,7 +42,7 @@ layout: $(SETUP)
 layout-png: layout
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/ring_png.py build/gds/ring.gds doc/ring_layout.png
 
-signoff: layout
+signoff: layout flow-build
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -130,6 +130,134 @@ crossings-table:
 
 $(CROSS)/%.out:
 	-signoff sim benches/crossings.toml $(firstword $(subst ., ,$*)) $(call cross-flags,$(firstword $(subst ., ,$*))) --corner $(lastword $(subst ., ,$*)) --out $(CROSS)/$* > $@ 2>&1
+
+# ---- The real-number model (model/gatvo_vco.sv) ----
+# make model-params  the model bench at each corner, two at a time (each run's
+#                    folder build/model/CORNER, its output CORNER.out), then
+#                    keeps what it generated: the parameters in
+#                    model/params/CORNER/ (committed; the logic's bench reads
+#                    tt's) and its CSVs as build/datasheet/model_tune.CORNER.csv
+#                    and model_points.CORNER.csv
+# make model-sweep   the model's period jitter under supply ripple
+#                    (gatvo/model_sweep.py) at tt's 400 MHz setting, band 2
+#                    (tune's band at tt in the CI run that README names):
+#                    build/datasheet/model_ripple.csv
+MODEL := build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+.PHONY: model-params model-sweep
+
+model-params: layout
+	mkdir -p $(MODEL) build/datasheet
+	rm -f $(foreach c,$(MODEL_CORNERS),$(MODEL)/$(c).out)
+	$(MAKE) -j2 $(foreach c,$(MODEL_CORNERS),$(MODEL)/$(c).out)
+	set -e; for c in $(MODEL_CORNERS); do \
+	  d=$(MODEL)/$$c/spec/model/$$c; \
+	  mkdir -p model/params/$$c; \
+	  { cat $$d/gatvo_vco_params.svh; \
+	    echo "// Kept by make model-params on $$(date +%F) from: signoff sim signoff/gatvo.toml model --corner $$c"; \
+	  } > model/params/$$c/gatvo_vco_params.svh; \
+	  cp $$d/model_tune.csv build/datasheet/model_tune.$$c.csv; \
+	  cp $$d/model_points.csv build/datasheet/model_points.$$c.csv; \
+	done
+
+$(MODEL)/%.out:
+	signoff sim signoff/gatvo.toml model --corner $* --out $(MODEL)/$* > $@ 2>&1 || { tail -n 5 $@; exit 1; }
+
+model-sweep: $(SETUP)
+	mkdir -p build/datasheet
+	$(PYTHON) -m gatvo.model_sweep --corner tt --band 2 --out build/datasheet/model_ripple.csv
+# ---- end of the model's block ----
+
+# ---- Datasheet (doc/datasheet.md), outside CI ----
+# make datasheet        the runs that its curves need, two at a time, then
+#                       its plots: supply at each corner (the extracted ring),
+#                       pn at tt (the density's sources, design review R10),
+#                       wake and loop at tt on the schematic (the design's own
+#                       Cbp and Cbn), and review copies at tt on the schematic:
+#                       Cbp 1, 4, 10 pF (wake) and Cbn 0.5, 1, 4 pF (wake and
+#                       loop), each with one patch of tests/cases/review/
+# make datasheet-plots  the plots and the datasheet's figure blocks alone,
+#                       from the runs already made (tools/datasheet.py)
+# make datasheet-test   the plot code on made-up model CSVs (tests/cases/datasheet/)
+# Each run's folder is build/datasheet/NAME, with its output NAME.out beside
+# it whose first line is its command; the copies go through review-copy
+# (above) into build/datasheet/review/, each command in NAME.cmd. The model's
+# sweep writes its CSVs (model_tune.C.csv, model_points.C.csv,
+# model_ripple.csv) into build/datasheet/ itself.
+DS := build/datasheet
+DS_SIM := signoff sim signoff/gatvo.toml
+DS_RUNS := $(foreach c,tt ss_cold ff_hot,$(DS)/supply.$(c).out) $(DS)/pn.tt.out $(DS)/bias.tt.out
+DS_COPIES := $(foreach n,cbp_1pf cbp_4pf cbp_10pf cbn_0p5pf cbn_1pf cbn_4pf,$(DS)/review/dr10_$(n).log)
+DS_SETUP := build/setup-datasheet.stamp
+# the benches of a copy: the Cbn copies set the loop's bandwidth, so loop too
+ds-benches = $(if $(findstring _cbn_,$(1)),wake loop,wake)
+
+.PHONY: datasheet datasheet-plots datasheet-test
+
+datasheet: layout
+	signoff validate signoff/gatvo.toml
+	mkdir -p $(DS)/review
+	$(call stamp-design,$(DS)/design.txt)
+	rm -f $(DS_RUNS) $(DS_COPIES)
+	$(MAKE) -j2 $(DS_RUNS) $(DS_COPIES)
+	$(MAKE) datasheet-plots
+
+$(DS_SETUP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test,datasheet]'
+	mkdir -p build && touch $@
+
+datasheet-plots: $(DS_SETUP)
+	$(PYTHON) tools/datasheet.py --runs $(DS) --out doc --doc doc/datasheet.md
+
+datasheet-test: $(DS_SETUP)
+	$(PYTHON) -m pytest -q tests/test_datasheet.py
+	rm -rf build/datasheet-test
+	$(PYTHON) tools/datasheet.py --runs tests/cases/datasheet --only tuning,jitter --out build/datasheet-test --doc none
+
+$(DS)/supply.%.out:
+	echo '$$ $(DS_SIM) supply --corner $* --out $(DS)/supply.$*' > $@
+	-$(DS_SIM) supply --corner $* --out $(DS)/supply.$* >> $@ 2>&1
+
+$(DS)/pn.tt.out:
+	echo '$$ $(DS_SIM) pn --corner tt --out $(DS)/pn.tt' > $@
+	-$(DS_SIM) pn --corner tt --out $(DS)/pn.tt >> $@ 2>&1
+
+$(DS)/bias.tt.out:
+	echo '$$ $(DS_SIM) wake loop --schematic --corner tt --out $(DS)/bias.tt' > $@
+	-$(DS_SIM) wake loop --schematic --corner tt --out $(DS)/bias.tt >> $@ 2>&1
+
+$(DS)/review/%.log: REVIEW := $(DS)/review
+$(DS)/review/%.log:
+	printf '%s\n%s\n' '$$ $(DS_SIM) $(call ds-benches,$*) --schematic --corner tt' 'on a copy with tests/cases/review/$*.patch' > $(DS)/review/$*.cmd
+	-$(call review-copy,$*,$(call ds-benches,$*),tt)
+# ---- end of the datasheet's block ----
+
+# ---- The logic (rtl/gatvo_ctrl.sv) ----
+# make logic   its self-checking bench around the real-number model
+#              (Verilator) and its reset test (Icarus), by hand into
+#              build/logic: the command that signoff runs as the bench
+#              "logic" (tests/logic/run.sh)
+.PHONY: logic
+logic:
+	tests/logic/run.sh build/logic
+# ---- end of the logic's block ----
+
+# ---- The logic's stock OpenROAD flow (flow/run.sh) ----
+# make flow        the flow by hand into build/flow (about a minute of two
+#                  cores): its three figures, and ip/gatvo_ctrl.sp, the routed
+#                  netlist as SPICE, regenerated (commit it with its RTL)
+# make flow-build  the same run, leaving ip/ alone: `make signoff` runs it
+#                  first, so that signoff's [[rebuilt]] compares the committed
+#                  ip/gatvo_ctrl.sp with build/flow/gatvo_ctrl.sp (the bench
+#                  "flow" runs the flow again in its own folder)
+FLOW_RUN := build/flow
+.PHONY: flow flow-build
+flow-build:
+	flow/run.sh $(FLOW_RUN)
+
+flow: flow-build
+	cp $(FLOW_RUN)/gatvo_ctrl.sp ip/gatvo_ctrl.sp
+# ---- end of the flow's block ----
 
 clean:
 	rm -rf build

@@ -116,8 +116,14 @@ Review of the plan (DR1 to DR12)
        Cbp 1, 4, 10 pF against the design's 2 pF, wake at tt
      - with the preset: 79.4 (tt), 110.8 (ss_cold), 62.3 (ff_hot) ns, the
        worst of three points; at tt on the schematic 78.1 ns (1 pF), 80.9
-       (2 pF), 88.3 (4 pF), 109.5 (10 pF). The wake bench does not print
-       vbp's error at the window's release or at 60 ns
+       (2 pF), 88.3 (4 pF), 109.5 (10 pF). ``make datasheet`` (2026-12-26,
+       ip/ of 07bd6ea): copies with Cbn 0.5, 1 and 4 pF, wake and loop at
+       tt on the schematic: loop crossover 25.5, 20.9, 10.0 MHz (the
+       design's 2 pF: 15.4), wake 76.9, 77.9, 82.1 ns (80.9), phase margin
+       54.7, 58.2, 71.4 deg (63.8); the Cbp copies again 78.1, 88.3, 109.5
+       ns. Cbp sets the wake (about 3.5 ns a pF), the loop's bandwidth
+       barely does (the datasheet's wake curves). The wake bench does not
+       print vbp's error at the window's release or at 60 ns
      - failing (ss_cold, 0.7 V)
    * - DR11
      - the CI time budget
@@ -135,7 +141,11 @@ Review of the plan (DR1 to DR12)
      - the ring at band 0, 1.2 V: 1046.5 (tt), 767.3 (ss_cold), 1476.3
        (ff_hot) MHz; clk followed and clk_div2 ran at half; worst
        difference over both settings 0.0078% (project row
-       clock_follows_ring, limit 0.2%). The logic's flow is not built
+       clock_follows_ring, limit 0.2%). The logic's flow
+       (``flow/run.sh``) is constrained at 1.35 ns, half of 1476.3 MHz:
+       setup +0.022 ns, hold +0.139 ns, no violation (``make flow``,
+       2026-12-26); the logic counts 86 clk_div2 edges for ready, 100 ns
+       at a clock 15% above the fastest ring
      - shown (converter and divider)
 
 Second review of the plan: cases and their state
@@ -153,11 +163,19 @@ gate in the logic that learns of sleep only from the same en cannot wait
 for clk to go low; a runt reaches the user's flip-flops at the end of a
 burst.
 
-State: not built yet. The logic (gatvo_ctrl) does not exist; its rule is
-in the pending list (key ``logic``): it takes the sleep request, closes
-the gate while the clock is low, and only then drops the macro's en; on
-wake it raises en at once; its bench checks every pulse width at random
-request times. The case itself stands as ``case-gated-clock-runt``.
+State: built and shown. The logic (``rtl/gatvo_ctrl.sv``) takes the
+sleep request, closes the gate in a low phase of the clock, drops ready
+one edge later and en one edge after that; on wake it raises en at once,
+with no clock. Its self-checking bench around the model checks every
+clk_out pulse at 200 seeded random request times (``make logic``,
+2026-12-26: no failure, the shortest clk_out pulse 0.993 of a ring
+period), and on transistors the routed netlist drives the macro's en at
+the fastest setting from sleep through a wake to a sleep
+(``signoff sim signoff/gatvo.toml gate --corner C``, 2026-12-26): ready
+184.0 (tt) and 124.1 ns (ff_hot) after en, clk_out's shortest half period
+0.990 (tt) and 0.988 (ff_hot) of clk_div2's own, en falling 3.19 (tt) and
+2.28 ns (ff_hot) after clk_out's last fall (rows ready_after_100ns,
+gated_clock_whole, en_after_gate; every corner in the CI run).
 
 2. T2 to T6 could be measured in another band than T1's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -174,9 +192,10 @@ code at both ends, so the best band is next to the first band whose low
 end is the tighter side, found by bisection; a band not run can never be
 picked, and the choice is tune's. In the CI run every bench without
 mismatch printed tune's band (2 at tt, 0 at ss_cold, 7 at ff_hot) but one:
-pn at tt printed band 3: bands 2 and 3 are near a tie at tt, and pn's
-deck differs from the others by its extra delay-cell copy on the bias
-nodes, the likely cause (not run apart; pn is a stretch row). The duty samples at tt took bands 1 to 3 (2 in 5
+pn at tt printed band 3: bands 2 and 3 are near a tie at tt; pn's deck
+differs from the others by its extra delay-cell copy, which hangs on its
+own ideal sources and loads no node of the macro, so what tips the near
+tie was not found (not run apart; pn is a stretch row). The duty samples at tt took bands 1 to 3 (2 in 5
 of 10), each its own trim under its own mismatch.
 
 3. The start-up row passes when the offset reference never starts
@@ -317,10 +336,17 @@ its state.
    * - R10
      - the phase-noise estimate sits far above the ring's thermal bound
      - ``pn`` at tt with the density's sources printed
-     - not run: the pn bench prints the estimate (-90.6 dBc/Hz at tt in
-       the CI run) and the density, not its sources; the datasheet, which
-       must check this before quoting phase noise, is not written
-     - not yet run
+     - ``pn`` at tt, which now prints each device's channel thermal and
+       flicker parts at 1 MHz (``make datasheet``, 2026-12-26, ip/ of
+       07bd6ea): -90.64 dBc/Hz from 23.18 pA/rtHz, 96% of its power
+       flicker (the input pair 94% of it), channel thermal 4.79 pA/rtHz;
+       the estimate applies the white-noise formula to that flicker. The
+       thermal part alone gives -104.3. The cell copy is biased from a
+       bare operating point after the trim, at V_CTRL 0.7 V (182 against
+       324 uA); at the setting's bias, in a scratch copy not kept, -91.5,
+       and -107.4 from the thermal part alone. The datasheet quotes S1 only
+       as the bench's estimate, with this note
+     - shown; the estimate is not mended (pending ``pn-estimate``)
 
 The crossings (``make crossings``) are entered in doc/crossings.md. The
 planted faults, each a patch that signoff's faults check applies to a copy:

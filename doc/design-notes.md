@@ -524,6 +524,112 @@ note says what it is), and a note whose deck is not kept says so.
   fast margin above); not tried in this cut. `signoff/pending`, row
   converter_offset.
 
+## Model: the charge law with a binary bank missed the drawn ring
+Runs of the model bench (`signoff sim signoff/gatvo.toml model --corner C`,
+2026-12-26) while its equations were being chosen; the model,
+model/gatvo_vco.sv, is fitted by gatvo/model_bench.py.
+- Seen, first form (f = I / (2 N Vsw C), C = CFIX + CUNIT code, one slope
+  of C in the swing, one supply slope; bands 0, 3 and 7 at three V_CTRL in
+  the fit): the fit itself left 1.26% at tt, and the held-out points
+  missed by 2.05% at tt and 2.09% at ss_cold (limit 2). A fit helper
+  (Levenberg-Marquardt) also took its derivative steps from 1e-9 of a
+  parameter at zero, so slopes that started at 0 never moved; the step is
+  now 1e-6 of the larger of the parameter and 1e-3.
+- Seen, second form (each bit's own capacitance, CB0 to CB2, additive, with
+  a load-saturation term; bands 0, 1, 2, 4 and 7 in the fit): 3.40% at tt
+  on band 3. The ring block runs at tt, V_CTRL 0.9 V, every band, show
+  why: the period that the bits add is not additive. Band 3 adds 11.5%
+  less period than the sum of what bands 1 and 2 add alone, band 7 10.7%
+  less than that of bands 1, 2 and 4, and the pairs differ (bits 0 and 1 interact most,
+  bits 0 and 2 least), so no function of the total added capacitance
+  takes it. A form with each unit's bottom plate behind its vbp-gated
+  pfet, binary units, fitted to 3.5% at best: the drawn bank is not 1:2:4
+  in its effect (the 4-unit bit adds 3.2 to 3.9 times what bit 0 adds,
+  over V_CTRL 0.6 to 1.2 V).
+- Fix: each band's own capacitance, a quadratic in the swing, from every
+  band at V_CTRL 0.6, 0.9 and 1.2 V (24 ring runs); the held-out points
+  are then at V_CTRL and supplies that no fit run has. A wiring slip in
+  the bank no longer shows as a model error, so a row on the fitted
+  model's band order (band_order) stands for it, and the planted fault
+  tests/faults/band_bit_swapped.patch fails it (0.790 at tt against a
+  least of 1; model_agreement stayed met at 0.85%).
+- Seen, third form at ss_cold: 1.90% (held-out band 1 at 0.8 V, 1.98 V
+  and band 2 at 1.1 V, 1.62 V). Cause: at ss_cold and 1.62 V the
+  converter's upper device leaves saturation at the top of the range (the
+  pending item v2i-top-headroom), which the EKV law alone missed by
+  +1.75% at 1.2 V, and the ring's own supply slope moves with V_CTRL
+  (band 7's supply runs left +-1.07%). Fix: the headroom factor h(m) in
+  step 1, fitted to all three supply sweeps (now within 0.13%), and a
+  supply slope that moves with the swing (KFU). Fitted again on the same
+  runs, off line: 1.08% at ss_cold, 0.63% at tt, 0.20% at ff_hot.
+
+## Logic: the count and the clock gate at the slow Liberty
+- Seen: -0.60 ns of setup on an AND-OR path of a 7-bit LFSR count at
+  ss_n40C_1v60 and 1.35 ns (a yosys and OpenROAD trial without the clock
+  tree, 2026-12-26; not kept).
+- Cause: a reset flip-flop's clock to Q (about 0.78 ns) and setup (about
+  0.40 ns) there leave room for no second gate.
+- Fix: a Johnson prescaler on clk_div2 and a thermometer of ones on a
+  gated clock; every AND is a clock gate (rtl/gatvo_ctrl.sv).
+
+## Logic: en fell in the step where ready rose again
+- Seen: the self-checking bench (`make logic`) when run pulsed high for
+  one edge during the sleep sequence.
+- Cause: ready followed run_s2 while en followed run_s3.
+- Fix: en's clock is gated by ~run_s2, so en falls only at an edge where
+  ready falls or stays low.
+
+## Flow: false slack from two corners in one session, and the tree
+`make flow` (flow/run.sh), 2026-12-26.
+- Seen: -0.53 ns hold and -0.27 ns setup at the output gate's GATE pin,
+  and a needless buffer on a direct register-to-register path. Cause: with
+  both corners loaded in one OpenROAD session, a clock gate's generated
+  clock took the slow corner's latency at the fast one. Fix: the generated
+  clocks are created only in the sign-off timing, one corner at a time
+  (flow/sta.tcl); in the flow clk_div2 passes through the gates.
+- Seen: about 0.3 ns lost on every gating check. Cause: the clock tree put
+  the gates ahead of the registers by the gate's own delay. Fix:
+  CTS_ARGS -no_insertion_delay.
+- Seen: setup -0.07 ns. Cause: the flow put a delay buffer
+  (clkdlybuf4s15_1) on every port, clk_out among them. Fix:
+  BUFFER_PORTS_ARGS -buffer_cell clkbuf_2; setup +0.02 ns.
+- Seen: OpenSTA 3.1 did not return (stopped after 19 minutes) when a
+  generated clock's source was the gate's own CLK pin. Fix: the source is
+  traced back to the clk_div2 port or the gate ahead.
+- Seen: yosys's read_slang refused en's flip-flop, which has both an
+  asynchronous set and reset. Fix: the flow reads the RTL with yosys's own
+  SystemVerilog reader.
+- Left: the setup margin is +0.022 ns (the en clock gate's gating check);
+  a tick taken straight from a register would give about 0.2 ns.
+
+## Benches: the logic beside the macro multiplied each run's cost
+- Seen: with gatvo_ctrl's routed netlist (ip/gatvo_ctrl.sp) driving en in
+  the osc and wake decks, osc at tt had not finished after about 1550 s
+  (293 s with the plain fixture), its trim alone about 20 minutes, and
+  every osc and wake run reached signoff's 30-minute limit (trial decks,
+  2026-12-26, not kept). In plain ngspice on osc's deck at tt, a 40 ns
+  transient took 49.5 s with the logic against 11.4 s without: 6638
+  equations against 2295, the time points nearly the same (2240, 2224).
+- Cause: the kit cells' 772 transistors, evaluated at every step of every
+  run, the trim's among them.
+- Fix: the logic only in the run where it acts, a deck of its own
+  (benches/gate.sp: no trim, the fastest setting, from sleep through a wake
+  to a sleep); osc and wake keep the plain fixture (pending
+  logic-in-wake-osc). Switching the logic off inside one deck with
+  alterparam and reset stopped ngspice on the kit's models ("Undefined
+  parameter [rrdl]").
+
+## pn: the estimate read flicker noise at the wrong bias (open)
+- Seen: pn at tt with the density's sources printed (`make datasheet`,
+  2026-12-26): 96% of the density's power at 1 MHz is the input pair's
+  flicker noise; the white-noise formula applied to it gives -90.6 dBc/Hz,
+  the thermal part alone -104.3 (design review R10).
+- Cause: the density is read at 1 MHz, below the pair's flicker corner
+  (near 40 MHz in a scratch sweep, not kept), and the cell copy's bias
+  comes from a bare operating point, where the V_CTRL source reads its
+  waveform's first value (0.7 V) and not the setting.
+- Open: pending `pn-estimate`.
+
 ## Ring layout: design failures met
 
 Each entry: what `signoff run signoff/ring.toml --only drc,lvs` (or
