@@ -166,6 +166,7 @@ $(MODEL)/%.out:
 model-sweep: $(SETUP)
 	mkdir -p build/datasheet
 	$(PYTHON) -m gatvo.model_sweep --corner tt --band 2 --out build/datasheet/model_ripple.csv
+	echo '$$ make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)' > build/datasheet/model_sweep.cmd
 # ---- end of the model's block ----
 
 # ---- Datasheet (doc/datasheet.md), outside CI ----

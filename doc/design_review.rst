@@ -131,7 +131,9 @@ Review of the plan (DR1 to DR12)
        (``tools/bench_costs.py``)
      - 45.9 minutes, 269.7 core-minutes of benches, against 30 minutes
        and 150; with no other run on the machine 44.0 minutes and 245.0
-       on b63ec15, 42.2 and 235.6 on a1e3f61 (README, bench costs)
+       on b63ec15, 42.2 and 235.6 on a1e3f61; 62.2 minutes and 335.2
+       core-minutes on 9071b93, with the model, gate, logic and flow
+       benches (README, bench costs)
      - failing (pending ``ci-time``)
    * - DR12
      - the logic's clock and the converter at the fastest setting
@@ -172,10 +174,12 @@ clk_out pulse at 200 seeded random request times (``make logic``,
 period), and on transistors the routed netlist drives the macro's en at
 the fastest setting from sleep through a wake to a sleep
 (``signoff sim signoff/gatvo.toml gate --corner C``, 2026-12-26): ready
-184.0 (tt) and 124.1 ns (ff_hot) after en, clk_out's shortest half period
-0.990 (tt) and 0.988 (ff_hot) of clk_div2's own, en falling 3.19 (tt) and
-2.28 ns (ff_hot) after clk_out's last fall (rows ready_after_100ns,
-gated_clock_whole, en_after_gate; every corner in the CI run).
+184.0 (tt), 256.2 (ss_cold) and 124.1 ns (ff_hot) after en, clk_out's
+shortest half period 0.990, 0.982 and 0.988 of clk_div2's own, en
+falling 3.19, 4.36 and 2.28 ns after clk_out's last fall (rows
+ready_after_100ns, gated_clock_whole, en_after_gate; the same figures in
+the CI run on 9071b93). The logic runs on transistors in that bench of
+its own, not in wake and osc (pending ``logic-in-wake-osc``).
 
 2. T2 to T6 could be measured in another band than T1's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -352,7 +356,12 @@ The crossings (``make crossings``) are entered in doc/crossings.md. The
 planted faults, each a patch that signoff's faults check applies to a copy:
 ``tests/faults/ota_inputs_swapped.patch`` (loop_phase_margin) and
 ``tests/faults/divider_d_on_q.patch`` (function_typical), both caught in
-the CI run; ``tests/faults/band_unit_via_missing.patch`` in
+the CI run; ``tests/faults/band_bit_swapped.patch`` (the drawn bank's 2-
+and 4-unit switches on each other's bit: band_order, the fitted model's
+band order, 0.790 at tt and 0.761 at ss_cold against a least of 1) and
+``tests/faults/ready_count_short.patch`` (the logic's count one stage
+short: logic_bench), both caught in the CI run on 9071b93;
+``tests/faults/band_unit_via_missing.patch`` in
 ``signoff/ring.toml`` (LVS), caught in the CI runs on b63ec15 and
 a1e3f61 (on ef569bd the gatvo run's failure stopped ``make`` before
 ``signoff/ring.toml``, which ``signoff run signoff/ring.toml`` then passed

@@ -68,15 +68,17 @@ The model: `model/gatvo_vco.sv`, its parameters `model/params/CORNER/`
 ## Results
 
 From the CI run of 2026-12-26: `.ci/run` (that is, `make test`) with an
-empty HOME on a fresh clone of commit a1e3f61, signoff 1.6c, 42.2 minutes
-on this 8-core machine (the same table as the run on b63ec15). This is
-signoff's `build/signoff/gatvo/spec/table.md` of that run, unedited.
-Every row simulates the ring's extracted layout with the other blocks as
-schematic: the status column reads "on the schematic", and signoff's
+empty HOME on a fresh clone of commit 9071b93, signoff 1.6c, 62.2 minutes
+on this 8-core machine. This is signoff's
+`build/signoff/gatvo/spec/table.md` of that run, unedited. Every
+transistor row simulates the ring's extracted layout with the other blocks
+as schematic: the status column reads "on the schematic", and signoff's
 notes name the blocks simulated from their netlists, all but the ring.
+The model's row compares the model in Verilator with those transistors;
+the logic's and the flow's rows ("met") run the RTL and the routed logic.
 The verdict was SIGNOFF OPEN for `signoff/gatvo.toml` and SIGNOFF PASS
-for `signoff/ring.toml`; each row not met, and each part not built,
-stands in `signoff/pending` with its figure and reason.
+for `signoff/ring.toml`; each row not met stands in `signoff/pending`
+with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,31 +99,40 @@ stands in `signoff/pending` with its figure and reason.
 | The whole macro at the 400 MHz setting, every corner: the divided clock | at least 198, at most 202 | 200.13 | MHz | tt | 199.88 | 200.13 | met on the schematic |
 | Least phase margin of the replica-bias loop over V_CTRL 0.4 to 1.2 V | at least 60 | 62.087 | deg | ff_hot | 62.087 | 66.399 | met on the schematic |
 | From collapsed tails and from a supply ramp, with no initial condition: least differential swing of the four stages 90 to 100 ns after start, over its settled value | at least 0.9 | 0.99119 |  | ff_hot | 0.99119 | 0.9999 | met on the schematic |
-| Largest frequency difference between the real-number model and the transistors at points held out of its fit | at most 2 |  | % |  |  |  | not measured |
-| Failed checks of the logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest frequency difference between the real-number model and the transistors at points held out of its fit | at most 2 | 1.0811 | % | ss_cold | 0.1969 | 1.0811 | met on the schematic |
+| Failed checks of the logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 0.0219 | ns | tt | 0.0219 | 0.0219 | met |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.139 | ns | tt | 0.139 | 0.139 | met |
+| Least ratio f(band) / f(band + 1) over the seven code steps, from the model fitted at the corner (V_CTRL 0.9 V, the corner's VDD): above 1, every band slower than the one before | at least 1 | 1.0447 |  | ff_hot | 1.0447 | 1.06 | met on the schematic |
 | clk against the ring, and clk_div2 against half of it, over the same 20 ring periods, at the 400 MHz and the fastest setting: worst difference | at most 0.2 | 0.007843 | % | ss_cold | 0.0033178 | 0.007843 | met on the schematic |
 | Offset reference's current (its resistor's voltage) at the end of each start against a known-good run: worst difference | at most 2 | 0.019709 | % | ss_cold | 0.0020857 | 0.019709 | met on the schematic |
+| The logic on transistors at band 0, V_CTRL 1.2 V (the fastest ring, clk_div2 fastest): from en's rise at the macro pin to ready's rise. At least 100 ns: ready may come only once the macro's 100 ns wake (T4's limit) has certainly passed | at least 100 | 124.1 | ns | ff_hot | 124.1 | 256.15 | met on the schematic |
+| The same run: clk_out's shortest high or low time, from its first rise to its last fall (the gate opening and closing), over clk_div2's shortest high or low time in that window. At least 0.9: no runt reaches the user's flip-flops (the second review of the plan, case 1); the tenth is room for the gate's own edges against the clock's | at least 0.9 | 0.98163 |  | ss_cold | 0.98163 | 0.99042 | met on the schematic |
+| The same run: from clk_out's last fall to en's fall at the macro pin. Above 0: the logic drops the macro's en only once its gate has closed, so en's fall (the divider's reset) cannot cut clk_out short | at least 0 | 2.2822 | ns | ff_hot | 2.2822 | 4.3619 | met on the schematic |
 | Each mismatch sample at the 400 MHz setting, from the balanced start (the bench's lib/balanced.inc): 1 when the ring has started and grown to its settled swing (least whole-period differential swing from 75 ns at least 0.9 of the mean of the run's last four periods); every sample must start. No value where the trim found no setting | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Each mismatch sample at the 400 MHz setting: the replica's low level less vbp, averaged over whole ring periods. At most 15 mV either way, 3% of a 0.5 V single-ended swing (VDD - vbp): room for the OTA's offset under mismatch and the loop's finite dc gain, which gave -5.6 to +8.7 mV over the 21 samples that started at the three corners (runs of 2026-12-25) | at least -15, at most 15 | -10.59 | mV | ff_hot sample 10 | -10.59 | 6.159 | met on the schematic |
 | Each mismatch sample at the 400 MHz setting: clk's duty less the ring's own differential duty, the error that the converter's crossing offset adds, in points of the period. At most 3 points either way: T5 allows 5, and the ring's own duty under mismatch took up to 1.4 of them (48.6 to 51.0% over the same 21 samples), so 3 for the converter leaves room; the converter gave -1.7 to +2.0 | at least -3, at most 3 | 3.504 | % | ff_hot sample 8 | -1.217 | 3.504 | missed on the schematic |
 
-In short: the macro runs at 400 MHz at all three corners (the divided
+In short: the whole macro runs at 400 MHz at every corner (the divided
 clock at 199.9 to 200.1 MHz) and its converter and divider follow the
 ring up to its fastest setting (767 to 1476 MHz); the tuning range (T1's
 ends and K_VCO), supply sensitivity (T2, 2.4 to 2.7%), duty in every
 mismatch sample (T5), supply current (T6, 1.86 mA), power-down current
 (T7), the replica loop's phase margin and start-up are met, and every
-mismatch sample starts. Not met: period jitter under 25 MHz ripple (T3,
-117 to 156 ps against 25), wake at ss_cold (T4, 110.8 ns against 100),
-T1's monotonic rise at ss_cold between 0.40 and 0.45 V (-0.039 MHz,
-within the reading's noise), and the project's converter-offset row in
-one mismatch sample; each has its attempts and analysis in
-`doc/attempts/` or the design notes. The stretch rows S1 and S2 are
-missed. The model, logic and flow rows are not built yet. Design notes:
+mismatch sample starts. The real-number model agrees with the
+transistors within 1.08% at points held out of its fit; the logic's
+bench and reset test are clean, its flow has no violation and +0.022 ns
+of setup slack, and on transistors it raises ready 124 to 256 ns after
+en and gates whole clock pulses. Not met: period jitter under 25 MHz
+ripple (T3, 117 to 156 ps against 25), wake at ss_cold (T4, 110.8 ns
+against 100), T1's monotonic rise at ss_cold between 0.40 and 0.45 V
+(-0.039 MHz, within the reading's noise), and the project's
+converter-offset row in one mismatch sample; each has its attempts and
+analysis in `doc/attempts/` or the design notes. The stretch rows S1 and
+S2 are missed (S1 is an estimate that reads flicker noise: design review
+R10). The datasheet: `doc/datasheet.md`; design notes:
 `doc/design-notes.md`; the review table with every finding's run and
 state: `doc/design_review.rst`; the crossings: `doc/crossings.md`.
 
@@ -151,8 +162,8 @@ Each does its own set-up on a fresh clone: the project's Python packages
 the drawn ring (`build/gds/ring.gds`) before any run that needs them.
 `.ci/run` also installs `make`, `patch`, Verilator and Icarus Verilog
 from Debian's packages (`verilator`, `iverilog`) if none is on PATH (this
-machine has Verilator 5.046 and Icarus 13 under /usr/local/bin, newer than
-Debian's, and those are what run), fails at once if ngspice, Magic,
+machine has Verilator 5.046 and Icarus Verilog 13 under /usr/local/bin,
+and those are what run), fails at once if ngspice, Magic,
 netgen, KLayout, yosys, OpenROAD, OpenSTA, the stock flow or `signoff` is
 missing (the machine provides them; no package registry carries
 `signoff` or the flow), and calls `make test`.
@@ -213,30 +224,40 @@ after the runs.
 ## Bench costs
 
 Core-minutes of each bench in that CI run (`python3 tools/bench_costs.py`
-on its `build/signoff/gatvo`: wall time of each ngspice run, one thread
-each, no more runs at once than cores), against the plan's estimate:
+on its `build/signoff/gatvo`: wall time of each run, one ngspice thread
+each, no more runs at once than cores; the flow's OpenROAD runs two
+threads), against the plan's estimate. The planted faults' runs, in
+their own copies, are not in it: the band-order fault reruns the model
+bench at every corner (about 20 more core-minutes).
 
 | bench | runs | core-minutes | plan (core-minutes a run x runs) |
 |---|---|---|---|
-| duty | 30 | 69.0 | 1 x 30 = 30 |
-| jitter | 3 | 12.1 | 3 x 3 = 9 |
-| loop | 3 | 0.4 | 0.3 x 3 = 0.9 |
-| osc | 3 | 11.3 | 1 x 3 = 3 |
-| pd | 1 | 3.1 | 0.5 x 1 = 0.5 |
-| pn | 3 | 6.8 | 4 x 3 = 12 |
-| power | 1 | 3.3 | 1 x 1 = 1 |
-| startup | 3 | 34.7 | 2 x 3 = 6 |
-| supply | 3 | 13.5 | 2 x 3 = 6 |
-| tc | 3 | 10.6 | 2 x 3 = 6 |
-| tune | 3 | 44.6 | 4 x 3 = 12 |
-| wake | 3 | 26.2 | 2 x 3 = 6 |
-| all | 59 | 235.6 | 92.4; the plan's total, about 160, also holds the model, logic and flow benches |
+| duty | 30 | 81.4 | 1 x 30 = 30 |
+| flow | 1 | 1.2 | 5 x 1, with logic |
+| gate | 3 | 29.0 | (not in the plan) |
+| jitter | 3 | 14.4 | 3 x 3 = 9 |
+| logic | 1 | 0.2 | (with flow) |
+| loop | 3 | 0.5 | 0.3 x 3 = 0.9 |
+| model | 3 | 19.3 | 6 x 3 = 18 |
+| osc | 3 | 15.0 | 1 x 3 = 3 |
+| pd | 1 | 3.9 | 0.5 x 1 = 0.5 |
+| pn | 3 | 8.6 | 4 x 3 = 12 |
+| power | 1 | 3.8 | 1 x 1 = 1 |
+| startup | 3 | 45.5 | 2 x 3 = 6 |
+| supply | 3 | 15.8 | 2 x 3 = 6 |
+| tc | 3 | 13.9 | 2 x 3 = 6 |
+| tune | 3 | 51.8 | 4 x 3 = 12 |
+| wake | 3 | 30.7 | 2 x 3 = 6 |
+| all | 67 | 335.2 | about 160 |
 
-The whole CI run took 42.2 minutes (aim: 30): the sizing tables
-1.5 minutes, pytest 2 s, the layout 1 s, `signoff run signoff/gatvo.toml`
-the rest but for `signoff/ring.toml` (about 1 minute). Both figures are
-over their aims, and `signoff/pending` says so (key `ci-time`): every
-bench and each of the 30 duty samples runs its own 400 MHz trim, on a
-macro whose extracted ring holds 320 devices; on a 2-core machine CI would
-not end inside its 120 minutes. What was tried is in the design notes
-("Benches: 236 to 270 core-minutes on the extracted ring").
+The whole CI run took 62.2 minutes (aim: 30), and its benches 335.2
+core-minutes (aim: at most 150); the same benches but for model, gate,
+logic and flow took 235.6 core-minutes in the run on a1e3f61, and this
+run shared the machine with one other run for its first two minutes. Both
+figures are over their aims, and `signoff/pending` says so (key
+`ci-time`): every bench and each of the 30 duty samples runs its own
+400 MHz trim on a macro whose extracted ring holds 320 devices, and the
+gate bench's logic adds 772 transistors; on a 2-core machine CI would not
+end inside its 120 minutes. What was tried is in the design notes
+("Benches: 236 to 270 core-minutes on the extracted ring"; "Benches: the
+logic beside the macro multiplied each run's cost").

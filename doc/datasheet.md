@@ -61,14 +61,17 @@ clk and clk_div2 followed it (the review table, DR12).
 ## Results
 
 Every figure is from the CI run of 2026-12-26: `.ci/run` (that is,
-`make test`) on a fresh clone of commit a1e3f61, signoff 1.6c (README,
-results: signoff's table of that run). Every row of that run simulates the
-ring's extracted layout with the other blocks as schematic (signoff's
-status column says "on the schematic"; its notes name every block but the
-ring as simulated from its netlist), so the source column reads
-"extracted ring". Corners: tt, ss_cold and ff_hot unless the row names
-fewer; "worst" is signoff's worst against the limit. No row comes from the
-model: the model's rows had no figure in that run.
+`make test`) with an empty HOME on a fresh clone of commit 9071b93,
+signoff 1.6c (README, results: signoff's table of that run; its analog
+rows are the same to the last digit as those of the earlier run on
+a1e3f61). Every transistor row of that run simulates the ring's extracted
+layout with the other blocks as schematic (signoff's status column says
+"on the schematic"; its notes name every block but the ring as simulated
+from its netlist), so the source column reads "extracted ring". The
+model's row compares the model in Verilator with those transistors; the
+logic's rows run the RTL, and the flow's the routed logic. Corners: tt,
+ss_cold and ff_hot unless the row names fewer; "worst" is signoff's worst
+against the limit.
 
 | row | requirement | worst (where) | over the corners | source | state |
 |---|---|---|---|---|---|
@@ -89,12 +92,16 @@ model: the model's rows had no figure in that run.
 | main function | the same at every corner | 200.13 MHz (tt) | 199.88 to 200.13 MHz | extracted ring | met |
 | stability | least phase margin of the replica loop over V_CTRL 0.4 to 1.2 V, at least 60 deg | 62.087 deg (ff_hot) | 62.087 to 66.399 deg | extracted ring | met |
 | start-up | from collapsed tails and from a supply ramp: least swing 90 to 100 ns after start over its settled value, at least 0.9 | 0.99119 (ff_hot) | 0.99119 to 0.9999 | extracted ring | met |
-| model | model against transistors at held-out points, at most 2% | | | the model | **unmet**: no figure (the model bench was not built in that run) |
-| logic | failed checks of the logic's self-checking bench, at most 0 | | | | **unmet**: no figure (not built in that run) |
-| logic | unknown outputs after reset in Icarus, at most 0 | | | | **unmet**: no figure (not built in that run) |
-| flow | routing, DRC and antenna violations of the stock OpenROAD flow, at most 0 | | | | **unmet**: no figure (not built in that run) |
-| flow | worst setup slack, slow and fast corners, 5% derate, at least 0 ns | | | | **unmet**: no figure (not built in that run) |
-| flow | worst hold slack, slow and fast corners, 5% derate, at least 0 ns | | | | **unmet**: no figure (not built in that run) |
+| model | model against transistors at held-out points, at most 2% | 1.0811% (ss_cold) | 0.1969 to 1.0811% | the model in Verilator, fitted at the corner from block runs, against the whole macro with the extracted ring | met |
+| project | the fitted model's band order: least f(band)/f(band + 1), at least 1 | 1.0447 (ff_hot) | 1.0447 to 1.06 | the model, fitted to the extracted ring | met |
+| logic | failed checks of the logic's self-checking bench, at most 0 | 0 | | the RTL in Verilator around the model (tt parameters) | met |
+| logic | unknown outputs after reset in Icarus, at most 0 | 0 | | the RTL in Icarus | met |
+| flow | routing, DRC and antenna violations of the stock OpenROAD flow, at most 0 | 0 | | the routed logic | met |
+| flow | worst setup slack, slow and fast Liberty each alone, 5% derate, at least 0 ns | +0.0219 ns | | the routed logic, OpenSTA | met |
+| flow | worst hold slack, the same, at least 0 ns | +0.139 ns | | the routed logic, OpenSTA | met |
+| project | the logic on transistors at the fastest setting: en's rise to ready's rise, at least 100 ns | 124.1 ns (ff_hot) | 124.1 to 256.15 ns | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's shortest half period over clk_div2's, at least 0.9 | 0.98163 (ss_cold) | 0.98163 to 0.99042 | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's last fall to en's fall, above 0 ns | 2.2822 ns (ff_hot) | 2.2822 to 4.3619 ns | extracted ring, the logic's routed netlist as kit cells | met |
 | project | clk against the ring and clk_div2 against half of it, 400 MHz and fastest setting, at most 0.2% | 0.007843% (ss_cold) | 0.0033178 to 0.007843% | extracted ring | met |
 | project | offset reference's current after each start against a known-good run, at most 2% | 0.019709% (ss_cold) | 0.0020857 to 0.019709% | extracted ring | met |
 | project | every mismatch sample starts from the balanced state (1) | 1 (tt, sample 1) | 1 in every sample | extracted ring, 10 mismatch samples a corner | met |
@@ -103,12 +110,14 @@ model: the model's rows had no figure in that run.
 
 In short: the macro runs at 400 MHz at every corner; tuning range,
 supply sensitivity, duty, supply and power-down current, the loop's
-phase margin and start-up are met. Period jitter under 25 MHz ripple
-(T3), wake at ss_cold (T4), T1's least rise at ss_cold and one mismatch
-sample's converter duty error are not; the stretch rows S1 and S2 are
-missed; the model, logic and flow rows have no figure yet. The pending
-list holds each with its reason, and the design notes and attempt records
-hold what was tried.
+phase margin and start-up are met; the model agrees with the
+transistors within 1.08%; the logic's bench, reset test and flow are
+clean, and on transistors it raises ready 124 ns or more after en and
+gates whole clock pulses. Period jitter under 25 MHz ripple (T3), wake
+at ss_cold (T4), T1's least rise at ss_cold and one mismatch sample's
+converter duty error are not met; the stretch rows S1 and S2 are missed.
+The pending list holds each with its reason, and the design notes and
+attempt records hold what was tried.
 
 ## Curves
 
@@ -117,7 +126,7 @@ hold what was tried.
 <!-- generated figure: tuning -->
 ![tuning](tuning.png)
 
-Tuning curves of bands 0, 1, 2, 3, 4, 5, 6, 7 at tt, ss_cold and ff_hot, each at its corner's own supply: lines from the real-number model (model/gatvo_vco.sv). Circles: the transistor points that the model bench compares it with, crosses the model at the same band, V_CTRL and VDD; each is labelled with its VDD, which may differ from the curves' (tt: 4 points, 0 of them at 1.8 V; ss_cold: 4 points, 1 of them at 1.62 V; ff_hot: 4 points, 1 of them at 1.98 V). Dashed: 380 and 420 MHz over V_CTRL 0.7 to 1.2 V (row T1). Source: the model; the circles, the model bench's transistor runs (the extracted ring, the other blocks schematic). Runs: the model's sweep (its command not recorded: no build/datasheet/model_sweep.cmd): build/datasheet/model_tune.tt.csv (2026-12-26), build/datasheet/model_points.tt.csv (2026-12-26), build/datasheet/model_tune.ss_cold.csv (2026-12-26), build/datasheet/model_points.ss_cold.csv (2026-12-26), build/datasheet/model_tune.ff_hot.csv (2026-12-26), build/datasheet/model_points.ff_hot.csv (2026-12-26).
+Tuning curves of bands 0, 1, 2, 3, 4, 5, 6, 7 at tt, ss_cold and ff_hot, each at its corner's own supply: lines from the real-number model (model/gatvo_vco.sv). Circles: the transistor points that the model bench compares it with, crosses the model at the same band, V_CTRL and VDD; each is labelled with its VDD, which may differ from the curves' (tt: 4 points, 0 of them at 1.8 V; ss_cold: 4 points, 1 of them at 1.62 V; ff_hot: 4 points, 1 of them at 1.98 V). Dashed: 380 and 420 MHz over V_CTRL 0.7 to 1.2 V (row T1). Source: the model; the circles, the model bench's transistor runs (the extracted ring, the other blocks schematic). Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_tune.tt.csv (2026-12-26), build/datasheet/model_points.tt.csv (2026-12-26), build/datasheet/model_tune.ss_cold.csv (2026-12-26), build/datasheet/model_points.ss_cold.csv (2026-12-26), build/datasheet/model_tune.ff_hot.csv (2026-12-26), build/datasheet/model_points.ff_hot.csv (2026-12-26).
 <!-- end generated figure: tuning -->
 
 ### Frequency against VDD
@@ -133,7 +142,7 @@ Frequency against VDD at the 400 MHz setting of each corner: band and V_CTRL tri
 <!-- generated figure: jitter -->
 ![jitter](jitter_ripple.png)
 
-Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 155.93 ps at ss_cold and least 117.05 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-26 (`.ci/run` on commit a1e3f61; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep (its command not recorded: no build/datasheet/model_sweep.cmd): build/datasheet/model_ripple.csv (2026-12-26; the file does not name its corner).
+Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 155.93 ps at ss_cold and least 117.05 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-26 (`.ci/run` on commit 9071b93; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-26; the file does not name its corner).
 <!-- end generated figure: jitter -->
 
 ### Wake against Vbp decoupling and the replica loop's bandwidth
