@@ -531,7 +531,7 @@ model/gatvo_vco.sv, is fitted by gatvo/model_bench.py.
 - Seen, first form (f = I / (2 N Vsw C), C = CFIX + CUNIT code, one slope
   of C in the swing, one supply slope; bands 0, 3 and 7 at three V_CTRL in
   the fit): the fit itself left 1.26% at tt, and the held-out points
-  missed by 2.05% at tt and 2.09% at ss_cold (limit 2). A fit helper
+  missed by 2.05% at tt and 2.09% at ss_cold (limit 2). The fit's solver
   (Levenberg-Marquardt) also took its derivative steps from 1e-9 of a
   parameter at zero, so slopes that started at 0 never moved; the step is
   now 1e-6 of the larger of the parameter and 1e-3.
