@@ -41,7 +41,7 @@ def top_of(gatvo_sp):
             inside = False
             continue
         if inside and s and not s.startswith("*"):
-            body.append(line.replace(" VSS ", " 0 "))
+            body.append(" ".join("0" if t == "VSS" else t for t in s.split()))
     if not body:
         raise SpiceError(f"{gatvo_sp}: no .subckt gatvo body")
     return "\n".join(body)
