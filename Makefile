@@ -11,11 +11,14 @@
 #                 CI (benches/crossings.toml), and doc/crossings.md's table
 #   make bands    both ends of all eight bands at each corner (DR1), outside CI
 #   make layout   the drawn ring, build/gds/ring.gds (layout/ring.py, gdstk)
+#   make pex      its extraction with parallel fingers merged, build/pex/ring.spice,
+#                 the ring's netlist in every bench of signoff/gatvo.toml
+#   make trim-start  the trim's first guesses from a signoff run's tune bench
 #   make layout-png  doc/ring_layout.png from that GDS (KLayout's Python)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim tables pytest layout layout-png signoff pending test bands review review-bias crossings crossings-table lock clean
+.PHONY: all sim tables pytest layout pex trim-start layout-png signoff pending test bands review review-bias crossings crossings-table lock clean
 
 all: sim
 
@@ -26,7 +29,7 @@ $(SETUP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
 	mkdir -p build && touch $@
 
-sim: layout
+sim: pex
 	signoff sim signoff/gatvo.toml osc --corner tt
 
 tables: $(SETUP)
@@ -39,10 +42,24 @@ pytest: $(SETUP)
 layout: $(SETUP)
 	$(PYTHON) layout/ring.py --out build/gds/ring.gds
 
+# The netlist that the macro's benches simulate for the drawn ring: Magic's
+# extraction (signoff extract, build/extracted/ring.spice) with its parallel
+# fingers merged (tools/merge_parallel.py), the ring's `extracted` in
+# signoff/gatvo.toml.
+pex: layout
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) tools/merge_parallel.py build/extracted/ring.spice build/pex/ring.spice
+
+# The trim's first guesses (benches/lib/trim_start.ctl) from a signoff run's
+# tune bench: make trim-start RUN=build/signoff/gatvo SOURCE="words".
+RUN ?= build/signoff/gatvo
+trim-start:
+	$(PYTHON) tools/trim_start.py $(RUN) benches/lib/trim_start.ctl "$(or $(SOURCE),$(RUN))"
+
 layout-png: layout
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/ring_png.py build/gds/ring.gds doc/ring_layout.png
 
-signoff: layout flow-build
+signoff: pex flow-build
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -67,10 +84,10 @@ review-copy = rm -rf $(REVIEW)/$(1) && mkdir -p $(REVIEW)/$(1) && \
 	tail -n 3 $(CURDIR)/$(REVIEW)/$(1).log
 
 # Both ends of all eight bands at each corner (DR1), outside CI.
-bands: layout
+bands: pex
 	for c in tt ss_cold ff_hot; do signoff sim signoff/gatvo.toml bands --corner $$c --out $(REVIEW)/bands.$$c; done
 
-review: review-bias
+review: review-bias pex
 	signoff sim signoff/gatvo.toml headroom --schematic --corner ss_cold --at vdd=1.52,1.62 --out $(REVIEW)/headroom.trough
 	signoff sim signoff/gatvo.toml startnum --corner tt --out $(REVIEW)/startnum
 	$(call review-copy,dr4_unit_x3,osc,ss_cold)
@@ -115,7 +132,7 @@ cross-flags = $(if $(filter headroom,$(1)),--schematic)
 # to ip/ not yet committed
 stamp-design = { date +%F; git log -1 --format='%h %cs' -- ip/; git status --porcelain -- ip/; } > $(1)
 
-crossings: layout
+crossings: pex
 	signoff validate signoff/gatvo.toml
 	signoff validate benches/crossings.toml
 	rm -rf $(CROSS)
@@ -146,7 +163,7 @@ MODEL := build/model
 MODEL_CORNERS := tt ss_cold ff_hot
 .PHONY: model-params model-sweep
 
-model-params: layout
+model-params: pex
 	mkdir -p $(MODEL) build/datasheet
 	rm -f $(foreach c,$(MODEL_CORNERS),$(MODEL)/$(c).out)
 	$(MAKE) -j2 $(foreach c,$(MODEL_CORNERS),$(MODEL)/$(c).out)
@@ -195,7 +212,7 @@ ds-benches = $(if $(findstring _cbn_,$(1)),wake loop,wake)
 
 .PHONY: datasheet datasheet-plots datasheet-test
 
-datasheet: layout
+datasheet: pex
 	signoff validate signoff/gatvo.toml
 	mkdir -p $(DS)/review
 	$(call stamp-design,$(DS)/design.txt)

@@ -219,7 +219,7 @@ after the runs.
 | `signoff/` | the configurations, the locked limits' copy, the pending list |
 | `doc/` | the datasheet and its plots, design notes, layout notes, crossings, the review table (`design_review.rst`), attempt records (`doc/attempts/`) |
 | `tables/` | a small generated table (its first line names its generator) |
-| `tools/` | `bench_costs.py` (the benches' core-minutes in a run), `crossings_table.py` (doc/crossings.md's tables), `node_wiring.py` (each ring node's wiring in the extracted ring), `datasheet.py` (the datasheet's plots and figure blocks), `verilog_to_spice.py` (the routed netlist as SPICE) |
+| `tools/` | `bench_costs.py` (the benches' core-minutes in a run), `crossings_table.py` (doc/crossings.md's tables), `node_wiring.py` (each ring node's wiring in the extracted ring), `datasheet.py` (the datasheet's plots and figure blocks), `verilog_to_spice.py` (the routed netlist as SPICE), `merge_parallel.py` (the extracted ring's parallel fingers as one instance each: `make pex`), `trim_start.py` (the trim's first guesses, benches/lib/trim_start.ctl, from a run's tune bench: `make trim-start`) |
 
 ## Bench costs
 

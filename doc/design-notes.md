@@ -299,6 +299,48 @@ note says what it is), and a note whose deck is not kept says so.
     SPICE_USERINIT_DIR, as the cml2cmos note says).
 - Open: `signoff/pending`, key ci-time.
 
+## Benches: the ring's fingers and a trim that started cold (fixed)
+- Seen: the CI run on 9071b93 (2026-12-26) took 62.2 minutes on 8 cores,
+  its benches 335.2 core-minutes, against 30 and 150 (the note before).
+  Every bench at a corner found the same setting (tune, supply, jitter,
+  osc, tc and pd at ss_cold: band 0, V_CTRL 0.890378 V), each by four to
+  five band-end runs and two or three runs at V_CTRL; a pd run at ff_hot,
+  one 1.1 us run once trimmed, took 237 s.
+- Cause: the extracted ring is 260 MOS fingers (a tail of 100/0.5 is
+  twelve), each evaluated at every step: `rusage everything` on an 80 ns
+  run of the whole macro at ff_hot gave 3495 time points and 15.6 of its
+  22.4 s in loading the devices. And the trim's search started blind at
+  band 4 and from the band ends' regula falsi at every bench and sample.
+- Fix:
+  - the benches simulate the ring's extraction with each group of
+    parallel fingers (same drain and source, gate, bulk, w and l) as one
+    instance with m and mult = N (tools/merge_parallel.py, `make pex`,
+    the ring's `extracted` in signoff/gatvo.toml): 87 instances in place
+    of 260, the wiring capacitors unchanged. The same 80 ns run took 9.0 s
+    against 18.9 s; at a 10 ps max step it read the band ends at 0.7 V
+    and 1.2 V 569.89 and 1279.5 MHz against 569.83 and 1279.1 MHz
+    (0.01 and 0.03%; plain ngspice on copies of the pd deck at ff_hot,
+    2026-12-26);
+  - the trim starts from the setting that the tune bench found at the
+    corner (benches/lib/trim_start.ctl, `make trim-start`): that band and
+    its neighbour first, that V_CTRL first; where the start is right one
+    or two band runs and one run at V_CTRL settle it. A wrong start costs
+    runs, never the result;
+  - KLU as the solver (about 7%, the note before; equal crossings to the
+    last printed digit on the 80 ns run).
+- Gave (each bench alone at one corner, `signoff sim`, 2026-12-26, a few
+  benches at once on the 8 cores; seconds before, in the CI run on
+  9071b93, and after): pd at ff_hot 237 and 91; startup at tt 929 and 404;
+  tune at tt 1066 and 410; osc at tt 329 and 84; gate at tt 601 and 325
+  (the logic's 723 transistors are not merged); the model bench at tt 393
+  and 164. The figures agree with that CI run's within their reading: tune
+  at tt f_0v7_mhz 241.40 against 242.02 and f_1v2_mhz 797.77 against
+  796.92 (its staircase's repeat reading 0.062 against 0.030 MHz, the
+  noise's draw moving with the runs before it in the session), startup at
+  tt swing_ratio 0.9994 against 0.9999, gate at tt ready_ns 184.33 against
+  183.98, pd at ff_hot 0.5032 against 0.5028 uA, the model bench at tt
+  f_err_pct 0.629 and band_step_min 1.0496.
+
 ## Startup: a shorter start read an unsettled end
 - Seen: with the start-up runs cut to 160 ns after the start (frequency
   from 100 ns after it), the start from collapsed tails at ss_cold and
