@@ -368,16 +368,32 @@ def run_ring(R, dcs, vdd0, points, guess):
             for k, (b, v, vdd) in enumerate(points)]
 
 
+def balanced_ic():
+    """The benches' balanced start (benches/lib/balanced.inc) for this deck,
+    whose top is flattened: its .ic with the xdut. prefix taken off. The
+    ring's outputs are held at one voltage while the operating point is
+    found (the latched solution at ss_cold: design notes)."""
+    src = (ROOT / "benches" / "lib" / "balanced.inc").read_text().splitlines()
+    words, on = [], False
+    for line in src:
+        if line.lower().startswith(".ic"):
+            words, on = line.split(), True
+        elif on and line.startswith("+"):
+            words += line[1:].split()
+        else:
+            on = False
+    if not words:
+        raise BenchError("benches/lib/balanced.inc: no .ic line")
+    return " ".join(w.replace("v(xdut.", "v(") for w in words)
+
+
 def run_macro(R, vdd0, points, guess):
     """The whole macro at each held-out point, from a balanced start and a kick."""
     top = top_of(ROOT / "ip" / "gatvo.sp")
     body = (f"VDD VDD 0 {vdd0}\nVEN en 0 {vdd0}\nVCTL vctrl 0 0.8\n"
             "VB0 b0 0 0\nVB1 b1 0 0\nVB2 b2 0 0\n" + top + "\n"
             "CLCK clk 0 20f\nCLDV clk_div2 0 20f\n"
-            "IKICK o1p o1n PULSE(0 40u 0.1n 0.1n 0.1n 0.5n 1)\n"
-            # the ring's outputs held at one voltage while the operating point
-            # is found (the latched solution at ss_cold: design notes)
-            ".ic v(o1p)=1.05 v(o1n)=1.05 v(o2p)=1.05 v(o2n)=1.05 v(o3p)=1.05 v(o3n)=1.05 v(outp)=1.05 v(outn)=1.05\n")
+            "IKICK o1p o1n PULSE(0 40u 0.1n 0.1n 0.1n 0.5n 1)\n" + balanced_ic() + "\n")
     ctl, outs = "save v(outp) v(outn)\n", []
     for k, (b, v, vdd) in enumerate(points):
         ctl += (f"alter VDD dc = {vdd}\nalter VEN dc = {vdd}\nalter VCTL dc = {v}\n" + band_lines(b, vdd) +
