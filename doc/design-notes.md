@@ -660,6 +660,12 @@ model/gatvo_vco.sv, is fitted by gatvo/model_bench.py.
   logic-in-wake-osc). Switching the logic off inside one deck with
   alterparam and reset stopped ngspice on the kit's models ("Undefined
   parameter [rrdl]").
+- Again on the merged ring with the trim's first guesses (the note on the
+  ring's fingers): osc at tt with the logic driving en took 498 s against
+  84 s without it, with the same figures (fdiv_mhz 200.139, follow_err_pct
+  0.0072; `signoff sim signoff/gatvo.toml osc --corner tt` on a copy whose
+  osc deck includes lib/fixture_ctrl.inc, 2026-12-26, not kept): the
+  logic still costs about five times the macro in every run.
 
 ## pn: the estimate read flicker noise at the wrong bias (open)
 - Seen: pn at tt with the density's sources printed (`make datasheet`,
