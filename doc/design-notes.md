@@ -667,16 +667,56 @@ model/gatvo_vco.sv, is fitted by gatvo/model_bench.py.
   osc deck includes lib/fixture_ctrl.inc, 2026-12-26, not kept): the
   logic still costs about five times the macro in every run.
 
-## pn: the estimate read flicker noise at the wrong bias (open)
+## pn: the estimate read flicker noise at the wrong bias (fixed)
 - Seen: pn at tt with the density's sources printed (`make datasheet`,
   2026-12-26): 96% of the density's power at 1 MHz is the input pair's
   flicker noise; the white-noise formula applied to it gives -90.6 dBc/Hz,
-  the thermal part alone -104.3 (design review R10).
+  the thermal part alone -104.3 (design review R10). On commit d70fee8,
+  with KLU set for every run, pn at tt printed no figure: ngspice 45
+  refuses .noise with KLU ("Noise simulation is not (yet) supported with
+  'option KLU'"), and the bench went on to -INF.
 - Cause: the density is read at 1 MHz, below the pair's flicker corner
-  (near 40 MHz in a scratch sweep, not kept), and the cell copy's bias
-  comes from a bare operating point, where the V_CTRL source reads its
-  waveform's first value (0.7 V) and not the setting.
-- Open: pending `pn-estimate`.
+  (near 40 MHz in a scratch sweep, not kept), and the white (1/f^2)
+  formula took all of it; flicker reaches the phase through the tail
+  current, which sets the stage delay, and through the ISF's mean alone
+  for the pair. The cell copy's bias came from a bare operating point,
+  where the V_CTRL source reads its waveform's first value (0.7 V), not
+  the setting: 182 uA in the copy against 301 uA at the setting (tt).
+- Fix (benches/pn.sp, whose header gives the formulas and what they
+  assume): the operating point with V_CTRL held at the trimmed value, the
+  copy's inputs at its own balanced output level (the macro's operating
+  point may be its latched one at ss_cold); four terms summed in power:
+  Hajimiri's ring form on the channel thermal density alone; the tail
+  current's flicker density (a .noise of the copy's ground current) as a
+  fractional frequency noise i_t/Itail a stage; its thermal part on the
+  same path; and the cell's flicker through the ISF's mean, with k =
+  (1/f0) df/dI read on the macro as the larger one-sided shift of f for a
+  dc current of +-10 uA across the stage-4 outputs, a bound. The noise
+  runs switch to ngspice's default solver (`option sparse`) first.
+- Gave (`signoff sim signoff/gatvo.toml pn --corner C`, 2026-12-26, the
+  extracted ring), in dBc/Hz at 1 MHz:
+
+  | | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | band, V_CTRL (V) | 2, 0.8495 | 0, 0.8904 | 7, 0.7729 |
+  | copy's Itail (uA); vbp, vbn, vcas (V) | 301.4; 0.837, 0.722, 0.846 | 206.2; 0.527, 0.763, 0.845 | 310.5; 1.187, 0.678, 0.855 |
+  | white (channel thermal, 5.85, 4.71, 6.37 pA/rtHz) | -107.0 | -105.6 | -106.5 |
+  | tail flicker (20.9, 13.5, 24.2 pA/rtHz) | -100.2 | -100.7 | -99.2 |
+  | tail thermal (9.9, 4.9, 12.0 pA/rtHz) | -106.6 | -109.4 | -105.2 |
+  | cell flicker through c0, a bound (k 44, 143, 82 ppm/uA; c0 0.021, 0.046, 0.040) | -121.2 | -113.1 | -116.5 |
+  | pn_1mhz_dbc_hz | -98.6 | -98.9 | -97.6 |
+
+  At ss_cold the copy's tail and cascode sit 49 and 38 mV into triode
+  (Vds - Vdsat), and three quarters of the tail current's flicker power
+  there is the pair's, leaking in as common mode (the tail's own is 6.7
+  of the 13.5 pA/rtHz); at tt and ff_hot the tail's own is all of it.
+  The bound puts c0/2 at 3 to 7% of Grms (0.32). The shifts read at
+  +-10 uA, 0.00 to 0.14% of f, are small enough to be the reading's own:
+  at ff_hot +10 and -10 uA both gave 399.902 MHz, 0.08% above the trim's
+  own reading at 0 uA, which started from a different state; whether the
+  shifts are the circuit's or the reading's was not run apart (a finer
+  time step would tell), so the term stays a bound.
+  The estimate stays one: pending `pn-estimate`.
 
 ## Ring layout: design failures met
 
