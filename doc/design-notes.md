@@ -551,7 +551,7 @@ note says what it is), and a note whose deck is not kept says so.
   samples at tt (`signoff sim signoff/gatvo.toml duty --corner tt
   --samples 3`).
 
-## Converter: one mismatch sample adds 3.5 points of duty (open)
+## Converter: one mismatch sample added 3.5 points of duty (draw gone, cause not mended)
 - Seen: in the CI run of 2026-12-26 (commit ef569bd) duty sample 8 gave a
   converter duty error (clk's duty less the ring's own) of 2.94 points at
   tt, 2.81 at ss_cold and 3.50 at ff_hot, over the project's limit of 3;
@@ -561,10 +561,18 @@ note says what it is), and a note whose deck is not kept says so.
   devices (pairs 2/0.15, mirrors and first stages 3/0.2, the buffer's
   first inverter 1/0.15); the same sample is worst at every corner, so it
   is that draw, not a corner. Which device carries it was not run apart.
-- Open: larger pairs and mirrors would cut the draw's spread but load
-  ring stage 4 and slow the converter at the ring's fastest setting (the
-  fast margin above); not tried in this cut. `signoff/pending`, row
-  converter_offset.
+- Not mended: larger pairs and mirrors would cut the draw's spread but
+  load ring stage 4 and slow the converter at the ring's fastest setting
+  (the fast margin above); not tried.
+- Since the ring is simulated with its parallel fingers merged (the note
+  on the ring's fingers), it draws fewer mismatch values, so every sample
+  after it draws other values: in the CI run of 2026-12-26 on d70fee8 the
+  30 samples gave a converter duty error of -2.87 (ss_cold sample 5) to
+  +2.39 points and T5 47.28 to 53.44%, within the row's 3 points, so the
+  row no longer stands in `signoff/pending` (signoff refuses a pending row
+  under which nothing fails). The converter is unchanged: a draw like the
+  old sample 8, about 2.5 sigma of its duty error, would miss the row
+  again, and -2.87 is near the limit too.
 
 ## Model: the charge law with a binary bank missed the drawn ring
 Runs of the model bench (`signoff sim signoff/gatvo.toml model --corner C`,
