@@ -7,9 +7,10 @@ shows what the finding asks), **failing** (the run was made and the design
 does not yet do what the finding asks), **not yet run**. Unless an entry
 says otherwise, its runs are of 2026-12-26 on the design of commit ef569bd
 (ip/ unchanged since 07bd6ea): "the CI run" is `.ci/run` on a fresh clone
-of ef569bd with an empty HOME, repeated on b63ec15 and a1e3f61 (README,
-results) with the same figures; it simulates the extracted ring with the other blocks as
-schematic; ``make review`` and
+of ef77114 with an empty HOME (README, results), which simulates the
+extracted ring (its parallel fingers merged) with the other blocks as
+schematic; the entries give that run's figures, and name an earlier CI
+run (on ef569bd, b63ec15, a1e3f61 or 9071b93) where they quote one; ``make review`` and
 ``make review-bias`` runs are on the schematic (a review copy holds no
 built layout).
 
@@ -28,10 +29,10 @@ Review of the plan (DR1 to DR12)
    * - DR1
      - bands must cover the corner spread
      - ``tune`` at tt, ss_cold, ff_hot (the CI run)
-     - chosen bands tt 2, ss_cold 0, ff_hot 7; T1's ends in them 186.3 to
-       323.8 MHz at 0.7 V (limit 380) and 751.0 to 832.1 MHz at 1.2 V
+     - chosen bands tt 2, ss_cold 0, ff_hot 7; T1's ends in them 187.5 to
+       324.4 MHz at 0.7 V (limit 380) and 750.2 to 832.4 MHz at 1.2 V
        (limit 420); ff_hot needs band 7, the slowest, whose 0.7 V end is
-       323.8 MHz
+       324.4 MHz
      - shown
    * - DR2
      - the 5T OTA's inputs at vbp everywhere; a floor on Ioff
@@ -41,7 +42,7 @@ Review of the plan (DR1 to DR12)
        (ss_cold), -17.6 to -3.1 mV (ff_hot, -17.6 at 1.2 V); OTA tail
        Vsd - Vdsat: +48 to +154 mV (tt), +22 to +114 (ss_cold), +84 to
        +194 (ff_hot). At the setting, per mismatch sample (project row
-       replica_regulation, the CI run): -10.6 to 6.2 mV, limit 15
+       replica_regulation, the CI run): -10.7 to 6.2 mV, limit 15
      - shown
    * - DR3
      - v2i device and tails short of headroom at ss_cold
@@ -78,7 +79,7 @@ Review of the plan (DR1 to DR12)
      - the offset reference's start-up is never shown
      - ``startup`` at every corner (the CI run); ``make review``: copy with
        the start-up device's gate on VSS, startup at ss_cold
-     - unpatched: swing_ratio 0.9999 (tt), 0.9991 (ss_cold), 0.9912
+     - unpatched: swing_ratio 0.9994 (tt), 0.9999 (ss_cold), 0.9943
        (ff_hot); the reference within 0.02% of the known-good run after
        every start. The copy: the reference's voltage 0 mV after every
        start against 60.0 mV, ref_err 100%, swing_ratio withheld,
@@ -95,10 +96,13 @@ Review of the plan (DR1 to DR12)
      - monotonic and kvco_positive read numerical noise
      - ``tune`` prints its resolution (three steps at 0.4 V) and each
        step's rise over it (the CI run)
-     - resolution 0.030 (tt), 0.081 (ss_cold), 0.014 (ff_hot) MHz; every
-       step at least 15 times it at tt and 209 times at ff_hot; at ss_cold
-       the steps 0.40 to 0.45 V and 0.45 to 0.50 V rise -0.49 and +4.0
-       times it, the rest 39.8 times or more (doc/attempts/monotonic.md)
+     - resolution 0.062 (tt), 0.038 (ss_cold), 0.051 (ff_hot) MHz (the
+       CI run on ef77114; 0.030, 0.081 and 0.014 in the run on 9071b93:
+       three readings make a loose resolution); at tt the step 0.40 to
+       0.45 V rises 6.5 times it, the rest 54.6 times or more; at ff_hot
+       every step 61.5 times or more; at ss_cold the steps 0.40 to 0.45 V
+       and 0.45 to 0.50 V rise -2.41 and +10.1 times it, the rest 88.5
+       times or more (doc/attempts/monotonic.md)
      - failing (ss_cold below 0.5 V)
    * - DR9
      - little loop gain left at 25 MHz
@@ -107,14 +111,14 @@ Review of the plan (DR1 to DR12)
        run)
      - per volt of supply at 25 MHz: vbn 54, 35, 58 mV; VDD - vbp 131,
        133, 133 mV; ring tail current 11.4%, 27.1%, 9.0% per 100 mV (tt,
-       ss_cold, ff_hot); jitter 129.5, 155.9, 117.0 ps against 25 ps
+       ss_cold, ff_hot); jitter 129.5, 156.1, 117.0 ps against 25 ps
        (doc/attempts/period_jitter.md)
      - failing
    * - DR10
      - Cbp breaks wake; the preset
      - ``wake`` at every corner (the CI run); ``make review``: copies with
        Cbp 1, 4, 10 pF against the design's 2 pF, wake at tt
-     - with the preset: 79.4 (tt), 110.8 (ss_cold), 62.3 (ff_hot) ns, the
+     - with the preset: 79.6 (tt), 112.8 (ss_cold), 64.8 (ff_hot) ns, the
        worst of three points; at tt on the schematic 78.1 ns (1 pF), 80.9
        (2 pF), 88.3 (4 pF), 109.5 (10 pF). ``make datasheet`` (2026-12-26,
        ip/ of 07bd6ea): copies with Cbn 0.5, 1 and 4 pF, wake and loop at
@@ -129,20 +133,23 @@ Review of the plan (DR1 to DR12)
      - the CI time budget
      - the CI run and each bench's core-minutes
        (``tools/bench_costs.py``)
-     - 45.9 minutes, 269.7 core-minutes of benches, against 30 minutes
-       and 150; with no other run on the machine 44.0 minutes and 245.0
-       on b63ec15, 42.2 and 235.6 on a1e3f61; 62.2 minutes and 335.2
-       core-minutes on 9071b93, with the model, gate, logic and flow
-       benches (README, bench costs)
-     - failing (pending ``ci-time``)
+     - 27.4 minutes and 123.3 core-minutes of benches on ef77114 (README,
+       bench costs), against 30 minutes and 150; before, 62.2 minutes and
+       335.2 on 9071b93, with the model, gate, logic and flow benches,
+       and 42.2 and 235.6 on a1e3f61 without them. The cut: the extracted
+       ring's parallel fingers merged into one instance each (260 MOS
+       fingers as 87 instances, ``make pex``), the trim started from the
+       tune bench's setting at the corner, KLU (design notes, the ring's
+       fingers)
+     - shown
    * - DR12
      - the logic's clock and the converter at the fastest setting
      - ``tune`` prints ``fmax_b0_1v2_mhz``; ``osc`` runs band 0 at 1.2 V
        at every corner and withholds fdiv_mhz unless clk and clk_div2
        follow (the CI run)
-     - the ring at band 0, 1.2 V: 1046.5 (tt), 767.3 (ss_cold), 1476.3
+     - the ring at band 0, 1.2 V: 1046.6 (tt), 767.4 (ss_cold), 1476.4
        (ff_hot) MHz; clk followed and clk_div2 ran at half; worst
-       difference over both settings 0.0078% (project row
+       difference over both settings 0.0128% (project row
        clock_follows_ring, limit 0.2%). The logic's flow
        (``flow/run.sh``) is constrained at 1.35 ns, half of 1476.3 MHz:
        setup +0.022 ns, hold +0.139 ns, no violation (``make flow``,
@@ -173,12 +180,12 @@ clk_out pulse at 200 seeded random request times (``make logic``,
 2026-12-26: no failure, the shortest clk_out pulse 0.993 of a ring
 period), and on transistors the routed netlist drives the macro's en at
 the fastest setting from sleep through a wake to a sleep
-(``signoff sim signoff/gatvo.toml gate --corner C``, 2026-12-26): ready
-184.0 (tt), 256.2 (ss_cold) and 124.1 ns (ff_hot) after en, clk_out's
-shortest half period 0.990, 0.982 and 0.988 of clk_div2's own, en
-falling 3.19, 4.36 and 2.28 ns after clk_out's last fall (rows
-ready_after_100ns, gated_clock_whole, en_after_gate; the same figures in
-the CI run on 9071b93). The logic runs on transistors in that bench of
+(the gate bench in the CI run on ef77114): ready 184.3 (tt), 257.2
+(ss_cold) and 124.0 ns (ff_hot) after en, clk_out's shortest half period
+0.990, 0.982 and 0.990 of clk_div2's own, en falling 3.19, 4.36 and
+2.27 ns after clk_out's last fall (rows ready_after_100ns,
+gated_clock_whole, en_after_gate; within 1 ns and 0.002 of the run on
+9071b93, before the ring's fingers were merged). The logic runs on transistors in that bench of
 its own, not in wake and osc (pending ``logic-in-wake-osc``).
 
 2. T2 to T6 could be measured in another band than T1's
@@ -196,11 +203,11 @@ code at both ends, so the best band is next to the first band whose low
 end is the tighter side, found by bisection; a band not run can never be
 picked, and the choice is tune's. In the CI run every bench without
 mismatch printed tune's band (2 at tt, 0 at ss_cold, 7 at ff_hot) but one:
-pn at tt printed band 3: bands 2 and 3 are near a tie at tt; pn's deck
-differs from the others by its extra delay-cell copy, which hangs on its
-own ideal sources and loads no node of the macro, so what tips the near
-tie was not found (not run apart; pn is a stretch row). The duty samples at tt took bands 1 to 3 (2 in 5
-of 10), each its own trim under its own mismatch.
+none (in the run on 9071b93, before the trim started from tune's
+setting, pn at tt printed band 3, bands 2 and 3 being near a tie at tt;
+what tipped it in pn's deck was not found). The duty samples at tt took
+bands 1 to 3 (2 in 6 of 10), each its own trim under its own mismatch,
+started from tune's band at the corner.
 
 3. The start-up row passes when the offset reference never starts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -260,7 +267,7 @@ its state.
        ``tails`` at each corner, the ring's and the replica's tail node and
        current over four periods at the setting (doc/crossings.md, bias
        runs, before and after)
-     - Sv 2.44% (tt), 2.65% (ss_cold), 2.45% (ff_hot), limit 3 (was 15.1,
+     - Sv 2.44% (tt), 2.61% (ss_cold), 2.45% (ff_hot), limit 3 (was 15.1,
        37.1, 9.0%). At ss_cold the ring's tail node over a period: before,
        80 to 322 mV with the current 100.7 to 140.1 uA; after, 387 to
        515 mV with 214.9 to 220.2 uA (cascoded tails with a MIM on the
@@ -270,7 +277,7 @@ its state.
      - the 25 MHz path is worse than the static one
      - ``make review-bias``: ``ripple`` at every corner; ``jitter`` at
        every corner (the CI run)
-     - see DR9: jitter 129.5, 155.9, 117.0 ps against 25 (was 127, 304,
+     - see DR9: jitter 129.5, 156.1, 117.0 ps against 25 (was 127, 304,
        93); the ring's tail current moves 9 to 27% per 100 mV at 25 MHz
        against 0.2 to 1.4% at dc. Three attempts and the analysis:
        doc/attempts/period_jitter.md
@@ -289,32 +296,37 @@ its state.
        the replica's regulation error and the converter's duty error;
        project rows ring_starts, replica_regulation, converter_offset with
        10 samples a corner (the CI run)
-     - every sample started (swing ratio 0.9985 to 0.9997); regulation
-       -10.6 to 6.2 mV (limit 15); converter duty error -1.22 to 3.50
-       points (limit 3: sample 8 at ff_hot misses, pending); T5 49.09 to
-       53.51%. The samples start from the balanced state; a start from
-       sleep per sample is not run (pending ``ring-cm-latch``)
-     - shown (start); failing (converter_offset, one sample)
+     - every sample started; regulation -10.7 to 6.2 mV (limit 15);
+       converter duty error -2.87 to +2.39 points (limit 3) and T5 47.28
+       to 53.44% in the CI run on ef77114; in the runs before it one
+       draw, sample 8, gave 3.50 points at ff_hot. The ring's merged
+       fingers draw fewer mismatch values, so every later device draws
+       other values; the converter is unchanged, and such a draw would
+       miss again (design notes, the converter's mismatch sample). The
+       samples start from the balanced state; a start from sleep per
+       sample is not run (pending ``ring-cm-latch``)
+     - shown (start, converter_offset in these 30 draws)
    * - R5
      - monotonic reads noise at ss_cold
      - ``tune`` at ss_cold (the CI run), its resolution printed and each
        step's rise over it
-     - see DR8: -0.039 MHz between 0.40 and 0.45 V; the two lowest steps
-       under ten times the resolution
+     - see DR8: -0.092 MHz between 0.40 and 0.45 V at ss_cold; that step
+       under ten times the resolution at tt and ss_cold
      - failing (pending)
    * - R6
      - wake misses at ss_cold
      - ``wake`` at every corner with the preset (the CI run); the Cbp
        copies again (``make review``)
-     - see DR10: 110.8 ns at ss_cold (0.7 V), 79.4 ns at tt, 62.3 ns at
+     - see DR10: 112.8 ns at ss_cold (0.7 V), 79.6 ns at tt, 64.8 ns at
        ff_hot; Cbp 1 to 10 pF at tt 78.1 to 109.5 ns
      - failing (ss_cold; pending)
    * - R7
      - CI would not land on a 2-core machine
      - the README's bench-cost table from the CI run
-     - 235.6 core-minutes, 42.2 minutes on 8 cores (the run on a1e3f61
-       that README names; see DR11)
-     - failing (pending ``ci-time``)
+     - 123.3 core-minutes, 27.4 minutes on 8 cores (the CI run on ef77114
+       that README names; see DR11): about 75 minutes on 2 cores by the
+       core-minutes (README, bench costs; no 2-core run made)
+     - shown
    * - R8
      - the drawn ring's schematic holds ideal capacitors
      - ``signoff run signoff/ring.toml`` (LVS, DRC, the ring alone's row,
@@ -340,27 +352,31 @@ its state.
    * - R10
      - the phase-noise estimate sits far above the ring's thermal bound
      - ``pn`` at tt with the density's sources printed
-     - ``pn`` at tt, which now prints each device's channel thermal and
-       flicker parts at 1 MHz (``make datasheet``, 2026-12-26, ip/ of
-       07bd6ea): -90.64 dBc/Hz from 23.18 pA/rtHz, 96% of its power
-       flicker (the input pair 94% of it), channel thermal 4.79 pA/rtHz;
-       the estimate applies the white-noise formula to that flicker. The
-       thermal part alone gives -104.3. The cell copy is biased from a
-       bare operating point after the trim, at V_CTRL 0.7 V (182 against
-       324 uA); at the setting's bias, in a scratch copy not kept, -91.5,
-       and -107.4 from the thermal part alone. The datasheet quotes S1 only
-       as the bench's estimate, with this note
-     - shown; the estimate is not mended (pending ``pn-estimate``)
+     - first (``make datasheet``, 2026-12-26, ip/ of 07bd6ea): -90.64
+       dBc/Hz at tt from a density 96% flicker put through the white
+       formula, the cell copy biased at V_CTRL 0.7 V (182 uA). Mended:
+       the copy biased at the trimmed V_CTRL (301 uA at tt), and four
+       terms summed, the white form on the thermal density alone (-105.6
+       to -107.0), the tail current's flicker (-99.2 to -100.7) and
+       thermal noise as frequency noise, the pair's flicker through the
+       ISF's mean as a bound; -98.57 (tt), -98.86 (ss_cold), -97.55
+       (ff_hot) in the CI run on ef77114 (the datasheet's phase-noise
+       section)
+     - shown; still an estimate (pending ``pn-estimate``: no periodic
+       noise analysis, the bias nets' noise not in it)
 
 The crossings (``make crossings``) are entered in doc/crossings.md. The
 planted faults, each a patch that signoff's faults check applies to a copy:
 ``tests/faults/ota_inputs_swapped.patch`` (loop_phase_margin) and
 ``tests/faults/divider_d_on_q.patch`` (function_typical), both caught in
-the CI run; ``tests/faults/band_bit_swapped.patch`` (the drawn bank's 2-
-and 4-unit switches on each other's bit: band_order, the fitted model's
-band order, 0.790 at tt and 0.761 at ss_cold against a least of 1) and
+the CI run; ``tests/faults/band_bit_swapped.patch`` (the bank's 2- and
+4-unit switches on each other's bit, in the schematic and the drawn ring
+alike, so that the layout still matches: band_order, the fitted model's
+band order, 0.790 at tt, 0.761 at ss_cold and 0.809 at ff_hot against a
+least of 1, the copy's ring redrawn and extracted again) and
 ``tests/faults/ready_count_short.patch`` (the logic's count one stage
-short: logic_bench), both caught in the CI run on 9071b93;
+short: logic_bench, 123 failed checks), both caught in the CI run on
+ef77114;
 ``tests/faults/band_unit_via_missing.patch`` in
 ``signoff/ring.toml`` (LVS), caught in the CI runs on b63ec15 and
 a1e3f61 (on ef569bd the gatvo run's failure stopped ``make`` before

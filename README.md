@@ -68,11 +68,12 @@ The model: `model/gatvo_vco.sv`, its parameters `model/params/CORNER/`
 ## Results
 
 From the CI run of 2026-12-26: `.ci/run` (that is, `make test`) with an
-empty HOME on a fresh clone of commit 9071b93, signoff 1.6c, 62.2 minutes
+empty HOME on a fresh clone of commit ef77114, signoff 1.6c, 27.4 minutes
 on this 8-core machine. This is signoff's
 `build/signoff/gatvo/spec/table.md` of that run, unedited. Every
-transistor row simulates the ring's extracted layout with the other blocks
-as schematic: the status column reads "on the schematic", and signoff's
+transistor row simulates the ring's extracted layout (Magic's extraction
+with each device's parallel fingers as one instance, `make pex`) with the
+other blocks as schematic: the status column reads "on the schematic", and signoff's
 notes name the blocks simulated from their netlists, all but the ring.
 The model's row compares the model in Verilator with those transistors;
 the logic's and the flow's rows ("met") run the RTL and the routed logic.
@@ -82,23 +83,23 @@ with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| T1: frequency at V_CTRL = 0.7 V in the chosen band | at most 380 | 323.8 | MHz | ff_hot | 186.31 | 323.8 | met on the schematic |
-| T1: frequency at V_CTRL = 1.2 V in the chosen band | at least 420 | 751.03 | MHz | ss_cold | 751.03 | 832.06 | met on the schematic |
-| T1: least K_VCO between successive V_CTRL points from 0.7 to 1.2 V, chosen band (positive: at least the bench's 1 MHz/V resolution) | at least 1 | 847.98 | MHz/V | ss_cold | 847.98 | 955.62 | met on the schematic |
-| T1: least frequency rise between successive V_CTRL points from 0.4 to 1.2 V, chosen band | at least 0 | -0.039438 | MHz | ss_cold | -0.039438 | 2.9875 | missed on the schematic |
-| T2: (fmax - fmin)/fc over VDD 1.62 to 1.98 V at the 400 MHz setting | at most 3 | 2.6511 | % | ss_cold | 2.4439 | 2.6511 | met on the schematic |
-| T3: period-jitter sigma, 100 mV peak of 25 MHz supply ripple through a real source impedance, ten ripple periods | at most 25 | 155.93 | ps | ss_cold | 117.05 | 155.93 | missed on the schematic |
-| T3: adjacent-period jitter sigma, printed with no limit | no limit | 50.519 | ps | tt | 45.891 | 61.343 | measured on the schematic (stretch) |
-| T4: from enable to a period within 1% of its settled value | at most 100 | 110.83 | ns | ss_cold | 62.252 | 110.83 | missed on the schematic |
-| T5: duty cycle at the 400 MHz CMOS output, untrimmed, every mismatch sample at every corner | at least 45, at most 55 | 53.51 | % | ff_hot sample 8 | 49.09 | 53.51 | met on the schematic |
+| T1: frequency at V_CTRL = 0.7 V in the chosen band | at most 380 | 324.41 | MHz | ff_hot | 187.52 | 324.41 | met on the schematic |
+| T1: frequency at V_CTRL = 1.2 V in the chosen band | at least 420 | 750.19 | MHz | ss_cold | 750.19 | 832.41 | met on the schematic |
+| T1: least K_VCO between successive V_CTRL points from 0.7 to 1.2 V, chosen band (positive: at least the bench's 1 MHz/V resolution) | at least 1 | 851.14 | MHz/V | ss_cold | 851.14 | 956.69 | met on the schematic |
+| T1: least frequency rise between successive V_CTRL points from 0.4 to 1.2 V, chosen band | at least 0 | -0.092136 | MHz | ss_cold | -0.092136 | 3.1397 | missed on the schematic |
+| T2: (fmax - fmin)/fc over VDD 1.62 to 1.98 V at the 400 MHz setting | at most 3 | 2.6079 | % | ss_cold | 2.4422 | 2.6079 | met on the schematic |
+| T3: period-jitter sigma, 100 mV peak of 25 MHz supply ripple through a real source impedance, ten ripple periods | at most 25 | 156.13 | ps | ss_cold | 117.01 | 156.13 | missed on the schematic |
+| T3: adjacent-period jitter sigma, printed with no limit | no limit | 50.557 | ps | tt | 45.84 | 61.352 | measured on the schematic (stretch) |
+| T4: from enable to a period within 1% of its settled value | at most 100 | 112.83 | ns | ss_cold | 64.758 | 112.83 | missed on the schematic |
+| T5: duty cycle at the 400 MHz CMOS output, untrimmed, every mismatch sample at every corner | at least 45, at most 55 | 53.44 | % | tt sample 4 | 47.28 | 53.44 | met on the schematic |
 | T6: supply current at the 400 MHz setting | at most 3.5 | 1.8599 | mA | tt | 1.8599 | 1.8599 | met on the schematic |
-| T7: supply current with en low | at most 2 | 0.50279 | uA | ff_hot | 0.50279 | 0.50279 | met on the schematic |
-| S1: phase noise at 1 MHz offset, an estimate from .noise densities and a charge-injection impulse sensitivity function | at most -100 | -89.331 | dBc/Hz | ss_cold | -91.953 | -89.331 | missed on the schematic (stretch) |
-| S2: magnitude of the temperature coefficient over -20 to 85 C at fixed band and V_CTRL | at most 600 | 3326 | ppm/C | tt | 2934.5 | 3326 | missed on the schematic (stretch) |
-| The whole macro at the 400 MHz setting: the divided clock | at least 198, at most 202 | 200.13 | MHz | tt | 200.13 | 200.13 | met on the schematic |
-| The whole macro at the 400 MHz setting, every corner: the divided clock | at least 198, at most 202 | 200.13 | MHz | tt | 199.88 | 200.13 | met on the schematic |
-| Least phase margin of the replica-bias loop over V_CTRL 0.4 to 1.2 V | at least 60 | 62.087 | deg | ff_hot | 62.087 | 66.399 | met on the schematic |
-| From collapsed tails and from a supply ramp, with no initial condition: least differential swing of the four stages 90 to 100 ns after start, over its settled value | at least 0.9 | 0.99119 |  | ff_hot | 0.99119 | 0.9999 | met on the schematic |
+| T7: supply current with en low | at most 2 | 0.50323 | uA | ff_hot | 0.50323 | 0.50323 | met on the schematic |
+| S1: phase noise at 1 MHz offset, an estimate from .noise densities and a charge-injection impulse sensitivity function | at most -100 | -97.554 | dBc/Hz | ff_hot | -98.86 | -97.554 | missed on the schematic (stretch) |
+| S2: magnitude of the temperature coefficient over -20 to 85 C at fixed band and V_CTRL | at most 600 | 3323.2 | ppm/C | tt | 2936.1 | 3323.2 | missed on the schematic (stretch) |
+| The whole macro at the 400 MHz setting: the divided clock | at least 198, at most 202 | 200.14 | MHz | tt | 200.14 | 200.14 | met on the schematic |
+| The whole macro at the 400 MHz setting, every corner: the divided clock | at least 198, at most 202 | 199.86 | MHz | ff_hot | 199.86 | 200.14 | met on the schematic |
+| Least phase margin of the replica-bias loop over V_CTRL 0.4 to 1.2 V | at least 60 | 62.08 | deg | ff_hot | 62.08 | 66.399 | met on the schematic |
+| From collapsed tails and from a supply ramp, with no initial condition: least differential swing of the four stages 90 to 100 ns after start, over its settled value | at least 0.9 | 0.9943 |  | ff_hot | 0.9943 | 0.99991 | met on the schematic |
 | Largest frequency difference between the real-number model and the transistors at points held out of its fit | at most 2 | 1.0811 | % | ss_cold | 0.1969 | 1.0811 | met on the schematic |
 | Failed checks of the logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -106,42 +107,44 @@ with its figure and reason.
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 0.0219 | ns | tt | 0.0219 | 0.0219 | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.139 | ns | tt | 0.139 | 0.139 | met |
 | Least ratio f(band) / f(band + 1) over the seven code steps, from the model fitted at the corner (V_CTRL 0.9 V, the corner's VDD): above 1, every band slower than the one before | at least 1 | 1.0447 |  | ff_hot | 1.0447 | 1.06 | met on the schematic |
-| clk against the ring, and clk_div2 against half of it, over the same 20 ring periods, at the 400 MHz and the fastest setting: worst difference | at most 0.2 | 0.007843 | % | ss_cold | 0.0033178 | 0.007843 | met on the schematic |
-| Offset reference's current (its resistor's voltage) at the end of each start against a known-good run: worst difference | at most 2 | 0.019709 | % | ss_cold | 0.0020857 | 0.019709 | met on the schematic |
-| The logic on transistors at band 0, V_CTRL 1.2 V (the fastest ring, clk_div2 fastest): from en's rise at the macro pin to ready's rise. At least 100 ns: ready may come only once the macro's 100 ns wake (T4's limit) has certainly passed | at least 100 | 124.1 | ns | ff_hot | 124.1 | 256.15 | met on the schematic |
-| The same run: clk_out's shortest high or low time, from its first rise to its last fall (the gate opening and closing), over clk_div2's shortest high or low time in that window. At least 0.9: no runt reaches the user's flip-flops (the second review of the plan, case 1); the tenth is room for the gate's own edges against the clock's | at least 0.9 | 0.98163 |  | ss_cold | 0.98163 | 0.99042 | met on the schematic |
-| The same run: from clk_out's last fall to en's fall at the macro pin. Above 0: the logic drops the macro's en only once its gate has closed, so en's fall (the divider's reset) cannot cut clk_out short | at least 0 | 2.2822 | ns | ff_hot | 2.2822 | 4.3619 | met on the schematic |
+| clk against the ring, and clk_div2 against half of it, over the same 20 ring periods, at the 400 MHz and the fastest setting: worst difference | at most 0.2 | 0.012787 | % | tt | 0.0026582 | 0.012787 | met on the schematic |
+| Offset reference's current (its resistor's voltage) at the end of each start against a known-good run: worst difference | at most 2 | 0.019692 | % | ss_cold | 0.0021351 | 0.019692 | met on the schematic |
+| The logic on transistors at band 0, V_CTRL 1.2 V (the fastest ring, clk_div2 fastest): from en's rise at the macro pin to ready's rise. At least 100 ns: ready may come only once the macro's 100 ns wake (T4's limit) has certainly passed | at least 100 | 123.96 | ns | ff_hot | 123.96 | 257.25 | met on the schematic |
+| The same run: clk_out's shortest high or low time, from its first rise to its last fall (the gate opening and closing), over clk_div2's shortest high or low time in that window. At least 0.9: no runt reaches the user's flip-flops (the second review of the plan, case 1); the tenth is room for the gate's own edges against the clock's | at least 0.9 | 0.98163 |  | ss_cold | 0.98163 | 0.98999 | met on the schematic |
+| The same run: from clk_out's last fall to en's fall at the macro pin. Above 0: the logic drops the macro's en only once its gate has closed, so en's fall (the divider's reset) cannot cut clk_out short | at least 0 | 2.2733 | ns | ff_hot | 2.2733 | 4.3639 | met on the schematic |
 | Each mismatch sample at the 400 MHz setting, from the balanced start (the bench's lib/balanced.inc): 1 when the ring has started and grown to its settled swing (least whole-period differential swing from 75 ns at least 0.9 of the mean of the run's last four periods); every sample must start. No value where the trim found no setting | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| Each mismatch sample at the 400 MHz setting: the replica's low level less vbp, averaged over whole ring periods. At most 15 mV either way, 3% of a 0.5 V single-ended swing (VDD - vbp): room for the OTA's offset under mismatch and the loop's finite dc gain, which gave -5.6 to +8.7 mV over the 21 samples that started at the three corners (runs of 2026-12-25) | at least -15, at most 15 | -10.59 | mV | ff_hot sample 10 | -10.59 | 6.159 | met on the schematic |
-| Each mismatch sample at the 400 MHz setting: clk's duty less the ring's own differential duty, the error that the converter's crossing offset adds, in points of the period. At most 3 points either way: T5 allows 5, and the ring's own duty under mismatch took up to 1.4 of them (48.6 to 51.0% over the same 21 samples), so 3 for the converter leaves room; the converter gave -1.7 to +2.0 | at least -3, at most 3 | 3.504 | % | ff_hot sample 8 | -1.217 | 3.504 | missed on the schematic |
+| Each mismatch sample at the 400 MHz setting: the replica's low level less vbp, averaged over whole ring periods. At most 15 mV either way, 3% of a 0.5 V single-ended swing (VDD - vbp): room for the OTA's offset under mismatch and the loop's finite dc gain, which gave -5.6 to +8.7 mV over the 21 samples that started at the three corners (runs of 2026-12-25) | at least -15, at most 15 | -10.663 | mV | ff_hot sample 10 | -10.663 | 6.182 | met on the schematic |
+| Each mismatch sample at the 400 MHz setting: clk's duty less the ring's own differential duty, the error that the converter's crossing offset adds, in points of the period. At most 3 points either way: T5 allows 5, and the ring's own duty under mismatch took up to 1.4 of them (48.6 to 51.0% over the same 21 samples), so 3 for the converter leaves room; the converter gave -1.7 to +2.0 | at least -3, at most 3 | -2.874 | % | ss_cold sample 5 | -2.874 | 2.391 | met on the schematic |
 
 In short: the whole macro runs at 400 MHz at every corner (the divided
 clock at 199.9 to 200.1 MHz) and its converter and divider follow the
 ring up to its fastest setting (767 to 1476 MHz); the tuning range (T1's
-ends and K_VCO), supply sensitivity (T2, 2.4 to 2.7%), duty in every
-mismatch sample (T5), supply current (T6, 1.86 mA), power-down current
-(T7), the replica loop's phase margin and start-up are met, and every
-mismatch sample starts. The real-number model agrees with the
-transistors within 1.08% at points held out of its fit; the logic's
-bench and reset test are clean, its flow has no violation and +0.022 ns
-of setup slack, and on transistors it raises ready 124 to 256 ns after
-en and gates whole clock pulses. Not met: period jitter under 25 MHz
-ripple (T3, 117 to 156 ps against 25), wake at ss_cold (T4, 110.8 ns
-against 100), T1's monotonic rise at ss_cold between 0.40 and 0.45 V
-(-0.039 MHz, within the reading's noise), and the project's
-converter-offset row in one mismatch sample; each has its attempts and
-analysis in `doc/attempts/` or the design notes. The stretch rows S1 and
-S2 are missed (S1 is an estimate that reads flicker noise: design review
-R10). The datasheet: `doc/datasheet.md`; design notes:
-`doc/design-notes.md`; the review table with every finding's run and
-state: `doc/design_review.rst`; the crossings: `doc/crossings.md`.
+ends and K_VCO), supply sensitivity (T2, 2.4 to 2.6%), duty in every
+mismatch sample (T5, 47.3 to 53.4%), supply current (T6, 1.86 mA),
+power-down current (T7), the replica loop's phase margin and start-up
+are met, every mismatch sample starts, and the converter's added duty
+error is within 3 points in every sample (-2.87 to +2.39). The
+real-number model agrees with the transistors within 1.08% at points
+held out of its fit; the logic's bench and reset test are clean, its
+flow has no violation and +0.022 ns of setup slack, and on transistors
+it raises ready 124 to 257 ns after en and gates whole clock pulses. Not
+met: period jitter under 25 MHz ripple (T3, 117 to 156 ps against 25),
+wake at ss_cold (T4, 112.8 ns against 100), and T1's monotonic rise at
+ss_cold between 0.40 and 0.45 V (-0.092 MHz, within the reading's
+spread); each has its attempts and analysis in `doc/attempts/`. The
+stretch rows S1 and S2 are missed (S1, -97.6 to -98.9 dBc/Hz, is an
+estimate: design review R10 and the datasheet's phase-noise section).
+The datasheet: `doc/datasheet.md`; design notes: `doc/design-notes.md`;
+the review table with every finding's run and state:
+`doc/design_review.rst`; the crossings: `doc/crossings.md`.
 
 The planted faults, each a patch that signoff's faults check applies to a
 copy of the project: `tests/faults/ota_inputs_swapped.patch` (the replica
 OTA's inputs swapped; loop_phase_margin), `tests/faults/divider_d_on_q.patch`
 (the divider's D on Q; function_typical), `tests/faults/band_bit_swapped.patch`
-(the band bank's 2- and 4-unit switches gated by each other's bit in the
-drawn ring; band_order, a row on the fitted model's band order),
+(the band bank's 2- and 4-unit switches gated by each other's bit, in the
+schematic and the drawn ring alike, so that the layout still matches;
+band_order, a row on the fitted model's band order),
 `tests/faults/ready_count_short.patch` (the logic's ready count one stage
 short; logic_bench) and, in `signoff/ring.toml`,
 `tests/faults/band_unit_via_missing.patch` (a band unit's via left out of
@@ -159,7 +162,8 @@ and the sign-off command `signoff`):
 
 Each does its own set-up on a fresh clone: the project's Python packages
 (`pip install -e '.[test]'`: numpy, gdstk and pytest, once a clone) and
-the drawn ring (`build/gds/ring.gds`) before any run that needs them.
+the drawn ring (`build/gds/ring.gds`) and its extraction
+(`build/pex/ring.spice`, `make pex`) before any run that needs them.
 `.ci/run` also installs `make`, `patch`, Verilator and Icarus Verilog
 from Debian's packages (`verilator`, `iverilog`) if none is on PATH (this
 machine has Verilator 5.046 and Icarus Verilog 13 under /usr/local/bin,
@@ -193,8 +197,8 @@ unchanged copy of the locked limits, `signoff/gatvo.limits.toml`, and
 simulates the ring's extracted layout with the other blocks as schematic,
 runs the model, logic and flow benches and the [[rebuilt]] check of
 `ip/gatvo_ctrl.sp`, with four planted faults (three in circuits, one of
-them a wiring slip in the drawn ring that moves a figure of the model; one
-in the logic); and `signoff/ring.toml`, the drawn
+them a wiring slip in the band bank, in schematic and layout alike, that
+moves a figure of the model; one in the logic); and `signoff/ring.toml`, the drawn
 ring's DRC (Magic and KLayout), LVS (netgen), one row on the ring alone
 and its planted layout fault. The last line of each run is the verdict:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
@@ -228,36 +232,37 @@ on its `build/signoff/gatvo`: wall time of each run, one ngspice thread
 each, no more runs at once than cores; the flow's OpenROAD runs two
 threads), against the plan's estimate. The planted faults' runs, in
 their own copies, are not in it: the band-order fault reruns the model
-bench at every corner (about 20 more core-minutes).
+bench at every corner (about 8 more core-minutes), and the four faults
+took 318 s of the run's wall time.
 
 | bench | runs | core-minutes | plan (core-minutes a run x runs) |
 |---|---|---|---|
-| duty | 30 | 81.4 | 1 x 30 = 30 |
+| duty | 30 | 26.2 | 1 x 30 = 30 |
 | flow | 1 | 1.2 | 5 x 1, with logic |
-| gate | 3 | 29.0 | (not in the plan) |
-| jitter | 3 | 14.4 | 3 x 3 = 9 |
-| logic | 1 | 0.2 | (with flow) |
-| loop | 3 | 0.5 | 0.3 x 3 = 0.9 |
-| model | 3 | 19.3 | 6 x 3 = 18 |
-| osc | 3 | 15.0 | 1 x 3 = 3 |
-| pd | 1 | 3.9 | 0.5 x 1 = 0.5 |
-| pn | 3 | 8.6 | 4 x 3 = 12 |
-| power | 1 | 3.8 | 1 x 1 = 1 |
-| startup | 3 | 45.5 | 2 x 3 = 6 |
-| supply | 3 | 15.8 | 2 x 3 = 6 |
-| tc | 3 | 13.9 | 2 x 3 = 6 |
-| tune | 3 | 51.8 | 4 x 3 = 12 |
-| wake | 3 | 30.7 | 2 x 3 = 6 |
-| all | 67 | 335.2 | about 160 |
+| gate | 3 | 14.5 | (not in the plan) |
+| jitter | 3 | 4.2 | 3 x 3 = 9 |
+| logic | 1 | 0.3 | (with flow) |
+| loop | 3 | 0.3 | 0.3 x 3 = 0.9 |
+| model | 3 | 8.2 | 6 x 3 = 18 |
+| osc | 3 | 4.1 | 1 x 3 = 3 |
+| pd | 1 | 1.3 | 0.5 x 1 = 0.5 |
+| pn | 3 | 2.5 | 4 x 3 = 12 |
+| power | 1 | 0.8 | 1 x 1 = 1 |
+| startup | 3 | 17.7 | 2 x 3 = 6 |
+| supply | 3 | 4.8 | 2 x 3 = 6 |
+| tc | 3 | 3.3 | 2 x 3 = 6 |
+| tune | 3 | 21.7 | 4 x 3 = 12 |
+| wake | 3 | 12.2 | 2 x 3 = 6 |
+| all | 67 | 123.3 | about 160 |
 
-The whole CI run took 62.2 minutes (aim: 30), and its benches 335.2
-core-minutes (aim: at most 150); the same benches but for model, gate,
-logic and flow took 235.6 core-minutes in the run on a1e3f61, and this
-run shared the machine with one other run for its first two minutes. Both
-figures are over their aims, and `signoff/pending` says so (key
-`ci-time`): every bench and each of the 30 duty samples runs its own
-400 MHz trim on a macro whose extracted ring holds 320 devices, and the
-gate bench's logic adds 772 transistors; on a 2-core machine CI would not
-end inside its 120 minutes. What was tried is in the design notes
-("Benches: 236 to 270 core-minutes on the extracted ring"; "Benches: the
-logic beside the macro multiplied each run's cost").
+The whole CI run took 27.4 minutes (aim: 30), and its benches 123.3
+core-minutes (aim: at most 150); the signoff run's spec group took
+18.2 minutes of it. On a 2-core machine the benches alone would take
+about 62 minutes, and CI about 75 in all with the faults, the flow and
+the set-up, inside the 120 minutes that CI allows there (an estimate
+from this run's core-minutes; no 2-core run was made). The run before these cuts, on 9071b93, took 62.2
+minutes and 335.2 core-minutes: the benches now simulate the extracted
+ring with its parallel fingers merged (`make pex`), and each bench's
+trim starts from the setting that the tune bench found at its corner
+(`benches/lib/trim_start.ctl`); design notes, "Benches: the ring's
+fingers and a trim that started cold".

@@ -55,17 +55,16 @@ vbp, vbn and vcas are inner nets (Cbp 2 pF to VDD, Cbn 2 pF to VSS).
 The 400 MHz setting is found by each bench's own trim: the band with the
 widest margin round 380 to 420 MHz, then V_CTRL. In the CI run below the
 bands were 2 (tt), 0 (ss_cold) and 7 (ff_hot); at band 0 and V_CTRL 1.2 V
-the ring ran at 1046.5 (tt), 767.3 (ss_cold) and 1476.3 MHz (ff_hot), and
+the ring ran at 1046.6 (tt), 767.4 (ss_cold) and 1476.4 MHz (ff_hot), and
 clk and clk_div2 followed it (the review table, DR12).
 
 ## Results
 
 Every figure is from the CI run of 2026-12-26: `.ci/run` (that is,
-`make test`) with an empty HOME on a fresh clone of commit 9071b93,
-signoff 1.6c (README, results: signoff's table of that run; its analog
-rows are the same to the last digit as those of the earlier run on
-a1e3f61). Every transistor row of that run simulates the ring's extracted
-layout with the other blocks as schematic (signoff's status column says
+`make test`) with an empty HOME on a fresh clone of commit ef77114,
+signoff 1.6c (README, results: signoff's table of that run). Every
+transistor row of that run simulates the ring's extracted layout (its
+parallel fingers merged, `make pex`) with the other blocks as schematic (signoff's status column says
 "on the schematic"; its notes name every block but the ring as simulated
 from its netlist), so the source column reads "extracted ring". The
 model's row compares the model in Verilator with those transistors; the
@@ -75,23 +74,23 @@ against the limit.
 
 | row | requirement | worst (where) | over the corners | source | state |
 |---|---|---|---|---|---|
-| T1 | f at V_CTRL 0.7 V in the chosen band at most 380 MHz | 323.8 MHz (ff_hot) | 186.31 to 323.8 MHz | extracted ring | met |
-| T1 | f at V_CTRL 1.2 V in the chosen band at least 420 MHz | 751.03 MHz (ss_cold) | 751.03 to 832.06 MHz | extracted ring | met |
-| T1 | least K_VCO over 0.7 to 1.2 V at least 1 MHz/V (the bench's resolution) | 847.98 MHz/V (ss_cold) | 847.98 to 955.62 MHz/V | extracted ring | met |
-| T1 | least rise between successive V_CTRL points over 0.4 to 1.2 V at least 0 | -0.039438 MHz (ss_cold) | -0.039438 to 2.9875 MHz | extracted ring | **unmet**: -0.039 MHz between 0.40 and 0.45 V at ss_cold, under the reading's noise |
-| T2 | supply sensitivity (fmax - fmin)/fc over 1.62 to 1.98 V at most 3% | 2.6511% (ss_cold) | 2.4439 to 2.6511% | extracted ring | met |
-| T3 | period-jitter sigma, 100 mV peak of 25 MHz ripple, at most 25 ps | 155.93 ps (ss_cold) | 117.05 to 155.93 ps | extracted ring | **unmet**: 155.93 ps |
-| T3 | adjacent-period jitter sigma, printed | | 45.891 to 61.343 ps | extracted ring | printed (no limit) |
-| T4 | enable to a period within 1% of its settled value at most 100 ns | 110.83 ns (ss_cold) | 62.252 to 110.83 ns | extracted ring | **unmet**: 110.83 ns at ss_cold |
-| T5 | duty at clk, untrimmed, every mismatch sample, 45 to 55% | 53.51% (ff_hot, sample 8) | 49.09 to 53.51% | extracted ring, 10 mismatch samples a corner | met |
+| T1 | f at V_CTRL 0.7 V in the chosen band at most 380 MHz | 324.41 MHz (ff_hot) | 187.52 to 324.41 MHz | extracted ring | met |
+| T1 | f at V_CTRL 1.2 V in the chosen band at least 420 MHz | 750.19 MHz (ss_cold) | 750.19 to 832.41 MHz | extracted ring | met |
+| T1 | least K_VCO over 0.7 to 1.2 V at least 1 MHz/V (the bench's resolution) | 851.14 MHz/V (ss_cold) | 851.14 to 956.69 MHz/V | extracted ring | met |
+| T1 | least rise between successive V_CTRL points over 0.4 to 1.2 V at least 0 | -0.092136 MHz (ss_cold) | -0.092136 to 3.1397 MHz | extracted ring | **unmet**: -0.092 MHz between 0.40 and 0.45 V at ss_cold, within the reading's spread |
+| T2 | supply sensitivity (fmax - fmin)/fc over 1.62 to 1.98 V at most 3% | 2.6079% (ss_cold) | 2.4422 to 2.6079% | extracted ring | met |
+| T3 | period-jitter sigma, 100 mV peak of 25 MHz ripple, at most 25 ps | 156.13 ps (ss_cold) | 117.01 to 156.13 ps | extracted ring | **unmet**: 156.13 ps |
+| T3 | adjacent-period jitter sigma, printed | | 45.84 to 61.352 ps | extracted ring | printed (no limit) |
+| T4 | enable to a period within 1% of its settled value at most 100 ns | 112.83 ns (ss_cold) | 64.758 to 112.83 ns | extracted ring | **unmet**: 112.83 ns at ss_cold |
+| T5 | duty at clk, untrimmed, every mismatch sample, 45 to 55% | 53.44% (tt, sample 4) | 47.28 to 53.44% | extracted ring, 10 mismatch samples a corner | met |
 | T6 | supply current at 400 MHz at most 3.5 mA (tt) | 1.8599 mA (tt) | | extracted ring | met |
-| T7 | supply current with en low at most 2 uA (ff_hot) | 0.50279 uA (ff_hot) | | extracted ring | met |
-| S1 | phase noise at 1 MHz at most -100 dBc/Hz, an **estimate** from .noise densities and an impulse sensitivity function (stretch) | -89.331 dBc/Hz (ss_cold) | -91.953 to -89.331 dBc/Hz | extracted ring's bias, a schematic copy of one cell for the density | **unmet** (stretch): -89.3 dBc/Hz, an estimate that overstates the noise: 96% of the density's power that it reads at 1 MHz is flicker noise (94% the input pair's), which its formula treats as white; its thermal part alone gives -104.3 dBc/Hz at tt (design review R10; "Phase noise" below) |
-| S2 | temperature coefficient at fixed band and V_CTRL, at most 600 ppm/C (stretch) | 3326 ppm/C (tt) | 2934.5 to 3326 ppm/C | extracted ring | **unmet** (stretch): 3326 ppm/C |
-| main function | clk_div2 at the 400 MHz setting, 198 to 202 MHz (tt) | 200.13 MHz (tt) | | extracted ring | met |
-| main function | the same at every corner | 200.13 MHz (tt) | 199.88 to 200.13 MHz | extracted ring | met |
-| stability | least phase margin of the replica loop over V_CTRL 0.4 to 1.2 V, at least 60 deg | 62.087 deg (ff_hot) | 62.087 to 66.399 deg | extracted ring | met |
-| start-up | from collapsed tails and from a supply ramp: least swing 90 to 100 ns after start over its settled value, at least 0.9 | 0.99119 (ff_hot) | 0.99119 to 0.9999 | extracted ring | met |
+| T7 | supply current with en low at most 2 uA (ff_hot) | 0.50323 uA (ff_hot) | | extracted ring | met |
+| S1 | phase noise at 1 MHz at most -100 dBc/Hz, an **estimate** from .noise densities, an impulse sensitivity function and the tail current's frequency modulation (stretch) | -97.554 dBc/Hz (ff_hot) | -98.86 to -97.554 dBc/Hz | extracted ring's bias and trim, a schematic copy of one cell for the densities | **unmet** (stretch): -97.6 dBc/Hz, an estimate, most of it the tail current's flicker noise ("Phase noise" below; design review R10) |
+| S2 | temperature coefficient at fixed band and V_CTRL, at most 600 ppm/C (stretch) | 3323.2 ppm/C (tt) | 2936.1 to 3323.2 ppm/C | extracted ring | **unmet** (stretch): 3323 ppm/C |
+| main function | clk_div2 at the 400 MHz setting, 198 to 202 MHz (tt) | 200.14 MHz (tt) | | extracted ring | met |
+| main function | the same at every corner | 199.86 MHz (ff_hot) | 199.86 to 200.14 MHz | extracted ring | met |
+| stability | least phase margin of the replica loop over V_CTRL 0.4 to 1.2 V, at least 60 deg | 62.08 deg (ff_hot) | 62.08 to 66.399 deg | extracted ring | met |
+| start-up | from collapsed tails and from a supply ramp: least swing 90 to 100 ns after start over its settled value, at least 0.9 | 0.9943 (ff_hot) | 0.9943 to 0.99991 | extracted ring | met |
 | model | model against transistors at held-out points, at most 2% | 1.0811% (ss_cold) | 0.1969 to 1.0811% | the model in Verilator, fitted at the corner from block runs, against the whole macro with the extracted ring | met |
 | project | the fitted model's band order: least f(band)/f(band + 1), at least 1 | 1.0447 (ff_hot) | 1.0447 to 1.06 | the model, fitted to the extracted ring | met |
 | logic | failed checks of the logic's self-checking bench, at most 0 | 0 | | the RTL in Verilator around the model (tt parameters) | met |
@@ -99,14 +98,14 @@ against the limit.
 | flow | routing, DRC and antenna violations of the stock OpenROAD flow, at most 0 | 0 | | the routed logic | met |
 | flow | worst setup slack, slow and fast Liberty each alone, 5% derate, at least 0 ns | +0.0219 ns | | the routed logic, OpenSTA | met |
 | flow | worst hold slack, the same, at least 0 ns | +0.139 ns | | the routed logic, OpenSTA | met |
-| project | the logic on transistors at the fastest setting: en's rise to ready's rise, at least 100 ns | 124.1 ns (ff_hot) | 124.1 to 256.15 ns | extracted ring, the logic's routed netlist as kit cells | met |
-| project | the same run: clk_out's shortest half period over clk_div2's, at least 0.9 | 0.98163 (ss_cold) | 0.98163 to 0.99042 | extracted ring, the logic's routed netlist as kit cells | met |
-| project | the same run: clk_out's last fall to en's fall, above 0 ns | 2.2822 ns (ff_hot) | 2.2822 to 4.3619 ns | extracted ring, the logic's routed netlist as kit cells | met |
-| project | clk against the ring and clk_div2 against half of it, 400 MHz and fastest setting, at most 0.2% | 0.007843% (ss_cold) | 0.0033178 to 0.007843% | extracted ring | met |
-| project | offset reference's current after each start against a known-good run, at most 2% | 0.019709% (ss_cold) | 0.0020857 to 0.019709% | extracted ring | met |
+| project | the logic on transistors at the fastest setting: en's rise to ready's rise, at least 100 ns | 123.96 ns (ff_hot) | 123.96 to 257.25 ns | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's shortest half period over clk_div2's, at least 0.9 | 0.98163 (ss_cold) | 0.98163 to 0.98999 | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's last fall to en's fall, above 0 ns | 2.2733 ns (ff_hot) | 2.2733 to 4.3639 ns | extracted ring, the logic's routed netlist as kit cells | met |
+| project | clk against the ring and clk_div2 against half of it, 400 MHz and fastest setting, at most 0.2% | 0.012787% (tt) | 0.0026582 to 0.012787% | extracted ring | met |
+| project | offset reference's current after each start against a known-good run, at most 2% | 0.019692% (ss_cold) | 0.0021351 to 0.019692% | extracted ring | met |
 | project | every mismatch sample starts from the balanced state (1) | 1 (tt, sample 1) | 1 in every sample | extracted ring, 10 mismatch samples a corner | met |
-| project | replica's low level less vbp, each mismatch sample, within 15 mV | -10.59 mV (ff_hot, sample 10) | -10.59 to 6.159 mV | extracted ring, 10 mismatch samples a corner | met |
-| project | converter's added duty error, each mismatch sample, within 3 points | 3.504 (ff_hot, sample 8) | -1.217 to 3.504 | extracted ring, 10 mismatch samples a corner | **unmet**: 3.504 points in sample 8 at ff_hot |
+| project | replica's low level less vbp, each mismatch sample, within 15 mV | -10.663 mV (ff_hot, sample 10) | -10.663 to 6.182 mV | extracted ring, 10 mismatch samples a corner | met |
+| project | converter's added duty error, each mismatch sample, within 3 points | -2.874 (ss_cold, sample 5) | -2.874 to 2.391 | extracted ring, 10 mismatch samples a corner | met (another draw, 3.50 points, missed it in earlier runs: design notes, the converter's mismatch sample) |
 
 In short: the macro runs at 400 MHz at every corner; tuning range,
 supply sensitivity, duty, supply and power-down current, the loop's
@@ -114,10 +113,9 @@ phase margin and start-up are met; the model agrees with the
 transistors within 1.08%; the logic's bench, reset test and flow are
 clean, and on transistors it raises ready 124 ns or more after en and
 gates whole clock pulses. Period jitter under 25 MHz ripple (T3), wake
-at ss_cold (T4), T1's least rise at ss_cold and one mismatch sample's
-converter duty error are not met; the stretch rows S1 and S2 are missed.
-The pending list holds each with its reason, and the design notes and
-attempt records hold what was tried.
+at ss_cold (T4) and T1's least rise at ss_cold are not met; the stretch
+rows S1 and S2 are missed. The pending list holds each with its reason,
+and the design notes and attempt records hold what was tried.
 
 ## Curves
 
@@ -142,7 +140,7 @@ Frequency against VDD at the 400 MHz setting of each corner: band and V_CTRL tri
 <!-- generated figure: jitter -->
 ![jitter](jitter_ripple.png)
 
-Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 155.93 ps at ss_cold and least 117.05 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-26 (`.ci/run` on commit 9071b93; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-26; the file does not name its corner).
+Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 156.13 ps at ss_cold and least 117.01 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-26 (`.ci/run` on commit ef77114; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-26; the file does not name its corner).
 <!-- end generated figure: jitter -->
 
 ### Wake against Vbp decoupling and the replica loop's bandwidth
@@ -178,55 +176,61 @@ Source: the drawn layout (KLayout's view of `build/gds/ring.gds`).
 
 ## Phase noise: what the estimate reads (design review R10)
 
-The pn bench (`benches/pn.sp`) estimates L(1 MHz) = N Grms^2 in^2 /
-(2 qmax^2 (2 pi 1 MHz)^2), Grms^2 = 2 pi^2/(3 N^3), N = 4, from in, the
-.noise density of a schematic copy of one delay cell biased at the
-macro's own vbp, vbn and vcas, read at 1 MHz, and qmax = Itail T/(2N). It
-is an estimate (ngspice has no periodic noise analysis), and says so.
-`signoff sim signoff/gatvo.toml pn --corner tt --out build/datasheet/pn.tt`
-(2026-12-26, the extracted ring; the bench now prints the density's
-sources, each device's channel thermal and flicker parts at 1 MHz) gave:
+ngspice has no periodic noise analysis, so the pn bench (`benches/pn.sp`)
+gives an estimate, and says so: the power sum at 1 MHz of four terms from
+.noise densities of a schematic copy of one delay cell, biased at the
+macro's own vbp, vbn and vcas with V_CTRL held at the trimmed setting (N =
+4 stages, independent sources, f0 the trimmed frequency):
 
-| figure | tt |
-|---|---|
-| band, V_CTRL of the trim | 3, 0.8755 V (supply at tt on the extracted ring, the same day, and tune in the CI run: band 2) |
-| in at 1 MHz | 23.18 pA/rtHz |
-| of which flicker (root sum of squares over the cell) | 22.68 pA/rtHz: 96% of the density's power |
-| of which channel thermal | 4.79 pA/rtHz: 4% |
-| input pair XMN1, XMN2: flicker, thermal | 15.91, 2.70 pA/rtHz each (their flicker alone 94% of the power) |
-| biased loads XMPB1, XMPB2: flicker, thermal | 1.92, 1.80 pA/rtHz each |
-| diode loads XMPD1, XMPD2: flicker, thermal | 0.63, 0.98 pA/rtHz each |
-| tail XMT and cascode XMC | under 1e-12 pA/rtHz: their noise is common mode in the balanced copy |
-| Itail (the copy's current) | 182.2 uA |
-| pn_1mhz_dbc_hz | -90.64 dBc/Hz |
+- white: Hajimiri's ring form L = N Grms^2 in^2 / (2 qmax^2 (2 pi df)^2),
+  Grms^2 = 2 pi^2/(3 N^3), qmax = Itail/(2 N f0), with in the cell's
+  channel thermal density alone;
+- tail flicker and tail thermal: a stage's delay goes as 1/Itail, so the
+  tail current's noise i_t is frequency noise, L = f0^2 (i_t/Itail)^2 /
+  (2 N df^2), i_t read as the copy's ground current;
+- the cell's flicker (nearly all the input pair's), which reaches the
+  phase only through the impulse sensitivity function's mean: a bound,
+  from the macro's frequency shift under +-10 uA across the stage-4
+  outputs.
+
+The bench header lists what is assumed (the bias nets quiet, no folding
+near f0's harmonics, f proportional to Itail). From the CI run of
+2026-12-26 on ef77114 (README, results; `signoff sim signoff/gatvo.toml
+pn --corner C` runs the same deck):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| band, V_CTRL of the trim | 2, 0.8495 V | 0, 0.8904 V | 7, 0.7729 V |
+| the copy's tail current | 301.4 uA | 206.2 uA | 310.5 uA |
+| cell's differential density at 1 MHz, all / thermal / flicker | 35.19 / 5.85 / 34.70 pA/rtHz | 27.69 / 4.71 / 27.29 | 32.80 / 6.37 / 32.17 |
+| tail current's density at 1 MHz, flicker / thermal | 20.90 / 9.93 pA/rtHz | 13.52 / 4.91 | 24.18 / 12.03 |
+| tail (XMT) and cascode (XMC): Vds - Vdsat | +8 / +122 mV | -49 / -38 mV | +81 / +448 mV |
+| white | -107.0 dBc/Hz | -105.6 | -106.5 |
+| tail flicker | -100.2 dBc/Hz | -100.7 | -99.2 |
+| tail thermal | -106.6 dBc/Hz | -109.4 | -105.2 |
+| cell flicker (bound) | -121.2 dBc/Hz | -113.1 | -116.5 |
+| pn_1mhz_dbc_hz (the sum) | -98.57 dBc/Hz | -98.86 | -97.55 |
 
 What this shows:
 
-- Devices and kind: the density is the input pair's flicker noise. A
-  .noise sweep of the same deck from 100 kHz to 2 GHz (plain ngspice on a
-  copy of the run deck, 2026-12-26, not kept) put the density's flicker
-  corner near 40 MHz at this bias (near 70 MHz at the setting's bias,
-  below); the thermal part is flat.
-- The formula is the white-noise (1/f^2) form, with Grms; flicker noise
-  reaches close-in phase noise only through the dc part of the impulse
-  sensitivity function (the 1/f^3 region), which the estimate does not
-  compute and no run here shows. Read with the thermal part alone, the
-  same formula gives -104.3 dBc/Hz at tt: near the -105 to -110 dBc/Hz
-  that the design review (R10) puts as a 400 MHz ring's thermal bound at
-  this power.
-- Band and bias: the copy is biased from a bare `op` after the trim, in
-  which the V_CTRL source reads its waveform's first value, 0.7 V, not the
-  setting's 0.8755 V; so neither the band nor the setting reaches the
-  density, and the copy carries 182 uA instead of the 324 uA that it
-  carries at the setting's bias. In the same scratch runs at the setting's
-  bias the estimate read -91.5 dBc/Hz, and -107.4 dBc/Hz with the thermal
-  part alone. The copy hangs on its own ideal sources and loads no node of
-  the macro.
-- So the S1 figure (-89.3 to -92.0 dBc/Hz over the corners) is quoted
-  here only as the bench's estimate, labelled so: the flicker part puts it
-  about 14 dB above what the same formula gives with the thermal density
-  (at tt), and the bias is that of V_CTRL 0.7 V. It is no measure of the
-  ring's phase noise in its 1/f^2 region; the row stands unmet with it.
+- The largest term at every corner is the tail current's flicker noise,
+  which moves the frequency directly. At ss_cold the tail and its cascode
+  sit below saturation at the balanced point, so three quarters of the
+  tail current's flicker power there is the pair's, leaking in as common
+  mode (the tail's own devices give 6.74 of the 13.52 pA/rtHz).
+- The white part alone (-105.6 to -107.0 dBc/Hz) is near the -105 to
+  -110 dBc/Hz that the design review (R10) puts as a 400 MHz ring's
+  thermal bound at this power.
+- The pair's flicker term is an upper bound: the frequency shifts it
+  reads (0 to 0.14% of f for +-10 uA) are near the reading's own spread,
+  and at ff_hot +10 and -10 uA read the same frequency.
+- Not in the estimate: the noise of the bias nets (the replica loop's,
+  the converter's and V_CTRL's), shared by all four stages and so not
+  averaged down by N (pending `pn-estimate`).
+- Before the bench held V_CTRL at the setting for the copy's bias, the
+  copy ran at V_CTRL 0.7 V (182 uA) and the whole density, 96% flicker,
+  went through the white formula: -89.3 to -92.0 dBc/Hz in the CI run on
+  9071b93 (design notes, pn).
 
 ## Control logic gatvo_ctrl
 

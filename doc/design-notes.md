@@ -268,7 +268,7 @@ note says what it is), and a note whose deck is not kept says so.
   within their reading (tune at tt: 323.1 and 556.3 MHz, K_VCO 404 MHz/V;
   duty samples within 0.06 points).
 
-## Benches: 236 to 270 core-minutes on the extracted ring (open)
+## Benches: 236 to 270 core-minutes on the extracted ring (fixed: the next note)
 - Seen: the CI runs of 2026-12-26 on fresh clones took 42.2 minutes on 8
   cores with 235.6 core-minutes of benches (commit a1e3f61; README, bench
   costs) and 44.0 with 245.0 (b63ec15), the same figures in both; on
@@ -297,7 +297,8 @@ note says what it is), and a note whose deck is not kept says so.
     ngspice on a copy starts two OpenMP threads and, without that file's
     ngbehavior=hsa, draws other noise (so scratch runs take
     SPICE_USERINIT_DIR, as the cml2cmos note says).
-- Open: `signoff/pending`, key ci-time.
+- Fixed by the ring's merged fingers and the trim's first guesses (the
+  next note).
 
 ## Benches: the ring's fingers and a trim that started cold (fixed)
 - Seen: the CI run on 9071b93 (2026-12-26) took 62.2 minutes on 8 cores,
@@ -327,7 +328,10 @@ note says what it is), and a note whose deck is not kept says so.
     or two band runs and one run at V_CTRL settle it. A wrong start costs
     runs, never the result;
   - KLU as the solver (about 7%, the note before; equal crossings to the
-    last printed digit on the 80 ns run).
+    last printed digit on the 80 ns run). ngspice 45 refuses .noise with
+    KLU, which left pn with no figure in the CI run on d70fee8; the pn
+    bench now switches to the default solver for its noise runs (the pn
+    note).
 - Gave (each bench alone at one corner, `signoff sim`, 2026-12-26, a few
   benches at once on the 8 cores; seconds before, in the CI run on
   9071b93, and after): pd at ff_hot 237 and 91; startup at tt 929 and 404;
@@ -340,6 +344,11 @@ note says what it is), and a note whose deck is not kept says so.
   tt swing_ratio 0.9994 against 0.9999, gate at tt ready_ns 184.33 against
   183.98, pd at ff_hot 0.5032 against 0.5028 uA, the model bench at tt
   f_err_pct 0.629 and band_step_min 1.0496.
+- Gave in CI: `.ci/run` with an empty HOME on a fresh clone of ef77114
+  (2026-12-26): 27.4 minutes on 8 cores, 123.3 core-minutes of benches
+  (README, bench costs), the planted faults 318 s; the figures within
+  their reading of the run on 9071b93 but for the mismatch samples, whose
+  draws moved (the converter's mismatch note).
 
 ## Startup: a shorter start read an unsettled end
 - Seen: with the start-up runs cut to 160 ns after the start (frequency
