@@ -32,8 +32,12 @@
 // Wake: en low holds the ring (outp = outn = 1, as the ring's nodes sit at
 // VDD), clk high and clk_div2 low (the divider in reset). After en rises the
 // first edge comes after TSTART, and the frequency approaches its settled
-// value as f * (1 - ERR0 * exp(-t / TAU)); settled rises once that error is
-// under 1%.
+// value as f * (1 - ERR0 * exp(-t / TAU)) (ERR0 < 0: from above); settled
+// rises once that error is under 1% either way. TSTART, TAU and ERR0 come
+// from a wake run of the whole macro at the corner: its first edge, its 1%
+// settle time and the mean size of its period error before that; the
+// macro's wake is no single exponential (a preset phase with long periods,
+// then short ones as the preset lets go), and the model keeps only those.
 // The parameters are in gatvo_vco_params.svh, generated for one corner by
 // the model bench from block runs at that corner (model/params/).
 `timescale 1ns / 1fs
@@ -130,7 +134,7 @@ module gatvo_vco (
       f_now = freq(vctrl, band,
                    vdd + ripple_v * $sin(2.0 * PI * ripple_hz * $realtime * 1e-9), temp_c)
               * (1.0 - err);
-      if (err < 0.01) settled = 1'b1;
+      if (err < 0.01 && err > -0.01) settled = 1'b1;
       fork : half
         #(0.5e9 / f_now);
         @(negedge en);

@@ -622,6 +622,29 @@ model/gatvo_vco.sv, is fitted by gatvo/model_bench.py.
   supply slope that moves with the swing (KFU). Fitted again on the same
   runs, off line: 1.08% at ss_cold, 0.63% at tt, 0.20% at ff_hot.
 
+## Model: its wake was a table of the CI run's figures (fixed)
+- Seen: the model's TSTART, TAU and ERR0 were set inside the generator
+  from a table of the wake bench's settle times in an earlier CI run
+  (79.4, 110.8 and 62.3 ns), with TSTART 5 ns and ERR0 0.3 fixed: no
+  block run of the model bench bore on them.
+- Fix: the model bench runs the whole macro's wake at each corner (en up
+  from its operating point asleep, 250 ns, at the fitted model's 400 MHz
+  point nearest V_CTRL 0.95 V) and takes TSTART from the first edge, ERR0
+  as the mean size of the period error up to the last period more than 1%
+  off, and TAU so that the model settles to 1% at the macro's time. The
+  macro's wake is no single exponential: at tt its periods run up to 18%
+  long while the enable block presets the biases, then up to 40% short as
+  the preset lets go, then settle from 0.5% slowly; the model keeps the
+  first edge, the settle time and the mean error, not that shape. The
+  model's settled flag takes the error either way (ERR0 < 0 at ff_hot: the
+  wake comes from above).
+- Gave (`make model-params`, 2026-12-26): settle 59.37 ns (tt, band 5 at
+  0.945 V), 81.92 ns (ss_cold, band 1 at 0.945 V), 56.54 ns (ff_hot, band
+  7 at 0.772 V) on transistors and in the model alike; TSTART 13.3, 27.4,
+  8.4 ns; ERR0 0.133, 0.167, -0.368; f_err_pct and band_step_min as before
+  (0.629, 1.0811, 0.1969 and 1.0496, 1.0600, 1.0447); `make logic` on the
+  new tt parameters: 0 failures, 0 unknown outputs.
+
 ## Logic: the count and the clock gate at the slow Liberty
 - Seen: -0.60 ns of setup on an AND-OR path of a 7-bit LFSR count at
   ss_n40C_1v60 and 1.35 ns (a yosys and OpenROAD trial without the clock
