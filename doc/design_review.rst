@@ -7,7 +7,8 @@ shows what the finding asks), **failing** (the run was made and the design
 does not yet do what the finding asks), **not yet run**. Unless an entry
 says otherwise, its runs are of 2026-12-26 on the design of commit ef569bd
 (ip/ unchanged since 07bd6ea): "the CI run" is `.ci/run` on a fresh clone
-of ef77114 with an empty HOME (README, results), which simulates the
+of ef77114 with an empty HOME (the same table on 690f577, which README
+names), which simulates the
 extracted ring (its parallel fingers merged) with the other blocks as
 schematic; the entries give that run's figures, and name an earlier CI
 run (on ef569bd, b63ec15, a1e3f61 or 9071b93) where they quote one; ``make review`` and

@@ -68,8 +68,10 @@ The model: `model/gatvo_vco.sv`, its parameters `model/params/CORNER/`
 ## Results
 
 From the CI run of 2026-12-26: `.ci/run` (that is, `make test`) with an
-empty HOME on a fresh clone of commit ef77114, signoff 1.6c, 27.4 minutes
-on this 8-core machine. This is signoff's
+empty HOME on a fresh clone of commit 690f577, signoff 1.6c, 27.5 minutes
+on this 8-core machine (its table is the same to the last digit as the
+run's on ef77114 before it, which the datasheet and the review table
+cite). This is signoff's
 `build/signoff/gatvo/spec/table.md` of that run, unedited. Every
 transistor row simulates the ring's extracted layout (Magic's extraction
 with each device's parallel fingers as one instance, `make pex`) with the
@@ -232,32 +234,32 @@ on its `build/signoff/gatvo`: wall time of each run, one ngspice thread
 each, no more runs at once than cores; the flow's OpenROAD runs two
 threads), against the plan's estimate. The planted faults' runs, in
 their own copies, are not in it: the band-order fault reruns the model
-bench at every corner (about 8 more core-minutes), and the four faults
-took 318 s of the run's wall time.
+bench at every corner (about 9 more core-minutes), and the four faults
+took 367 s of the run's wall time.
 
 | bench | runs | core-minutes | plan (core-minutes a run x runs) |
 |---|---|---|---|
-| duty | 30 | 26.2 | 1 x 30 = 30 |
+| duty | 30 | 26.5 | 1 x 30 = 30 |
 | flow | 1 | 1.2 | 5 x 1, with logic |
-| gate | 3 | 14.5 | (not in the plan) |
-| jitter | 3 | 4.2 | 3 x 3 = 9 |
-| logic | 1 | 0.3 | (with flow) |
-| loop | 3 | 0.3 | 0.3 x 3 = 0.9 |
-| model | 3 | 8.2 | 6 x 3 = 18 |
-| osc | 3 | 4.1 | 1 x 3 = 3 |
-| pd | 1 | 1.3 | 0.5 x 1 = 0.5 |
+| gate | 3 | 14.3 | (not in the plan) |
+| jitter | 3 | 4.1 | 3 x 3 = 9 |
+| logic | 1 | 0.2 | (with flow) |
+| loop | 3 | 0.2 | 0.3 x 3 = 0.9 |
+| model | 3 | 8.9 | 6 x 3 = 18 |
+| osc | 3 | 4.0 | 1 x 3 = 3 |
+| pd | 1 | 1.2 | 0.5 x 1 = 0.5 |
 | pn | 3 | 2.5 | 4 x 3 = 12 |
 | power | 1 | 0.8 | 1 x 1 = 1 |
-| startup | 3 | 17.7 | 2 x 3 = 6 |
-| supply | 3 | 4.8 | 2 x 3 = 6 |
+| startup | 3 | 17.0 | 2 x 3 = 6 |
+| supply | 3 | 4.9 | 2 x 3 = 6 |
 | tc | 3 | 3.3 | 2 x 3 = 6 |
-| tune | 3 | 21.7 | 4 x 3 = 12 |
-| wake | 3 | 12.2 | 2 x 3 = 6 |
-| all | 67 | 123.3 | about 160 |
+| tune | 3 | 21.6 | 4 x 3 = 12 |
+| wake | 3 | 11.4 | 2 x 3 = 6 |
+| all | 67 | 122.3 | about 160 |
 
-The whole CI run took 27.4 minutes (aim: 30), and its benches 123.3
+The whole CI run took 27.5 minutes (aim: 30), and its benches 122.3
 core-minutes (aim: at most 150); the signoff run's spec group took
-18.2 minutes of it. On a 2-core machine the benches alone would take
+17.3 minutes of it (on ef77114: 27.4 minutes, 123.3 core-minutes). On a 2-core machine the benches alone would take
 about 62 minutes, and CI about 75 in all with the faults, the flow and
 the set-up, inside the 120 minutes that CI allows there (an estimate
 from this run's core-minutes; no 2-core run was made). The run before these cuts, on 9071b93, took 62.2

@@ -62,7 +62,8 @@ clk and clk_div2 followed it (the review table, DR12).
 
 Every figure is from the CI run of 2026-12-26: `.ci/run` (that is,
 `make test`) with an empty HOME on a fresh clone of commit ef77114,
-signoff 1.6c (README, results: signoff's table of that run). Every
+signoff 1.6c (README, results: signoff's table of that run, the same to
+the last digit in the run on 690f577 that README names). Every
 transistor row of that run simulates the ring's extracted layout (its
 parallel fingers merged, `make pex`) with the other blocks as schematic (signoff's status column says
 "on the schematic"; its notes name every block but the ring as simulated
@@ -140,7 +141,7 @@ Frequency against VDD at the 400 MHz setting of each corner: band and V_CTRL tri
 <!-- generated figure: jitter -->
 ![jitter](jitter_ripple.png)
 
-Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 156.13 ps at ss_cold and least 117.01 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-26 (`.ci/run` on commit ef77114; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-26; the file does not name its corner).
+Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 156.13 ps at ss_cold and least 117.01 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-26 (`.ci/run` on commit 690f577; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-26; the file does not name its corner).
 <!-- end generated figure: jitter -->
 
 ### Wake against Vbp decoupling and the replica loop's bandwidth
@@ -195,7 +196,8 @@ macro's own vbp, vbn and vcas with V_CTRL held at the trimmed setting (N =
 
 The bench header lists what is assumed (the bias nets quiet, no folding
 near f0's harmonics, f proportional to Itail). From the CI run of
-2026-12-26 on ef77114 (README, results; `signoff sim signoff/gatvo.toml
+2026-12-26 on ef77114 (the same in the run on 690f577 that README names;
+`signoff sim signoff/gatvo.toml
 pn --corner C` runs the same deck):
 
 | figure | tt | ss_cold | ff_hot |

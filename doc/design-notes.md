@@ -346,7 +346,9 @@ note says what it is), and a note whose deck is not kept says so.
   f_err_pct 0.629 and band_step_min 1.0496.
 - Gave in CI: `.ci/run` with an empty HOME on a fresh clone of ef77114
   (2026-12-26): 27.4 minutes on 8 cores, 123.3 core-minutes of benches
-  (README, bench costs), the planted faults 318 s; the figures within
+  (README, bench costs), the planted faults 318 s (on 690f577, with the
+  model bench's wake run: 27.5 minutes, 122.3 core-minutes, the same
+  table); the figures within
   their reading of the run on 9071b93 but for the mismatch samples, whose
   draws moved (the converter's mismatch note).
 
