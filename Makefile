@@ -18,7 +18,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim tables pytest layout pex trim-start layout-png signoff pending test bands review review-bias crossings crossings-table lock clean
+.PHONY: all sim tables pytest layout pex pex-extract trim-start layout-png signoff pending test bands review review-bias crossings crossings-table lock clean
 
 all: sim
 
@@ -47,6 +47,11 @@ layout: $(SETUP)
 # fingers merged (tools/merge_parallel.py), the ring's `extracted` in
 # signoff/gatvo.toml.
 pex: layout
+	$(MAKE) pex-extract
+
+# The extraction alone, with no set-up and no drawing: the band fault's build
+# runs it in its copy after redrawing the ring.
+pex-extract:
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) tools/merge_parallel.py build/extracted/ring.spice build/pex/ring.spice
 

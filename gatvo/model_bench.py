@@ -392,12 +392,18 @@ def balanced_ic():
     return " ".join(w.replace("v(xdut.", "v(") for w in words)
 
 
+def macro_body(vdd0, ven, vctrl):
+    """The whole macro's deck body: its top flattened (ip/gatvo.sp), the
+    sources VDD, VEN (ven: a dc value or a waveform) and VCTL, the band
+    bits' sources (set by band_lines) and the fixture's 20 fF clock loads."""
+    return (f"VDD VDD 0 {vdd0}\nVEN en 0 {ven}\nVCTL vctrl 0 {vctrl}\n"
+            "VB0 b0 0 0\nVB1 b1 0 0\nVB2 b2 0 0\n" + top_of(ROOT / "ip" / "gatvo.sp") + "\n"
+            "CLCK clk 0 20f\nCLDV clk_div2 0 20f\n")
+
+
 def run_macro(R, vdd0, points, guess):
     """The whole macro at each held-out point, from a balanced start and a kick."""
-    top = top_of(ROOT / "ip" / "gatvo.sp")
-    body = (f"VDD VDD 0 {vdd0}\nVEN en 0 {vdd0}\nVCTL vctrl 0 0.8\n"
-            "VB0 b0 0 0\nVB1 b1 0 0\nVB2 b2 0 0\n" + top + "\n"
-            "CLCK clk 0 20f\nCLDV clk_div2 0 20f\n"
+    body = (macro_body(vdd0, vdd0, 0.8) +
             "IKICK o1p o1n PULSE(0 40u 0.1n 0.1n 0.1n 0.5n 1)\n" + balanced_ic() + "\n")
     ctl, outs = "save v(outp) v(outn)\n", []
     for k, (b, v, vdd) in enumerate(points):
@@ -430,11 +436,8 @@ def wake_point(p, vdd0, t0):
 def run_wake(R, vdd0, band, v):
     """The whole macro from sleep (en low at its operating point) through en's
     rise, at band and V_CTRL v; returns the times of its edges, s."""
-    top = top_of(ROOT / "ip" / "gatvo.sp")
     ten = WAKE_EN_S
-    body = (f"VDD VDD 0 {vdd0}\nVEN en 0 PWL(0 0 {ten:.3g} 0 {ten + 0.2e-9:.3g} {vdd0})\n"
-            f"VCTL vctrl 0 {v}\nVB0 b0 0 0\nVB1 b1 0 0\nVB2 b2 0 0\n" + top + "\n"
-            "CLCK clk 0 20f\nCLDV clk_div2 0 20f\n")
+    body = macro_body(vdd0, f"PWL(0 0 {ten:.3g} 0 {ten + 0.2e-9:.3g} {vdd0})", v)
     ctl = ("save v(outp) v(outn)\n" + band_lines(band, vdd0) +
            f"tran 25p {WAKE_RUN_S:.3g} 0 25p\nwrdata wake.dat v(outp)-v(outn)-0.1\n")
     R.run("wake", "model bench: the macro's wake", body, ctl, ["wake.dat"], 1)

@@ -94,11 +94,11 @@ let f400_mhz = 0
 let ws_band = -1
 let ws_vctrl = 0
 let ws_temp = 0
+let wsn = 0
 op
 let vhi = v(vsup0)
 destroy all
 .include trim_start.ctl
-let wsn = 0
 if trim_full = 0
   let nxt = 4
   if ws_band >= 0 & ws_band < 8
