@@ -1,22 +1,28 @@
-wake: from enable to a settled period (T4)
+wake: from enable to a settled period (T4), after a long and a short sleep
 * At V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band:
 * 1. the settled period: the macro awake (V_CTRL from 0.7 V stepped to the
 *    point at 20 ns: see the trim), 16
 *    periods from 100 ns in a 240 ns run (so 125 MHz or more; the
 *    amplitude settles to 0.1% by about 75 ns);
-* 2. a wake: en low (collapsed tails, every bias cut) for 200 ns, then high
-*    through the fixture's kit buffer; the edges are the rising crossings
-*    of v(outp) - v(outn) through +0.1 V (above the noise floor, so none
-*    is counted before the ring has grown), up to 160 of them in the
-*    220 ns after en.
+* 2. four wakes in one run, each followed by 220 ns awake: en low
+*    (collapsed tails, every bias cut) for 200 ns from the operating
+*    point, then, each after the 220 ns awake before it, for 5, 20 and
+*    60 ns (a sleep shorter than the enable block's preset timing; the
+*    specification sets no least sleep, and the control logic raises en
+*    at once on a new request). en comes through the fixture's kit buffer
+*    with 200 ps source edges; sleep is counted at the source, from fall
+*    to rise. The edges are the rising crossings of v(outp) - v(outn)
+*    through +0.1 V (above the noise floor, so none is counted before the
+*    ring has grown), up to 160 of them after each en rise and before the
+*    next en fall.
 * t_settle is the time from en's rise at the macro pin to the end of the
 * last period that is more than 1% from the settled period (the first
-* edge, if none is); a point counts only if at least 20 settled periods
-* follow it. t_settle_ns is the worst of the three, printed only when all
-* three count (design review DR10; a settled value taken from the end of
-* the same short run could hide a slow drift). Max step 25 ps, a tenth of
-* 1% of the period in crossing time.
-* The edge name wk is preset to 0 before each of its measures in the same
+* edge, if none is); a wake counts only if at least 20 settled periods
+* follow it. t_settle_ns is the worst of the twelve wakes, printed only
+* when all twelve count (design review DR10; a settled value taken from
+* the end of the same short run could hide a slow drift). Max step 25 ps,
+* a tenth of 1% of the period in crossing time.
+* Measure names are preset to 0 before each of their measures in the same
 * plot, so a crossing that does not come reads 0 (tests/cases/meas_reuse.sp).
 .include lib/fixture.inc
 .control
@@ -26,9 +32,12 @@ let p = 0
 let vcp = 0
 let tref = 0
 let ten = 0
+let tend = 0
 let worst = 0
 let okall = 1
 let kk = 0
+let w = 0
+let more = 0
 let last = 0
 let nval = 0
 let per = 0
@@ -55,49 +64,83 @@ if trim_ok = 1
     let tref = (wrb - wra)/16
     let trefns = tref*1e9
     destroy all
-    alter @vens[pwl] = [ 0 0 200n 0 200.2n $&vhi ]
-    tran 25p 420n 0 25p
+    * en: up at 200 ns; down at 420, 645 and 885 ns for 5, 20 and 60 ns
+    alter @vens[pwl] = [ 0 0 200n 0 200.2n $&vhi 420n $&vhi 420.2n 0 425n 0 425.2n $&vhi 645n $&vhi 645.2n 0 665n 0 665.2n $&vhi 885n $&vhi 885.2n 0 945n 0 945.2n $&vhi ]
+    tran 25p 1165n 0 25p
     let vd = v(outp) - v(outn)
     let half = vhi/2
-    let wen = 0
-    meas tran wen when v(en)=half rise=1
-    let ten = wen
-    let kk = 1
-    while kk <= 160
-      let wk = 0
-      meas tran wk when vd=0.1 rise=$&kk td=$&ten
-      let const.tw[kk] = wk
-      let kk = kk + 1
+    let w = 1
+    while w <= 4
+      let wen = 0
+      meas tran wen when v(en)=half rise=$&w
+      let ten = wen
+      let tend = 1165n
+      if w < 4
+        let wen = 0
+        meas tran wen when v(en)=half fall=$&w
+        let tend = wen
+      end
+      let const.tw = vector(161)*0
+      let kk = 1
+      let more = 1
+      while more = 1
+        let wk = 0
+        meas tran wk when vd=0.1 rise=$&kk td=$&ten
+        if wk > 0 & wk < tend
+          let const.tw[kk] = wk
+        else
+          let more = 0
+        end
+        let kk = kk + 1
+        if kk > 160
+          let more = 0
+        end
+      end
+      let last = 0
+      let nval = 0
+      let kk = 2
+      while kk <= 160
+        if tw[kk] > 0 & tref > 0
+          let per = tw[kk] - tw[kk-1]
+          if abs(per/tref - 1) > 0.01
+            let last = kk
+          end
+          let nval = kk
+        end
+        let kk = kk + 1
+      end
+      if last > 0
+        let ts = (tw[last] - ten)*1e9
+      else
+        let ts = (tw[1] - ten)*1e9
+      end
+      if ten = 0
+        let okall = 0
+      end
+      if w = 1
+        echo "settle_ns_point$&p = $&ts"
+      end
+      if w = 2
+        echo "settle_ns_sleep5_point$&p = $&ts"
+      end
+      if w = 3
+        echo "settle_ns_sleep20_point$&p = $&ts"
+      end
+      if w = 4
+        echo "settle_ns_sleep60_point$&p = $&ts"
+      end
+      if nval - last < 20
+        let okall = 0
+      end
+      if ts > worst
+        let worst = ts
+      end
+      let w = w + 1
     end
     destroy all
-    let last = 0
-    let nval = 0
-    let kk = 2
-    while kk <= 160
-      if tw[kk] > 0 & tref > 0
-        let per = tw[kk] - tw[kk-1]
-        if abs(per/tref - 1) > 0.01
-          let last = kk
-        end
-        let nval = kk
-      end
-      let kk = kk + 1
-    end
-    if last > 0
-      let ts = (tw[last] - ten)*1e9
-    else
-      let ts = (tw[1] - ten)*1e9
-    end
-    echo "settle_ns_point$&p = $&ts"
     echo "period_ns_point$&p = $&trefns"
     if tref <= 0
       let okall = 0
-    end
-    if nval - last < 20
-      let okall = 0
-    end
-    if ts > worst
-      let worst = ts
     end
     let p = p + 1
   end
