@@ -4,7 +4,9 @@
 * by en/enb, so sleep draws only leakage. enb is made here by a kit inverter
 * and serves the other blocks.
 * Wake preset (the plan's budgets, Cbp against wake): pre is high for
-* about 50 ns after en rises, timed here by an RC on en. While it is high,
+* about 50 ns after en rises, timed here by an RC on en that is emptied
+* within about 1 ns of en falling, so it fires in full after a short sleep
+* too. While it is high,
 * the v2i switches in a copy of its converter and diode replica beside
 * them (vbp reaches its own final value several times sooner), and the
 * replica OTA gets a second tail current (preb), so that it slews vbn to the
@@ -21,6 +23,9 @@ XRW en rw VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCW rw VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XIW rw VSS VSS VDD VDD rwb sky130_fd_sc_hd__inv_1
 XAW en rwb VSS VSS VDD VDD pre sky130_fd_sc_hd__and2_1
+* rw to VSS while en is low (1/0.15: CW empty within about 1 ns), so the
+* window starts from zero after a short sleep too (RW alone takes ~70 ns)
+XMRW rw enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP pre VSS VSS VDD VDD preb sky130_fd_sc_hd__inv_1
 * ---- sleep switches ----
 * vbn to VSS: 4/0.15; discharges vbn (Cbn and the tails' gates, about
