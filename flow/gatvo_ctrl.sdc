@@ -4,8 +4,9 @@
 
 # clk_div2 at its fastest: the ring's highest frequency, band 0 at V_CTRL
 # 1.2 V at ff_hot, is 1476.3 MHz (tune and osc, the CI run of 2026-12-26
-# that README names), so clk_div2 reaches 738.2 MHz, a period of 1.355 ns;
-# constrained at 1.35 ns, a little under it.
+# that README names), so, settled, clk_div2 reaches 738.2 MHz, a period of
+# 1.355 ns; constrained at 1.35 ns, a little under it. In a wake clk and
+# clk_div2 run faster for a few periods before they settle.
 set clk_period 1.35
 create_clock -name clk_div2 -period $clk_period [get_ports clk_div2]
 

@@ -70,8 +70,11 @@ module gatvo_ctrl #(
   //     below ff_hot, and at the 400 MHz setting the frequency rises with
   //     temperature (tc), so 85 C is the top of the range: no margin taken;
   //   - mismatch, not run at the fastest setting: 10%;
-  //   - the wake: an earlier design ran 3% fast while settling (the wake-time
-  //     attempt records): 3%;
+  //   - the wake: no term. In every wake the ring runs faster than its
+  //     settled frequency for a few periods before it settles; the count
+  //     holds 100 ns with those fast periods in it on transistors (the gate
+  //     bench, row ready_after_100ns), and the 3% once taken here stays in
+  //     the 15%;
   //   - 25 MHz supply ripple, which nearly averages out over the 2.5 ripple
   //     periods in 100 ns: 2%.
   // Ring at most 1.15 * 1476.3 = 1697.7 MHz, so clk_div2 at most 848.9 MHz and
