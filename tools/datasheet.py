@@ -60,7 +60,7 @@ DPI = 100
 
 # benches/supply.sp: VDD = 1.62 + 0.09 k V at its points k = 0..4
 SUPPLY_VDD = [round(1.62 + 0.09 * k, 2) for k in range(5)]
-# benches/wake.sp: its three points, in the order of settle_ns_pointK
+# benches/wake.sp: its three points, in the order of settle_ns_pointK (each point's first wake)
 WAKE_POINTS = ["V_CTRL 0.7 V", "the 400 MHz setting", "V_CTRL 1.2 V"]
 # the design's own values (ip/v2i.sp XCBP, ip/replica_bias.sp XCBN)
 DESIGN_CBP_PF = 2.0
@@ -415,7 +415,7 @@ def plot_jitter(runs, out, readme):
 
 
 def wake_figures(run):
-    """t_settle_ns (None when the bench printed settle_ok = 0) and its three points."""
+    """t_settle_ns (None when the bench printed settle_ok = 0) and its three points' first wakes."""
     points = [run.value(f"settle_ns_point{k}") for k in range(len(WAKE_POINTS))]
     if run.has("t_settle_ns"):
         return run.value("t_settle_ns"), points
@@ -443,7 +443,7 @@ def plot_wake(runs, out):
         for k, label in enumerate(WAKE_POINTS):
             ax.plot(xs, [p[k] for _, p in rows], marks[k], ms=4, mfc="none", label=label)
         worst = [(x, t) for x, (t, _) in zip(xs, rows) if t is not None]
-        ax.plot([x for x, _ in worst], [t for _, t in worst], "k-", lw=1, label="t_settle (worst point)")
+        ax.plot([x for x, _ in worst], [t for _, t in worst], "k-", lw=1, label="t_settle (worst of 12 wakes)")
         for x, (t, p) in zip(xs, rows):
             if t is None:
                 ax.annotate("settle_ok = 0", (x, max(p)), textcoords="offset points", xytext=(4, -10),
@@ -474,7 +474,9 @@ def plot_wake(runs, out):
     copies = [f"`{cmd}` ({date}) on {', '.join(names)}" for (cmd, date), names in groups.items()]
     return (
         "Wake time at tt (from en rising to the end of the last period more than 1% from the settled "
-        "one; the wake bench's three points and t_settle, their worst) against Cbp, the decoupling of "
+        "one; marks: the wake bench's three points, each at its first wake, after 200 ns of sleep; line: "
+        "t_settle, the worst of its twelve wakes, the three points each after 200, 5, 20 and 60 ns of "
+        "sleep) against Cbp, the decoupling of "
         "vbp to VDD, and against the replica loop's bandwidth, set by Cbn: the loop bench's least "
         "crossover frequency over V_CTRL 0.4 to 1.2 V on the same copy. "
         f"Cbp: {cbp_text}. Cbn: {cbn_text}. Dashed: 100 ns, row T4. "
