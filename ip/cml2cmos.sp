@@ -13,18 +13,20 @@
 * Junction areas: ad = as = w*0.29, pd = ps = 2*(w+0.29), one finger.
 .subckt cml2cmos VDD VSS inp inn vbn en clk clk_div2
 * ---- half A: oa rises through the mirror when inp goes high ----
-* tail 8/0.5 at vbn: duty at 2 GHz tolerates the mirror's offset
-XTA ta vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pair 2/0.15: 8 fF a side on the ring node with both halves
-XA1 da inp ta VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA2 oa inn ta VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror 3/0.2: the first stage's pfet in size and length, so Vx and the trip point track
+* tail 24/0.5 at vbn: a current large for the small mirror, so oa slews fast
+* through the trip point and the mirror's mismatch moves clk's edges little
+XTA ta vbn VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* pair 4/0.15: saturated at the tail's current; 16 fF a side on the ring node with both halves
+XA1 da inp ta VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2 oa inn ta VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror 3/0.2: the first stage's pfet in size and length, so Vx and the trip
+* point track; small, so little capacitance on oa and a high overdrive
 XA3 da da VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XA4 oa da VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ---- half B: the mirror image (inputs swapped), same sizes ----
-XTB tb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB1 db inn tb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2 ob inp tb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB tb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XB1 db inn tb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2 ob inp tb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB3 db db VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB4 ob db VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ---- enable ----
@@ -38,12 +40,13 @@ XSB ob en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * pfet 3/0.2, the mirror pfet's size; off in sleep with VDD across it
 XCA aa oa VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCB ab ob VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* sink 4/0.5 at vbn: half the tail's current, so the stage turns over at Vx
-XKSA aa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKSB ab vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet 1/0.5 on oa: speeds aa's fall, holds aa low in sleep; long for matching
-XDA aa oa VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDB ab ob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink 12/0.5 at vbn: half the tail's current, so the stage turns over at Vx
+XKSA aa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XKSB ab vbn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* nfet 0.9/0.5 on oa: speeds aa's fall, holds aa low in sleep; long for
+* matching; its width centres clk's duty on the ring's at every corner
+XDA aa oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XDB ab ob VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.26 as=0.26 pd=2.38 ps=2.38
 * ---- cross-coupled pair between aa and ab: weaker than the first stages ----
 XKAN ab aa kn VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XKAP ab aa kp VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
