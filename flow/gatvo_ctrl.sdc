@@ -3,8 +3,9 @@
 # once the clock tree is built (::clock_tree_built 1, flow/post_cts.tcl).
 
 # clk_div2 at its fastest: the ring's highest frequency, band 0 at V_CTRL
-# 1.2 V at ff_hot, is 1476.3 MHz (tune and osc, the CI run of 2026-12-26
-# that README names), so, settled, clk_div2 reaches 738.2 MHz, a period of
+# 1.2 V at ff_hot, was 1476.3 MHz (tune and osc, the CI run of 2026-12-26)
+# and is 1460.7 MHz since the converter's larger input pair (osc at ff_hot,
+# 2026-12-27), so, settled, clk_div2 reaches at most 738.2 MHz, a period of
 # 1.355 ns; constrained at 1.35 ns, a little under it. In a wake clk and
 # clk_div2 run faster for a few periods before they settle.
 set clk_period 1.35

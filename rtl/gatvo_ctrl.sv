@@ -65,7 +65,9 @@
 module gatvo_ctrl #(
   // READY_EDGES: ready rises at this rising edge of clk_div2 after en rose.
   // Fastest ring: 1476.3 MHz (band 0, V_CTRL 1.2 V, ff_hot; tune and osc in
-  // the CI run of 2026-12-26). Margin 15% on frequency:
+  // the CI run of 2026-12-26), 1460.7 MHz since the converter's larger input
+  // pair (osc at ff_hot, 2026-12-27); the count keeps the higher figure.
+  // Margin 15% on frequency:
   //   - the four crossings gave at most 1450 MHz at band 0, 1.2 V (ff_low),
   //     below ff_hot, and at the 400 MHz setting the frequency rises with
   //     temperature (tc), so 85 C is the top of the range: no margin taken;
