@@ -474,9 +474,9 @@ def plot_wake(runs, out):
     copies = [f"`{cmd}` ({date}) on {', '.join(names)}" for (cmd, date), names in groups.items()]
     return (
         "Wake time at tt (from en rising to the end of the last period more than 1% from the settled "
-        "one; marks: the wake bench's three points, each at its first wake, after 200 ns of sleep; line: "
-        "t_settle, the worst of its twelve wakes, the three points each after 200, 5, 20 and 60 ns of "
-        "sleep) against Cbp, the decoupling of "
+        "one; marks: the wake bench's three points, each at its first wake, from the operating point "
+        "asleep (a long sleep); line: t_settle, the worst of its twelve wakes, the three points each "
+        "after a long sleep and after 5, 20 and 60 ns of sleep) against Cbp, the decoupling of "
         "vbp to VDD, and against the replica loop's bandwidth, set by Cbn: the loop bench's least "
         "crossover frequency over V_CTRL 0.4 to 1.2 V on the same copy. "
         f"Cbp: {cbp_text}. Cbn: {cbn_text}. Dashed: 100 ns, row T4. "
