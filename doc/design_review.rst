@@ -7,11 +7,12 @@ shows what the finding asks), **failing** (the run was made and the design
 does not yet do what the finding asks), **not yet run**. Unless an entry
 says otherwise, its runs are of 2026-12-26 on the design of commit ef569bd
 (ip/ unchanged since 07bd6ea): "the CI run" is `.ci/run` on a fresh clone
-of ef77114 with an empty HOME (the same table on 690f577, which README
-names), which simulates the
+of ef77114 with an empty HOME (the same table on 690f577), which simulates the
 extracted ring (its parallel fingers merged) with the other blocks as
 schematic; the entries give that run's figures, and name an earlier CI
-run (on ef569bd, b63ec15, a1e3f61 or 9071b93) where they quote one; ``make review`` and
+run (on ef569bd, b63ec15, a1e3f61 or 9071b93) where they quote one, and
+the later one (on 7500636, 2026-12-27, after the wake and converter
+changes, which README names) where they say so; ``make review`` and
 ``make review-bias`` runs are on the schematic (a review copy holds no
 built layout).
 
@@ -324,9 +325,10 @@ its state.
    * - R7
      - CI would not land on a 2-core machine
      - the README's bench-cost table from the CI run
-     - 123.3 core-minutes, 27.4 minutes on 8 cores (the CI run on ef77114
-       that README names; see DR11): about 75 minutes on 2 cores by the
-       core-minutes (README, bench costs; no 2-core run made)
+     - 123.3 core-minutes, 27.4 minutes on 8 cores (the CI run on ef77114;
+       see DR11): about 75 minutes on 2 cores by the core-minutes (no
+       2-core run made); 172.8 and 39.0 in the CI run of 2026-12-27, on a
+       slower day, about 100 (README, bench costs; pending ``ci-time``)
      - shown
    * - R8
      - the drawn ring's schematic holds ideal capacitors
@@ -365,6 +367,25 @@ its state.
        section)
      - shown; still an estimate (pending ``pn-estimate``: no periodic
        noise analysis, the bias nets' noise not in it)
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 26 36 10
+
+   * - id
+     - finding, in short
+     - run or test
+     - what it gave
+     - state
+   * - W1
+     - a wake after a short sleep missed T4
+     - ``wake``, every corner: also after 5, 20, 60 ns asleep
+     - preset RC emptied, reference nodes held in sleep: at most 71.3
+       (tt), 56.2 (ff_hot), 89.3 (ss_cold) ns (CI, 2026-12-27)
+     - shown
 
 The crossings (``make crossings``) are entered in doc/crossings.md. The
 planted faults, each a patch that signoff's faults check applies to a copy:

@@ -34,7 +34,7 @@ table (section 2). The benches drive and load every pin as listed under
 | `VDD` | supply | 1.62 to 1.98 V | from the source through 1 ohm |
 | `VSS` | ground | | |
 | `vctrl` | analog in | V_CTRL, 0.4 to 1.2 V; the frequency rises with it; it meets only gates (the converter and its wake copy) | through 10 kohm |
-| `en` | digital in | high: running; low: asleep (tails collapsed, biases cut, divider reset); its rise starts the wake preset | a sky130_fd_sc_hd__buf_2 |
+| `en` | digital in | high: running; low: asleep (tails collapsed, biases cut, divider reset); its rise starts the wake preset; low for 5 ns or more, the macro wakes as from a long sleep (the wake bench); a low pulse under about 2 ns leaves it partly reset (pending wake-after-en-glitch) | a sky130_fd_sc_hd__buf_2 |
 | `b0` `b1` `b2` | digital in, static | band code b0 + 2 b1 + 4 b2; a high pin switches that unit of every node's bank in; code 0 the fastest, 7 the slowest | a sky130_fd_sc_hd__buf_2 each |
 | `outp` `outn` | analog out | ring stage 4, differential; its low level sits at vbp | unloaded but for the macro's own converter |
 | `clk` | digital out | the ring's frequency, CMOS; high while en is low | a sky130_fd_sc_hd__buf_4 input and 20 fF |
@@ -54,16 +54,16 @@ vbp, vbn and vcas are inner nets (Cbp 2 pF to VDD, Cbn 2 pF to VSS).
 
 The 400 MHz setting is found by each bench's own trim: the band with the
 widest margin round 380 to 420 MHz, then V_CTRL. In the CI run below the
-bands were 2 (tt), 0 (ss_cold) and 7 (ff_hot); at band 0 and V_CTRL 1.2 V
-the ring ran at 1046.6 (tt), 767.4 (ss_cold) and 1476.4 MHz (ff_hot), and
-clk and clk_div2 followed it (the review table, DR12).
+bands were 2 (tt), 0 (ss_cold) and 7 (ff_hot) (the wake bench's own trim
+took band 1 at tt, whose margin round 380 to 420 MHz is near band 2's);
+at band 0 and V_CTRL 1.2 V the ring ran at 1034.2 (tt), 757.9 (ss_cold)
+and 1460.7 MHz (ff_hot), and clk and clk_div2 followed it (osc).
 
 ## Results
 
-Every figure is from the CI run of 2026-12-26: `.ci/run` (that is,
-`make test`) with an empty HOME on a fresh clone of commit ef77114,
-signoff 1.6c (README, results: signoff's table of that run, the same to
-the last digit in the run on 690f577 that README names). Every
+Every figure is from the CI run of 2026-12-27: `.ci/run` (that is,
+`make test`) with an empty HOME on a fresh clone of commit 7500636,
+signoff 1.6c (README, results: signoff's table of that run). Every
 transistor row of that run simulates the ring's extracted layout (its
 parallel fingers merged, `make pex`) with the other blocks as schematic (signoff's status column says
 "on the schematic"; its notes name every block but the ring as simulated
@@ -75,44 +75,45 @@ against the limit.
 
 | row | requirement | worst (where) | over the corners | source | state |
 |---|---|---|---|---|---|
-| T1 | f at V_CTRL 0.7 V in the chosen band at most 380 MHz | 324.41 MHz (ff_hot) | 187.52 to 324.41 MHz | extracted ring | met |
-| T1 | f at V_CTRL 1.2 V in the chosen band at least 420 MHz | 750.19 MHz (ss_cold) | 750.19 to 832.41 MHz | extracted ring | met |
-| T1 | least K_VCO over 0.7 to 1.2 V at least 1 MHz/V (the bench's resolution) | 851.14 MHz/V (ss_cold) | 851.14 to 956.69 MHz/V | extracted ring | met |
-| T1 | least rise between successive V_CTRL points over 0.4 to 1.2 V at least 0 | -0.092136 MHz (ss_cold) | -0.092136 to 3.1397 MHz | extracted ring | **unmet**: -0.092 MHz between 0.40 and 0.45 V at ss_cold, within the reading's spread |
-| T2 | supply sensitivity (fmax - fmin)/fc over 1.62 to 1.98 V at most 3% | 2.6079% (ss_cold) | 2.4422 to 2.6079% | extracted ring | met |
-| T3 | period-jitter sigma, 100 mV peak of 25 MHz ripple, at most 25 ps | 156.13 ps (ss_cold) | 117.01 to 156.13 ps | extracted ring | **unmet**: 156.13 ps |
-| T3 | adjacent-period jitter sigma, printed | | 45.84 to 61.352 ps | extracted ring | printed (no limit) |
-| T4 | enable to a period within 1% of its settled value at most 100 ns | 112.83 ns (ss_cold) | 64.758 to 112.83 ns | extracted ring | **unmet**: 112.83 ns at ss_cold |
-| T5 | duty at clk, untrimmed, every mismatch sample, 45 to 55% | 53.44% (tt, sample 4) | 47.28 to 53.44% | extracted ring, 10 mismatch samples a corner | met |
-| T6 | supply current at 400 MHz at most 3.5 mA (tt) | 1.8599 mA (tt) | | extracted ring | met |
-| T7 | supply current with en low at most 2 uA (ff_hot) | 0.50323 uA (ff_hot) | | extracted ring | met |
-| S1 | phase noise at 1 MHz at most -100 dBc/Hz, an **estimate** from .noise densities, an impulse sensitivity function and the tail current's frequency modulation (stretch) | -97.554 dBc/Hz (ff_hot) | -98.86 to -97.554 dBc/Hz | extracted ring's bias and trim, a schematic copy of one cell for the densities | **unmet** (stretch): -97.6 dBc/Hz, an estimate, most of it the tail current's flicker noise ("Phase noise" below; design review R10) |
-| S2 | temperature coefficient at fixed band and V_CTRL, at most 600 ppm/C (stretch) | 3323.2 ppm/C (tt) | 2936.1 to 3323.2 ppm/C | extracted ring | **unmet** (stretch): 3323 ppm/C |
-| main function | clk_div2 at the 400 MHz setting, 198 to 202 MHz (tt) | 200.14 MHz (tt) | | extracted ring | met |
-| main function | the same at every corner | 199.86 MHz (ff_hot) | 199.86 to 200.14 MHz | extracted ring | met |
-| stability | least phase margin of the replica loop over V_CTRL 0.4 to 1.2 V, at least 60 deg | 62.08 deg (ff_hot) | 62.08 to 66.399 deg | extracted ring | met |
-| start-up | from collapsed tails and from a supply ramp: least swing 90 to 100 ns after start over its settled value, at least 0.9 | 0.9943 (ff_hot) | 0.9943 to 0.99991 | extracted ring | met |
-| model | model against transistors at held-out points, at most 2% | 1.0811% (ss_cold) | 0.1969 to 1.0811% | the model in Verilator, fitted at the corner from block runs, against the whole macro with the extracted ring | met |
-| project | the fitted model's band order: least f(band)/f(band + 1), at least 1 | 1.0447 (ff_hot) | 1.0447 to 1.06 | the model, fitted to the extracted ring | met |
+| T1 | f at V_CTRL 0.7 V in the chosen band at most 380 MHz | 322.12 MHz (ff_hot) | 184.8 to 322.12 MHz | extracted ring | met |
+| T1 | f at V_CTRL 1.2 V in the chosen band at least 420 MHz | 741.11 MHz (ss_cold) | 741.11 to 824.74 MHz | extracted ring | met |
+| T1 | least K_VCO over 0.7 to 1.2 V at least 1 MHz/V (the bench's resolution) | 823.07 MHz/V (ss_cold) | 823.07 to 955.15 MHz/V | extracted ring | met |
+| T1 | least rise between successive V_CTRL points over 0.4 to 1.2 V at least 0 | -0.13954 MHz (ss_cold) | -0.13954 to 2.6877 MHz | extracted ring | **unmet**: -0.14 MHz between 0.40 and 0.45 V at ss_cold, within the reading's spread |
+| T2 | supply sensitivity (fmax - fmin)/fc over 1.62 to 1.98 V at most 3% | 2.8709% (ss_cold) | 2.4284 to 2.8709% | extracted ring | met |
+| T3 | period-jitter sigma, 100 mV peak of 25 MHz ripple, at most 25 ps | 155.38 ps (ss_cold) | 115.83 to 155.38 ps | extracted ring | **unmet**: 155.38 ps |
+| T3 | adjacent-period jitter sigma, printed | | 45.255 to 61.063 ps | extracted ring | printed (no limit) |
+| T4 | enable to a period within 1% of its settled value at most 100 ns, the worst of a wake from a long sleep and wakes after 5, 20 and 60 ns of sleep | 106.95 ns (ss_cold) | 58.534 to 106.95 ns | extracted ring | **unmet**: 106.95 ns at ss_cold, the wake from a long sleep at V_CTRL 0.7 V (after a short sleep at most 89.3 ns) |
+| T5 | duty at clk, untrimmed, every mismatch sample, 45 to 55% | 48.55% (ss_cold, sample 4) | 48.55 to 51.4% | extracted ring, 10 mismatch samples a corner | met |
+| T6 | supply current at 400 MHz at most 3.5 mA (tt) | 2.0145 mA (tt) | | extracted ring | met: 2.01 mA at band 2; at 400 MHz the current rises with the band code |
+| T7 | supply current with en low at most 2 uA (ff_hot) | 0.48949 uA (ff_hot) | | extracted ring | met |
+| S1 | phase noise at 1 MHz at most -100 dBc/Hz, an **estimate** from .noise densities, an impulse sensitivity function and the tail current's frequency modulation (stretch) | -97.591 dBc/Hz (ff_hot) | -98.932 to -97.591 dBc/Hz | extracted ring's bias and trim, a schematic copy of one cell for the densities | **unmet** (stretch): -97.6 dBc/Hz, an estimate, most of it the tail current's flicker noise ("Phase noise" below; design review R10) |
+| S2 | temperature coefficient at fixed band and V_CTRL, at most 600 ppm/C (stretch) | 3280.8 ppm/C (tt) | 2910.1 to 3280.8 ppm/C | extracted ring | **unmet** (stretch): 3281 ppm/C |
+| main function | clk_div2 at the 400 MHz setting, 198 to 202 MHz (tt) | 200.51 MHz (tt) | | extracted ring | met |
+| main function | the same at every corner | 200.51 MHz (tt) | 200.17 to 200.51 MHz | extracted ring | met |
+| stability | least phase margin of the replica loop over V_CTRL 0.4 to 1.2 V, at least 60 deg | 63.401 deg (ff_hot) | 63.401 to 67.676 deg | extracted ring | met |
+| start-up | from collapsed tails and from a supply ramp: least swing 90 to 100 ns after start over its settled value, at least 0.9 | 0.99448 (ff_hot) | 0.99448 to 1.0001 | extracted ring | met |
+| model | model against transistors at held-out points, at most 2% | 0.8785% (ss_cold) | 0.1969 to 0.8785% | the model in Verilator, fitted at the corner from block runs, against the whole macro with the extracted ring | met |
+| project | the fitted model's band order: least f(band)/f(band + 1), at least 1 | 1.0445 (ff_hot) | 1.0445 to 1.0596 | the model, fitted to the extracted ring | met |
 | logic | failed checks of the logic's self-checking bench, at most 0 | 0 | | the RTL in Verilator around the model (tt parameters) | met |
 | logic | unknown outputs after reset in Icarus, at most 0 | 0 | | the RTL in Icarus | met |
 | flow | routing, DRC and antenna violations of the stock OpenROAD flow, at most 0 | 0 | | the routed logic | met |
 | flow | worst setup slack, slow and fast Liberty each alone, 5% derate, at least 0 ns | +0.0219 ns | | the routed logic, OpenSTA | met |
 | flow | worst hold slack, the same, at least 0 ns | +0.139 ns | | the routed logic, OpenSTA | met |
-| project | the logic on transistors at the fastest setting: en's rise to ready's rise, at least 100 ns | 123.96 ns (ff_hot) | 123.96 to 257.25 ns | extracted ring, the logic's routed netlist as kit cells | met |
-| project | the same run: clk_out's shortest half period over clk_div2's, at least 0.9 | 0.98163 (ss_cold) | 0.98163 to 0.98999 | extracted ring, the logic's routed netlist as kit cells | met |
-| project | the same run: clk_out's last fall to en's fall, above 0 ns | 2.2733 ns (ff_hot) | 2.2733 to 4.3639 ns | extracted ring, the logic's routed netlist as kit cells | met |
-| project | clk against the ring and clk_div2 against half of it, 400 MHz and fastest setting, at most 0.2% | 0.012787% (tt) | 0.0026582 to 0.012787% | extracted ring | met |
-| project | offset reference's current after each start against a known-good run, at most 2% | 0.019692% (ss_cold) | 0.0021351 to 0.019692% | extracted ring | met |
+| project | the logic on transistors at the fastest setting: en's rise to ready's rise, at least 100 ns | 125.6 ns (ff_hot) | 125.6 to 260.03 ns | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's shortest half period over clk_div2's, at least 0.9 | 0.98311 (ss_cold) | 0.98311 to 0.99148 | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's last fall to en's fall, above 0 ns | 2.3024 ns (ff_hot) | 2.3024 to 4.419 ns | extracted ring, the logic's routed netlist as kit cells | met |
+| project | clk against the ring and clk_div2 against half of it, 400 MHz and fastest setting, at most 0.2% | 0.0097773% (ff_hot) | 0.0025065 to 0.0097773% | extracted ring | met |
+| project | offset reference's current after each start against a known-good run, at most 2% | 0.022025% (ss_cold) | 0.0043566 to 0.022025% | extracted ring | met |
 | project | every mismatch sample starts from the balanced state (1) | 1 (tt, sample 1) | 1 in every sample | extracted ring, 10 mismatch samples a corner | met |
-| project | replica's low level less vbp, each mismatch sample, within 15 mV | -10.663 mV (ff_hot, sample 10) | -10.663 to 6.182 mV | extracted ring, 10 mismatch samples a corner | met |
-| project | converter's added duty error, each mismatch sample, within 3 points | -2.874 (ss_cold, sample 5) | -2.874 to 2.391 | extracted ring, 10 mismatch samples a corner | met (another draw, 3.50 points, missed it in earlier runs: design notes, the converter's mismatch sample) |
+| project | replica's low level less vbp, each mismatch sample, within 15 mV | -12.559 mV (ff_hot, sample 1) | -12.559 to 4.843 mV | extracted ring, 10 mismatch samples a corner | met |
+| project | converter's added duty error, each mismatch sample, within 3 points | -1.703 (ss_cold, sample 4) | -1.703 to 1.109 | extracted ring, 10 mismatch samples a corner | met (an earlier converter missed it in some draws: design notes, the converter's duty error under mismatch) |
 
 In short: the macro runs at 400 MHz at every corner; tuning range,
 supply sensitivity, duty, supply and power-down current, the loop's
-phase margin and start-up are met; the model agrees with the
-transistors within 1.08%; the logic's bench, reset test and flow are
-clean, and on transistors it raises ready 124 ns or more after en and
+phase margin and start-up are met, and the wake at tt and ff_hot, after
+a long sleep and after 5, 20 and 60 ns of sleep; the model agrees with
+the transistors within 0.88%; the logic's bench, reset test and flow are
+clean, and on transistors it raises ready 126 ns or more after en and
 gates whole clock pulses. Period jitter under 25 MHz ripple (T3), wake
 at ss_cold (T4) and T1's least rise at ss_cold are not met; the stretch
 rows S1 and S2 are missed. The pending list holds each with its reason,
@@ -125,7 +126,7 @@ and the design notes and attempt records hold what was tried.
 <!-- generated figure: tuning -->
 ![tuning](tuning.png)
 
-Tuning curves of bands 0, 1, 2, 3, 4, 5, 6, 7 at tt, ss_cold and ff_hot, each at its corner's own supply: lines from the real-number model (model/gatvo_vco.sv). Circles: the transistor points that the model bench compares it with, crosses the model at the same band, V_CTRL and VDD; each is labelled with its VDD, which may differ from the curves' (tt: 4 points, 0 of them at 1.8 V; ss_cold: 4 points, 1 of them at 1.62 V; ff_hot: 4 points, 1 of them at 1.98 V). Dashed: 380 and 420 MHz over V_CTRL 0.7 to 1.2 V (row T1). Source: the model; the circles, the model bench's transistor runs (the extracted ring, the other blocks schematic). Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_tune.tt.csv (2026-12-26), build/datasheet/model_points.tt.csv (2026-12-26), build/datasheet/model_tune.ss_cold.csv (2026-12-26), build/datasheet/model_points.ss_cold.csv (2026-12-26), build/datasheet/model_tune.ff_hot.csv (2026-12-26), build/datasheet/model_points.ff_hot.csv (2026-12-26).
+Tuning curves of bands 0, 1, 2, 3, 4, 5, 6, 7 at tt, ss_cold and ff_hot, each at its corner's own supply: lines from the real-number model (model/gatvo_vco.sv). Circles: the transistor points that the model bench compares it with, crosses the model at the same band, V_CTRL and VDD; each is labelled with its VDD, which may differ from the curves' (tt: 4 points, 0 of them at 1.8 V; ss_cold: 4 points, 1 of them at 1.62 V; ff_hot: 4 points, 1 of them at 1.98 V). Dashed: 380 and 420 MHz over V_CTRL 0.7 to 1.2 V (row T1). Source: the model; the circles, the model bench's transistor runs (the extracted ring, the other blocks schematic). Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_tune.tt.csv (2026-12-27), build/datasheet/model_points.tt.csv (2026-12-27), build/datasheet/model_tune.ss_cold.csv (2026-12-27), build/datasheet/model_points.ss_cold.csv (2026-12-27), build/datasheet/model_tune.ff_hot.csv (2026-12-27), build/datasheet/model_points.ff_hot.csv (2026-12-27).
 <!-- end generated figure: tuning -->
 
 ### Frequency against VDD
@@ -141,7 +142,7 @@ Frequency against VDD at the 400 MHz setting of each corner: band and V_CTRL tri
 <!-- generated figure: jitter -->
 ![jitter](jitter_ripple.png)
 
-Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 156.13 ps at ss_cold and least 117.01 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-26 (`.ci/run` on commit 690f577; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-26; the file does not name its corner).
+Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 155.38 ps at ss_cold and least 115.83 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-27 (`.ci/run` on commit 7500636; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-27; the file does not name its corner).
 <!-- end generated figure: jitter -->
 
 ### Wake against Vbp decoupling and the replica loop's bandwidth
@@ -149,21 +150,22 @@ Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and a
 <!-- generated figure: wake -->
 ![wake](wake.png)
 
-Wake time at tt (from en rising to the end of the last period more than 1% from the settled one; the wake bench's three points and t_settle, their worst) against Cbp, the decoupling of vbp to VDD, and against the replica loop's bandwidth, set by Cbn: the loop bench's least crossover frequency over V_CTRL 0.4 to 1.2 V on the same copy. Cbp: 1 pF 78.1 ns, 2 pF 80.9 ns, 4 pF 88.3 ns, 10 pF 109.5 ns. Cbn: 0.5 pF (crossover 25.5 MHz, PM 54.7 deg) 76.9 ns, 1 pF (crossover 20.9 MHz, PM 58.2 deg) 77.9 ns, 2 pF (crossover 15.4 MHz, PM 63.8 deg) 80.9 ns, 4 pF (crossover 10.0 MHz, PM 71.4 deg) 82.1 ns. Dashed: 100 ns, row T4. Source: the schematic (every block, the ring too), since a review copy holds no built layout; the design's own point is run on the schematic as well, so that all points compare (the extracted ring's wake at every corner is row T4 of the results). Runs: the design's own, `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt --out build/datasheet/bias.tt` (tt, 2026-12-26); the copies, each the design with the patch of its name from tests/cases/review/ (a deliberate trial copy, never part of the product), made by the Makefile's review-copy: `signoff sim signoff/gatvo.toml wake --schematic --corner tt` (2026-12-26) on dr10_cbp_1pf, dr10_cbp_4pf, dr10_cbp_10pf; `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt` (2026-12-26) on dr10_cbn_4pf, dr10_cbn_1pf, dr10_cbn_0p5pf; design: ip/ of commit 07bd6ea 2026-12-26.
+Wake time at tt (from en rising to the end of the last period more than 1% from the settled one; marks: the wake bench's three points, each at its first wake, from the operating point asleep (a long sleep); line: t_settle, the worst of its twelve wakes, the three points each after a long sleep and after 5, 20 and 60 ns of sleep) against Cbp, the decoupling of vbp to VDD, and against the replica loop's bandwidth, set by Cbn: the loop bench's least crossover frequency over V_CTRL 0.4 to 1.2 V on the same copy. Cbp: 1 pF 69.4 ns, 2 pF 76.0 ns, 4 pF 79.3 ns, 10 pF 100.4 ns. Cbn: 0.5 pF (crossover 25.5 MHz, PM 54.7 deg) 71.9 ns, 1 pF (crossover 20.9 MHz, PM 58.2 deg) 73.1 ns, 2 pF (crossover 15.4 MHz, PM 63.8 deg) 76.0 ns, 4 pF (crossover 10.0 MHz, PM 71.4 deg) 75.0 ns. Dashed: 100 ns, row T4. Source: the schematic (every block, the ring too), since a review copy holds no built layout; the design's own point is run on the schematic as well, so that all points compare (the extracted ring's wake at every corner is row T4 of the results). Runs: the design's own, `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt --out build/datasheet/bias.tt` (tt, 2026-12-27); the copies, each the design with the patch of its name from tests/cases/review/ (a deliberate trial copy, never part of the product), made by the Makefile's review-copy: `signoff sim signoff/gatvo.toml wake --schematic --corner tt` (2026-12-27) on dr10_cbp_1pf, dr10_cbp_4pf, dr10_cbp_10pf; `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt` (2026-12-27) on dr10_cbn_4pf, dr10_cbn_1pf, dr10_cbn_0p5pf; design: ip/ of commit 97b5f78 2026-12-27.
 <!-- end generated figure: wake -->
 
-The trade, from these runs (2026-12-26, tt, every block schematic):
+The trade, from these runs (2026-12-27, tt, every block schematic):
 Vbp's decoupling sets the wake; the loop's bandwidth hardly does. The
-worst point, V_CTRL 0.7 V, rises from 78.1 ns at Cbp 1 pF through 80.9
-(the design's 2 pF) and 88.3 (4 pF) to 109.5 ns at 10 pF, about 3.5 ns a
-picofarad, past the 100 ns of T4. Over Cbn 4 to 0.5 pF the loop's least
-crossover goes from 10.0 to 25.5 MHz, and the wake only from 82.1 to
-76.9 ns, while the loop's phase margin falls from 71.4 to 54.7 deg, under
-the 60 deg that the sign-off asks from 1 pF down (58.2 deg). The
-crossover moves 2.5 times for 8 times the Cbn, so other capacitance on
-vbn (the tails' gates, its wire) shares that pole (not run apart). The
-points at the setting and at 1.2 V move by about 1 ns with Cbn. The
-design keeps Cbp and Cbn at 2 pF; its wake at ss_cold, 110.8 ns on the
+worst of the twelve wakes is in every run the first wake at V_CTRL
+0.7 V; it rises from 69.4 ns at Cbp 1 pF through 76.0 (the design's
+2 pF) and 79.3 (4 pF) to 100.4 ns at 10 pF, about 3.4 ns a picofarad,
+past the 100 ns of T4. Over Cbn 4 to 0.5 pF the loop's least crossover
+goes from 10.0 to 25.5 MHz, and the wake only from 75.0 to 71.9 ns,
+while the loop's phase margin falls from 71.4 to 54.7 deg, under the
+60 deg that the sign-off asks from 1 pF down (58.2 deg). The crossover
+moves 2.5 times for 8 times the Cbn, so other capacitance on vbn (the
+tails' gates, its wire) shares that pole (not run apart). The points at
+the setting and at 1.2 V move by at most 2.4 ns with Cbn. The design
+keeps Cbp and Cbn at 2 pF; its wake at ss_cold, 106.95 ns on the
 extracted ring, misses T4 (the results), and these curves are at tt
 only.
 
@@ -196,22 +198,21 @@ macro's own vbp, vbn and vcas with V_CTRL held at the trimmed setting (N =
 
 The bench header lists what is assumed (the bias nets quiet, no folding
 near f0's harmonics, f proportional to Itail). From the CI run of
-2026-12-26 on ef77114 (the same in the run on 690f577 that README names;
-`signoff sim signoff/gatvo.toml
+2026-12-27 on 7500636 that README names (`signoff sim signoff/gatvo.toml
 pn --corner C` runs the same deck):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| band, V_CTRL of the trim | 2, 0.8495 V | 0, 0.8904 V | 7, 0.7729 V |
-| the copy's tail current | 301.4 uA | 206.2 uA | 310.5 uA |
-| cell's differential density at 1 MHz, all / thermal / flicker | 35.19 / 5.85 / 34.70 pA/rtHz | 27.69 / 4.71 / 27.29 | 32.80 / 6.37 / 32.17 |
-| tail current's density at 1 MHz, flicker / thermal | 20.90 / 9.93 pA/rtHz | 13.52 / 4.91 | 24.18 / 12.03 |
-| tail (XMT) and cascode (XMC): Vds - Vdsat | +8 / +122 mV | -49 / -38 mV | +81 / +448 mV |
+| band, V_CTRL of the trim | 2, 0.8532 V | 0, 0.8946 V | 7, 0.7769 V |
+| the copy's tail current | 304.6 uA | 209.6 uA | 314.0 uA |
+| cell's differential density at 1 MHz, all / thermal / flicker | 35.49 / 5.88 / 35.00 pA/rtHz | 28.06 / 4.74 / 27.66 | 33.11 / 6.40 / 32.49 |
+| tail current's density at 1 MHz, flicker / thermal | 21.04 / 9.97 pA/rtHz | 13.64 / 4.95 | 24.36 / 12.08 |
+| tail (XMT) and cascode (XMC): Vds - Vdsat | +8 / +121 mV | -49 / -38 mV | +81 / +446 mV |
 | white | -107.0 dBc/Hz | -105.6 | -106.5 |
 | tail flicker | -100.2 dBc/Hz | -100.7 | -99.2 |
-| tail thermal | -106.6 dBc/Hz | -109.4 | -105.2 |
-| cell flicker (bound) | -121.2 dBc/Hz | -113.1 | -116.5 |
-| pn_1mhz_dbc_hz (the sum) | -98.57 dBc/Hz | -98.86 | -97.55 |
+| tail thermal | -106.7 dBc/Hz | -109.5 | -105.3 |
+| cell flicker (bound) | -122.5 dBc/Hz | -113.2 | -117.9 |
+| pn_1mhz_dbc_hz (the sum) | -98.61 dBc/Hz | -98.93 | -97.59 |
 
 What this shows:
 
@@ -219,13 +220,14 @@ What this shows:
   which moves the frequency directly. At ss_cold the tail and its cascode
   sit below saturation at the balanced point, so three quarters of the
   tail current's flicker power there is the pair's, leaking in as common
-  mode (the tail's own devices give 6.74 of the 13.52 pA/rtHz).
+  mode (the tail's own devices give 6.86 of the 13.64 pA/rtHz).
 - The white part alone (-105.6 to -107.0 dBc/Hz) is near the -105 to
   -110 dBc/Hz that the design review (R10) puts as a 400 MHz ring's
   thermal bound at this power.
 - The pair's flicker term is an upper bound: the frequency shifts it
-  reads (0 to 0.14% of f for +-10 uA) are near the reading's own spread,
-  and at ff_hot +10 and -10 uA read the same frequency.
+  reads (0.001 to 0.14% of f for +-10 uA) are near the reading's own
+  spread, and at ff_hot +10 and -10 uA read nearly the same frequency
+  (400.804 and 400.823 MHz).
 - Not in the estimate: the noise of the bias nets (the replica loop's,
   the converter's and V_CTRL's), shared by all four stages and so not
   averaged down by N (pending `pn-estimate`).
@@ -251,20 +253,20 @@ gates, on a 46 x 46 um die; its routed netlist is `ip/gatvo_ctrl.sp`.
 
 | port | direction | what | timing |
 |---|---|---|---|
-| `clk_div2` | in | the macro's divided clock; runs only while `en` is high | constrained at 1.35 ns (half of the fastest ring, 1476.3 MHz at band 0, V_CTRL 1.2 V, ff_hot) |
+| `clk_div2` | in | the macro's divided clock; runs only while `en` is high | constrained at 1.35 ns, the settled clock at its fastest (half of the fastest ring at band 0, V_CTRL 1.2 V, ff_hot: 1476.3 MHz in the CI run of 2026-12-26, 1460.7 MHz in the CI run above); in a wake clk and clk_div2 run faster for a few periods before they settle |
 | `rst_n` | in | power-on reset, asynchronous, active low; holds `en` low whatever `run` is | asynchronous |
 | `run` | in | 1: the SoC wants the clock; 0: sleep request | asynchronous; sets `en` at once; its fall is taken through two synchroniser stages |
-| `en` | out | to the macro's `en` pin | rises with `run` (no clock); falls 3 to 4 `clk_div2` periods after `run` falls, after `ready` |
-| `ready` | out | 1 once 100 ns have certainly passed since `en` rose | rises at the 86th `clk_div2` rising edge after `en` (100 ns at a clock 15% above the fastest ring, with margin for mismatch, wake and ripple; about 430 ns at the 400 MHz setting); falls one edge after `clk_out`'s last pulse |
+| `en` | out | to the macro's `en` pin | rises with `run` (no clock); falls 3 to 4 `clk_div2` periods after `run` falls, after `ready`; at the first `clk_div2` edge when `run` falls within three edges of `en`'s rise |
+| `ready` | out | 1 once 100 ns have certainly passed since `en` rose | rises at the 86th `clk_div2` rising edge after `en` (100 ns at a clock 15% above the fastest settled ring, with margin for mismatch and ripple; the count holds 100 ns with the wake's fast periods in it: on transistors at band 0, V_CTRL 1.2 V, `ready` rose 125.6 to 260.0 ns after `en` at the three corners, the gate bench in the CI run above; about 430 ns at the 400 MHz setting); falls one edge after `clk_out`'s last pulse |
 | `clk_out` | out | `clk_div2`, gated glitch-free | runs only while `ready` is high; every pulse as long as `clk_div2`'s own |
 
 | figure | value | run |
 |---|---|---|
-| the flow's violations (routing DRC, KLayout DRC, antenna, unrouted nets) | 0 | `make flow`, 2026-12-26 |
-| worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 each alone, 5% derate, 1.35 ns | +0.022 ns (slow, the gating check of the `en` clock gate) | `make flow`, 2026-12-26 |
-| worst hold slack, the same | +0.139 ns (fast) | `make flow`, 2026-12-26 |
-| the self-checking bench around the model: failures over 200 seeded random requests | 0 | `make logic`, 2026-12-26 |
-| the Icarus reset test: outputs unknown after reset | 0 | `make logic`, 2026-12-26 |
+| the flow's violations (routing DRC, KLayout DRC, antenna, unrouted nets) | 0 | `make flow`, 2026-12-27 |
+| worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 each alone, 5% derate, 1.35 ns | +0.022 ns (slow, the gating check of the `en` clock gate) | `make flow`, 2026-12-27 |
+| worst hold slack, the same | +0.139 ns (fast) | `make flow`, 2026-12-27 |
+| the self-checking bench around the model: failures over 200 seeded random requests | 0 | `make logic`, 2026-12-27 |
+| the Icarus reset test: outputs unknown after reset | 0 | `make logic`, 2026-12-27 |
 
 The logic's rows are judged in CI (rows logic_bench, logic_reset,
 flow_violations, flow_setup_slack, flow_hold_slack); the results table

@@ -2,7 +2,7 @@
 
 Each design failure met while building Gatvo: what was seen, its cause, and
 the fix. Figures name the run that gave them; runs are of 2026-12-25
-unless a note names 2026-12-26.
+unless a note names another day.
 A run named as a bench is `signoff sim signoff/gatvo.toml BENCH --corner C`
 on the design of its day. Scratch runs were plain `ngspice -b` on
 diagnostic decks; of those only `benches/scratch/sweep0.sp` is kept (its
@@ -465,6 +465,70 @@ note says what it is), and a note whose deck is not kept says so.
   read 0.9% off the woken ring). tt, 0.7 V: settled 85 ns after en
   (scratch copy of the wake deck, not kept); ss_cold: see pending.
 
+## Wake after a short sleep: no preset, and a reference that kept its kick (fixed)
+- Seen: the wake bench's wakes after 5, 20 and 60 ns of sleep, each
+  after 220 ns awake (added 2026-12-27, ip/ of bc433c2), took 133.2 to
+  135.0 ns at tt (0.7 V; 115.3 to 118.3 at the setting), 115.6 to
+  117.7 at ff_hot and 151.3 to 156.3 at ss_cold, where the first wakes
+  from 200 ns of sleep took 79.6, 64.8 and 112.8 ns. Every earlier wake
+  run started asleep from the operating point.
+- Cause 1: the preset window's RC (RW into CW) emptied through RW alone,
+  about 70 ns, so after a short sleep rw still sat above its inverter's
+  threshold and pre did not rise, or rose for a short window.
+- Fix 1: an nfet (1/0.15) on enb empties CW within about 1 ns of en
+  falling. Alone it left tt at 112.1 ns after 5 ns of sleep (ff_hot
+  99.8, ss_cold 132.8): the ring ran 1.3 to 2.0% fast from 67 to 103 ns
+  after en and crept in with a time constant near 40 ns.
+- Cause 2: the offset reference's self-cascode nodes (y1, y2 and yo
+  under the nfet cascodes, x3 and x4 under the pfet ones) float in sleep.
+  As the sleep switches pull nb1 to VSS and pb to VDD, the cascodes'
+  gates kick those nodes past the rails (y1 -0.24 V, x3 2.13 V at tt 5 ns
+  into the sleep), and only leakage brings them back. From there the
+  reference overshot at the next wake (nb1 19 mV high 40 to 56 ns after
+  en and 5.8 mV from 60 to 76 ns, where the first wake had 7.4 and 0 mV;
+  in weak inversion a few mV is several % of the offset current) and
+  settled at the beta multiplier's own slow rate; vbp sat 2.2 mV low
+  (diagnostic copies of the wake run deck at tt, 0.7 V, band 2, with the
+  bias nodes written; not kept).
+- Fix 2: five minimum switches hold those nodes at their rails while en
+  is low, where they also sit after a long sleep (the operating point).
+  Both fixes (wake at each corner, 2026-12-27; first wake / after 5, 20,
+  60 ns): tt 74.7 / 68.2, 68.3, 71.4 ns; ff_hot 58.5 / 56.2, 56.4,
+  56.8 ns; ss_cold 110.6 (0.7 V) / 84.4, 83.9, 84.4 ns. The first wakes
+  came sooner too (79.6 to 74.7 ns at tt, 64.8 to 58.5 at ff_hot): at the
+  operating point asleep y2 and yo had sat at 70 and 49 mV, now at VSS.
+- Left: the state is reset only if en stays low for about 2 ns. In the
+  diagnostic deck at tt, 0.7 V, sleeps of 2 and 3 ns at the source
+  settled in 67 and 69 ns, but an en low pulse of 1 ns at the source
+  (0.7 ns at the pin) left the reference half reset and rw at 0.3 V, and
+  that wake took 117.7 ns. The bench's shortest sleep is 5 ns; the
+  control logic raises en at once on run, so it can make such a pulse
+  (pending, wake-after-en-glitch).
+- Left: the reference still overshoots at every wake and settles at its
+  own slow rate, the last part of each wake. In the model bench's wake
+  run (ideal sources, en without its kit buffer, V_CTRL without its
+  10 kohm) the clamped start overshoots more at ff_hot: nb1 3.3 mV high
+  60 to 75 ns after en against 1.7 mV unclamped, and that wake settled in
+  73.0 ns against 56.5 (`make model-params`, 2026-12-27, and a copy of
+  its ff_hot wake deck without the clamps, not kept; 70.8 ns after the
+  converter change below); the wake bench's ff_hot wake, with the real
+  sources, came sooner (64.8 to 58.5 ns).
+
+## Benches: the twelve wakes took the benches past 150 core-minutes (fixed)
+- Seen: with the wakes after a short sleep the wake bench cost 27.2
+  core-minutes in the CI run on ab037c4 (11.4 before), the benches 146.2
+  in all; the CI run on 59fed20, on a day when every bench ran about a
+  quarter slower (the flow's and the logic's commands too), 186.6.
+- Cause: four windows of 220 ns and an awake run of 240 ns at each point,
+  whatever its frequency, at a max step of 25 ps.
+- Fix: each window 125 ns + 22 settled periods of its point (room for 20
+  settled periods after a wake of 125 ns), the awake run 150 ns at the
+  setting and at 1.2 V, the first wake 20 ns after the operating point
+  asleep (200 ns before; nothing moves there), and a max step of 50 ps:
+  against 25 ps at each corner t_settle_ns moved at most 0.04 ns, single
+  wakes up to 7.3 ns (a period near the 1% line), the settled periods up
+  to 0.5% (`signoff sim`, 2026-12-27; the bench's header).
+
 ## Benches: a second, latched solution at ss_cold
 - Seen: the trim found no setting at ss_cold on the extracted ring: from
   the operating point at V_CTRL 1.01 V the ring never grew (osc, ss_cold,
@@ -583,7 +647,39 @@ note says what it is), and a note whose deck is not kept says so.
   row no longer stands in `signoff/pending` (signoff refuses a pending row
   under which nothing fails). The converter is unchanged: a draw like the
   old sample 8, about 2.5 sigma of its duty error, would miss the row
-  again, and -2.87 is near the limit too.
+  again, and -2.87 is near the limit too. Mended since: the next note.
+
+## Converter: its duty error under mismatch at the row's limit (fixed)
+- Seen: the CI run on ab037c4 (2026-12-27), whose new sleep switches in
+  the v2i shifted every later device's mismatch draw, read the
+  converter's duty error at +3.80 points (tt sample 2) and +3.20
+  (ff_hot sample 3) against a limit of 3; over the 30 samples its mean
+  was +1.15 points and its spread about 1.6: the draw that the note above
+  expected.
+- Cause: runs with a 10 mV source in series with each converter device's
+  gate in turn (the whole macro at the 400 MHz setting, no mismatch, tt
+  and ss_cold; scratch decks, not kept) moved the duty 0.5 to 1.4 points
+  per 10 mV for the four mirror pfets and under 0.3 for any other
+  device. Each amplifier slews oa through the first stage's trip point at
+  its tail current over oa's capacitance, so a mirror current error
+  becomes a shift in time. Bigger mirrors (4.5/0.3, 6/0.4) read worse (more
+  capacitance on oa); the whole amplifier doubled kept that ratio, gained
+  only the area, and left the duty 2.9 points apart between ss_cold and
+  ff_hot until its pair was doubled too.
+- Fix: three times the tail and sink current (24/0.5, 12/0.5) into the
+  same 3/0.2 mirror and first-stage pfets, the pair at 4/0.15 (saturated
+  at that current), and XDA at 0.9 um, which centres the duty: nominal
+  error -0.05, +0.01 and -0.08 points at tt, ss_cold and ff_hot (+0.76,
+  +0.36, +0.94 before); the mirror's effect 0.26 to 0.35 points per
+  10 mV at ss_cold. Seeds 1 to 10 at each corner in the same scratch deck
+  (the nominal trim's band and V_CTRL): -1.67 to +0.99 points, sd 0.44 to
+  0.70, where the old converter gave -2.12 to +3.26, sd 1.35 to 1.84.
+- Cost (signoff sim, 2026-12-27): T6 2.014 mA at tt (1.860 before); the
+  pair's gates load ring stage 4, and the fastest ring fell from 1476.3 to
+  1460.7 MHz at ff_hot (osc; clk and clk_div2 still follow it). T2 at
+  ss_cold rose from 2.65 to 2.84% (the CI runs on ab037c4 and 59fed20;
+  2.87% in the run on 7500636), inside its 3% with less room; its cause
+  in the converter was not run apart.
 
 ## Model: the charge law with a binary bank missed the drawn ring
 Runs of the model bench (`signoff sim signoff/gatvo.toml model --corner C`,

@@ -1,8 +1,12 @@
 # wake_time (T4: a period within 1% of its settled value within 100 ns of enable)
 
 The row stands unmet at ss_cold. Figures are from
-`signoff sim signoff/gatvo.toml wake --corner C` (2026-12-25): the worst of
-V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band.
+`signoff sim signoff/gatvo.toml wake --corner C` (2026-12-25 unless an
+attempt names another day): the worst of V_CTRL 0.7 V, the 400 MHz
+setting and 1.2 V, in the setting's band. Since 2026-12-27 the bench
+wakes each point four times, from the operating point asleep (a long
+sleep) and then after 5, 20 and 60 ns of sleep, each after a settled
+run; the row takes the worst of the twelve (the bench's header).
 
 ## Before any attempt
 - tt: the ring did not restart within 220 ns of en at 0.7 V (its settled
@@ -45,6 +49,27 @@ V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band.
   schematic, 2026-12-26): Cbp 1 pF 78.1 ns, the design's 2 pF 80.9 ns,
   4 pF 88.3 ns, 10 pF 109.5 ns (each the 0.7 V point, the worst).
 
+## Attempt 4: the preset after a short sleep (2026-12-27)
+- Seen first (the bench's new wakes, ip/ of bc433c2): after 5, 20 and
+  60 ns of sleep tt took up to 135.0 ns, ff_hot 117.7 ns and ss_cold
+  156.3 ns (0.7 V; settle_ok = 0 there), against 79.6, 64.8 and 112.8 ns
+  at the first wake.
+- Change: the preset window's RC emptied by an nfet on enb within about
+  1 ns of en falling (it had emptied through RW, about 70 ns, so the
+  window did not fire after a short sleep); then five minimum switches
+  holding the offset reference's self-cascode nodes at their rails in
+  sleep (the sleep switches had kicked them past the rails, and the
+  reference overshot at the next wake). Design notes: "Wake after a short
+  sleep".
+- Gave, the window alone: 112.1 (tt), 99.8 (ff_hot), 132.8 ns (ss_cold)
+  after 5 ns of sleep. Both: tt 74.7 ns, ff_hot 58.5 ns (each the first
+  wake at 0.7 V; after a short sleep at most 71.4 and 56.8), ss_cold
+  110.6 ns at the first wake, 0.7 V (after 5, 20 and 60 ns of sleep 84.4,
+  83.9 and 84.4 ns, the worst of the three points; the setting 76.8,
+  1.2 V 84.2 at the first wake).
+- Left at ss_cold: the first wake at 0.7 V, as analysed below; a sleep
+  no longer makes it worse.
+
 ## Analysis: why ss_cold misses
 - At ss_cold and V_CTRL 0.7 V the ring runs near 160 MHz on the offset
   current and the converter's subthreshold current; every bias is slowest
@@ -59,4 +84,7 @@ V_CTRL 0.7 V, the 400 MHz setting and 1.2 V, in the setting's band.
 - What would reach it: a window that ends on the loop's own state (the
   replica's error within a few mV) instead of a fixed RC, or a preset of
   vbp from a sampled value; both are blocks of their own, not built. Best
-  figure: 110.8 ns at ss_cold, V_CTRL 0.7 V (attempt 3).
+  figure: 106.95 ns at ss_cold, V_CTRL 0.7 V, the wake from a long sleep
+  (attempt 4 with the converter change of the same day: the CI run of
+  2026-12-27 that README names; after 5, 20 and 60 ns of sleep at most
+  89.3 ns there).
