@@ -5,15 +5,21 @@ wake: from enable to a settled period (T4), after a long and a short sleep
 *    240 ns at 0.7 V (so 125 MHz or more) and 150 ns at the setting and
 *    at 1.2 V (400 MHz or more; T1 puts the chosen band's 1.2 V end at
 *    420 MHz or more); the amplitude settles to 0.1% by about 75 ns;
-* 2. four wakes in one run, each followed by W = 125 ns + 22 T awake (room
-*    for 20 settled periods after a wake of 125 ns): en low from the
+* 2. seven wakes in one run, each followed by W = 125 ns + 22 T awake
+*    (room for 20 settled periods after a wake of 125 ns): en low from the
 *    operating point asleep (every bias cut, the tails collapsed; the
 *    state of a long sleep, in which no node moves) for 20 ns, then, each
-*    after the W awake before it, for 5, 20 and 60 ns (a sleep shorter
-*    than the enable block's preset timing; the specification sets no
-*    least sleep, and the control logic raises en at once on a new
-*    request). en comes through the fixture's kit buffer with 200 ps
-*    source edges; sleep is counted at the source, from fall to rise.
+*    after the W awake before it, for 5, 20 and 60 ns (sleeps shorter
+*    than the enable block's preset timing) and for 0.5, 1 and 1.5 ns (en
+*    low pulses shorter than the sleep reset itself takes; the
+*    specification sets no least sleep, and the control logic raises en
+*    at once on a new request, so its en can fall and rise again within
+*    a gate delay). en comes through the fixture's kit buffer with 200 ps
+*    source edges; sleep is counted at the source, from fall to rise (so
+*    a pulse of 0.5 ns is 0.2 ns of fall, 0.3 ns low and 0.2 ns of rise),
+*    and each wake's en low time at the pin is printed (en_low_ns_...).
+*    A wake whose en does not fall and rise at the pin within 1 ns of its
+*    source edges does not count.
 *    The edges are the rising crossings of v(outp) - v(outn) through
 *    +0.1 V (above the noise floor, so none is counted before the ring has
 *    grown), up to 160 of them after each en rise and before the next en
@@ -21,8 +27,8 @@ wake: from enable to a settled period (T4), after a long and a short sleep
 * t_settle is the time from en's rise at the macro pin to the end of the
 * last period that is more than 1% from the settled period (the first
 * edge, if none is); a wake counts only if at least 20 settled periods
-* follow it. t_settle_ns is the worst of the twelve wakes, printed only
-* when all twelve count (design review DR10; a settled value taken from
+* follow it. t_settle_ns is the worst of the 21 wakes, printed only
+* when all 21 count (design review DR10; a settled value taken from
 * the end of the same short run could hide a slow drift). Max step 50 ps,
 * for about a fifth less time than 25 ps: against a 25 ps run at each
 * corner (2026-12-27) t_settle_ns moved at most 0.04 ns, the settled
@@ -53,6 +59,13 @@ let tawk = 0
 let tw1 = 0
 let trun = 0
 let tw = vector(161)*0
+let rv = vector(8)*0
+let fv = vector(8)*0
+let sl = vector(8)*0
+let tfa = 0
+let tlow = 0
+let tdr = 0
+let tdf = 0
 if trim_ok = 1
   while p < 3
     let vcp = 0.7
@@ -81,36 +94,86 @@ if trim_ok = 1
       let tw1 = 125n + 22*tref
     end
     destroy all
-    * en: up at 20 ns; down after each W awake for 5, 20 and 60 ns
-    let ea = 20n
-    let eb = ea + tw1
-    let ec = eb + 5n
-    let ed = ec + tw1
-    let ee = ed + 20n
-    let ef = ee + tw1
-    let eg = ef + 60n
-    let trun = eg + tw1
-    let ea2 = ea + 0.2n
-    let eb2 = eb + 0.2n
-    let ec2 = ec + 0.2n
-    let ed2 = ed + 0.2n
-    let ee2 = ee + 0.2n
-    let ef2 = ef + 0.2n
-    let eg2 = eg + 0.2n
-    alter @vens[pwl] = [ 0 0 $&ea 0 $&ea2 $&vhi $&eb $&vhi $&eb2 0 $&ec 0 $&ec2 $&vhi $&ed $&vhi $&ed2 0 $&ee 0 $&ee2 $&vhi $&ef $&vhi $&ef2 0 $&eg 0 $&eg2 $&vhi ]
+    * en: up at 20 ns; down after each W awake for 5, 20, 60, 0.5, 1
+    * and 1.5 ns (wake w rises at rv[w] after falling at fv[w], the
+    * source's edge starts)
+    let const.sl[2] = 5n
+    let const.sl[3] = 20n
+    let const.sl[4] = 60n
+    let const.sl[5] = 0.5n
+    let const.sl[6] = 1n
+    let const.sl[7] = 1.5n
+    let const.rv[1] = 20n
+    let w = 2
+    while w <= 7
+      let const.fv[w] = rv[w-1] + tw1
+      let const.rv[w] = fv[w] + sl[w]
+      let w = w + 1
+    end
+    let trun = rv[7] + tw1
+    let r1 = rv[1]
+    let r2 = rv[2]
+    let r3 = rv[3]
+    let r4 = rv[4]
+    let r5 = rv[5]
+    let r6 = rv[6]
+    let r7 = rv[7]
+    let f2 = fv[2]
+    let f3 = fv[3]
+    let f4 = fv[4]
+    let f5 = fv[5]
+    let f6 = fv[6]
+    let f7 = fv[7]
+    let r1b = r1 + 0.2n
+    let r2b = r2 + 0.2n
+    let r3b = r3 + 0.2n
+    let r4b = r4 + 0.2n
+    let r5b = r5 + 0.2n
+    let r6b = r6 + 0.2n
+    let r7b = r7 + 0.2n
+    let f2b = f2 + 0.2n
+    let f3b = f3 + 0.2n
+    let f4b = f4 + 0.2n
+    let f5b = f5 + 0.2n
+    let f6b = f6 + 0.2n
+    let f7b = f7 + 0.2n
+    alter @vens[pwl] = [ 0 0 $&r1 0 $&r1b $&vhi $&f2 $&vhi $&f2b 0 $&r2 0 $&r2b $&vhi $&f3 $&vhi $&f3b 0 $&r3 0 $&r3b $&vhi $&f4 $&vhi $&f4b 0 $&r4 0 $&r4b $&vhi $&f5 $&vhi $&f5b 0 $&r5 0 $&r5b $&vhi $&f6 $&vhi $&f6b 0 $&r6 0 $&r6b $&vhi $&f7 $&vhi $&f7b 0 $&r7 0 $&r7b $&vhi ]
     tran 50p $&trun 0 50p
     let vd = v(outp) - v(outn)
     let half = vhi/2
     let w = 1
-    while w <= 4
+    while w <= 7
+      * en's rise at the pin after this wake's source rise, and its fall
+      * after the source's fall (the pin follows within 1 ns or the wake
+      * does not count)
+      let tdr = rv[w]
+      let tdf = fv[w]
       let wen = 0
-      meas tran wen when v(en)=half rise=$&w
+      meas tran wen when v(en)=half rise=1 td=$&tdr
       let ten = wen
-      let tend = trun
-      if w < 4
+      if ten = 0 | ten > tdr + 1n
+        let okall = 0
+        echo "en_pin_missed_point$&p = $&w"
+      end
+      if w > 1
         let wen = 0
-        meas tran wen when v(en)=half fall=$&w
+        meas tran wen when v(en)=half fall=1 td=$&tdf
+        let tfa = wen
+        if tfa = 0 | tfa > tdr + 1n
+          let okall = 0
+          echo "en_pin_missed_point$&p = $&w"
+        end
+        let tlow = (ten - tfa)*1e9
+      end
+      let tend = trun
+      if w < 7
+        let tdf = fv[w+1]
+        let wen = 0
+        meas tran wen when v(en)=half fall=1 td=$&tdf
         let tend = wen
+        if tend = 0
+          let okall = 0
+        end
       end
       let const.tw = vector(161)*0
       let kk = 1
@@ -160,6 +223,18 @@ if trim_ok = 1
       end
       if w = 4
         echo "settle_ns_sleep60_point$&p = $&ts"
+      end
+      if w = 5
+        echo "settle_ns_pulse0p5_point$&p = $&ts"
+        echo "en_low_ns_pulse0p5_point$&p = $&tlow"
+      end
+      if w = 6
+        echo "settle_ns_pulse1_point$&p = $&ts"
+        echo "en_low_ns_pulse1_point$&p = $&tlow"
+      end
+      if w = 7
+        echo "settle_ns_pulse1p5_point$&p = $&ts"
+        echo "en_low_ns_pulse1p5_point$&p = $&tlow"
       end
       if nval - last < 20
         let okall = 0
