@@ -24,7 +24,7 @@ VCTL vcs 0 0.8
 RCTL vcs vctrl 10k
 VENS ens 0 {vdd}
 XBEN ens 0 0 VDD VDD en sky130_fd_sc_hd__buf_2
-XV2I VDD 0 vctrl en enb pre vbp v2i
+XV2I VDD 0 vctrl eni enb pre vbp v2i
 XOTA VDD 0 rep vbp vbp preb vbn replica_ota
 XHALF VDD 0 vbp vbnr vcas rep replica_half
 XHLD VDD 0 vbp vbn vcas repd replica_half
@@ -32,8 +32,8 @@ XHLD VDD 0 vbp vbn vcas repd replica_half
 XMVP vcas vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15
 XMVN vcas vcas 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
 XRING VDD 0 vbp vbn vcas 0 0 0 o1p o1n o2p o2n o3p o3n o4p o4n ring
-XCML VDD 0 o4p o4n vbn en clk clk_div2 cml2cmos
-XEN VDD 0 en enb pre preb vbp vbn enable
+XCML VDD 0 o4p o4n vbn eni clk clk_div2 cml2cmos
+XEN VDD 0 en eni enb pre preb vbp vbn enable
 XLCK clk 0 0 VDD VDD lck sky130_fd_sc_hd__buf_4
 XLDV clk_div2 0 0 VDD VDD ldv sky130_fd_sc_hd__buf_4
 CLCK clk 0 20f

@@ -8,9 +8,9 @@
 .include cml2cmos.sp
 .include enable.sp
 .subckt gatvo VDD VSS vctrl en b0 b1 b2 outp outn clk clk_div2
-XV2I VDD VSS vctrl en enb pre vbp v2i
-XREP VDD VSS vbp en enb preb vbn vcas replica_bias
+XV2I VDD VSS vctrl eni enb pre vbp v2i
+XREP VDD VSS vbp eni enb preb vbn vcas replica_bias
 XRING VDD VSS vbp vbn vcas b0 b1 b2 o1p o1n o2p o2n o3p o3n outp outn ring
-XCML VDD VSS outp outn vbn en clk clk_div2 cml2cmos
-XEN VDD VSS en enb pre preb vbp vbn enable
+XCML VDD VSS outp outn vbn eni clk clk_div2 cml2cmos
+XEN VDD VSS en eni enb pre preb vbp vbn enable
 .ends gatvo

@@ -30,11 +30,15 @@
 // steps 1 to 3: the dynamic 25 MHz path through the tails' Cgd, which the
 // transistor jitter bench sees, is not in this model).
 // Wake: en low holds the ring (outp = outn = 1, as the ring's nodes sit at
-// VDD), clk high and clk_div2 low (the divider in reset). After en rises the
-// first edge comes after TSTART, and the frequency approaches its settled
+// VDD), clk high and clk_div2 low (the divider in reset). The core's own
+// enable (en_core, the enable block's eni) falls with en and rises with en,
+// but never sooner than TSLEEP after en's last fall: the enable block holds
+// the core asleep that long after any en low pulse, so that its sleep
+// reset completes. After en_core rises the first edge comes after TSTART, and the frequency approaches its settled
 // value as f * (1 - ERR0 * exp(-t / TAU)) (ERR0 < 0: from above); settled
 // rises once that error is under 1% either way. TSTART, TAU and ERR0 come
-// from a wake run of the whole macro at the corner: its first edge, its 1%
+// (TSLEEP from a run of the whole macro with a short en low pulse, the
+// rest) from a wake run of the whole macro at the corner: its first edge, its 1%
 // settle time and the mean size of its period error before that; the
 // macro's wake is no single exponential (a preset phase with long periods,
 // then short ones as the preset lets go), and the model keeps only those.
@@ -108,11 +112,29 @@ module gatvo_vco (
 
   localparam real PI = 3.14159265358979;
 
-  real t_en;        // time of en's last rise, ns
+  real t_en;        // time of en_core's last rise, ns
+  real t_fall;      // time of en's last fall, ns
+  logic en_core;    // the core's enable: en, held low TSLEEP after each fall
   real f_now;       // frequency of the half period being timed, Hz
   real err;         // wake error of that half period
 
   always_comb f_hz = freq(vctrl, band, vdd, temp_c);
+
+  // the least sleep
+  initial begin
+    t_fall = -1.0e9;
+    en_core = en;
+  end
+  always @(negedge en) begin
+    t_fall = $realtime;
+    en_core = 1'b0;
+  end
+  always @(posedge en) begin
+    // (to within the time precision, 1 fs, so that the wait never rounds to 0)
+    while (en && $realtime < t_fall + TSLEEP - 1.0e-6)
+      #(t_fall + TSLEEP - $realtime);
+    if (en) en_core = 1'b1;
+  end
 
   initial begin
     outp = 1'b1;
@@ -120,11 +142,11 @@ module gatvo_vco (
     settled = 1'b0;
     t_en = 0.0;
     forever begin
-      if (!en) begin
+      if (!en_core) begin
         outp = 1'b1;
         outn = 1'b1;
         settled = 1'b0;
-        @(posedge en);
+        @(posedge en_core);
         t_en = $realtime;
         #(TSTART);
         outp = 1'b0;
@@ -137,19 +159,19 @@ module gatvo_vco (
       if (err < 0.01 && err > -0.01) settled = 1'b1;
       fork : half
         #(0.5e9 / f_now);
-        @(negedge en);
+        @(negedge en_core);
       join_any
       disable half;
-      if (en) begin
+      if (en_core) begin
         outp = ~outp;
         outn = ~outp;
       end
     end
   end
 
-  // the converter and the divide-by-two (held in reset while en is low)
-  always_comb clk = en ? outp : 1'b1;
-  always_ff @(posedge clk or negedge en)
-    if (!en) clk_div2 <= 1'b0;
+  // the converter and the divide-by-two (held in reset while en_core is low)
+  always_comb clk = en_core ? outp : 1'b1;
+  always_ff @(posedge clk or negedge en_core)
+    if (!en_core) clk_div2 <= 1'b0;
     else clk_div2 <= ~clk_div2;
 endmodule

@@ -501,9 +501,9 @@ note says what it is), and a note whose deck is not kept says so.
   diagnostic deck at tt, 0.7 V, sleeps of 2 and 3 ns at the source
   settled in 67 and 69 ns, but an en low pulse of 1 ns at the source
   (0.7 ns at the pin) left the reference half reset and rw at 0.3 V, and
-  that wake took 117.7 ns. The bench's shortest sleep is 5 ns; the
+  that wake took 117.7 ns. The bench's shortest sleep was 5 ns; the
   control logic raises en at once on run, so it can make such a pulse
-  (pending, wake-after-en-glitch).
+  (fixed: the next note).
 - Left: the reference still overshoots at every wake and settles at its
   own slow rate, the last part of each wake. In the model bench's wake
   run (ideal sources, en without its kit buffer, V_CTRL without its
@@ -513,6 +513,46 @@ note says what it is), and a note whose deck is not kept says so.
   its ff_hot wake deck without the clamps, not kept; 70.8 ns after the
   converter change below); the wake bench's ff_hot wake, with the real
   sources, came sooner (64.8 to 58.5 ns).
+
+## Wake after an en low pulse: the sleep reset cut short (fixed)
+- Seen: the wake bench's wakes after en low pulses of 0.5, 1 and 1.5 ns
+  at the driver's input (0.57, 1.08 and 1.59 ns at the pin; added
+  2026-12-27, ip/ of 54d1942), at tt: 167.1, 118.4 and 57.2 ns at V_CTRL
+  0.7 V, 154.6, 103.8 and 64.8 ns at the setting, 90.5, 69.0 and 63.9 ns
+  at 1.2 V, where the long sleep and the sleeps of 5 to 60 ns took 65.2
+  to 73.0 ns; the 0.7 V wake after 0.5 ns left fewer than 20 settled
+  periods in its window, so the bench printed settle_ok = 0 (`signoff
+  sim signoff/gatvo.toml wake --corner tt`).
+- Cause: the sleep reset (the nfet that empties CW, the switches that
+  hold the offset reference's self-cascode nodes at their rails, vbn and
+  vbp taken to the rails) ran only while en was low, and takes about 2
+  ns. A shorter pulse left rw part charged, so the preset window fired
+  short, and the reference half reset, so it overshot at the wake and
+  settled at its own slow rate.
+- Fix, in the enable block: a least sleep. A latch of two kit nand2 (sl
+  = not(en and ra), ra = not(sl and tb)) is set by any en fall that
+  flips its nand, and holds the core asleep (eni low; every block's
+  switches now take eni and enb from it) until a timer, res_high_po
+  0.35/38 um into a 0.1 pF MIM from sl, emptied by an nfet while awake,
+  has run out. A long sleep has run it out already, so then en's rise
+  passes with two gate delays. In a deck of the enable block alone, with
+  rough gate loads on eni and enb, eni stayed low 3.6 ns at tt, 4.6 at
+  ss_cold and 3.5 at ff_hot after pulses of 0.5 to 1.5 ns at the source,
+  and a 0.1 ns triangle at the source did not set it at any of the three
+  corners (at ff_hot it took the pin below half for 0.05 ns, down to
+  0.52 V; scratch deck, 2026-12-27, not kept). A first timer (RT 55 um:
+  4.8 ns at tt, 5.8 at ss_cold in the same deck) was cut to this one,
+  since a short sleep adds the timer's remainder to the wake; the macro
+  was not run with it.
+- Gave (`signoff sim signoff/gatvo.toml wake --corner C`, 2026-12-27):
+  after the pulses at the three points (0.44 to 0.48, 0.95 to 0.98 and
+  1.44 to 1.48 ns at the pin, which now loads its driver with one nand
+  input), tt 68.4 to 70.2 ns, ss_cold 81.1 to 92.0 ns, ff_hot 51.6 to
+  58.4 ns; the worst of all 21 wakes tt 74.9
+  ns and ss_cold 110.0 ns (each the first wake at 0.7 V, the row's open
+  figure at ss_cold) and ff_hot 58.6 ns (the first wake at the setting).
+  The real-number model takes the least sleep as TSLEEP, from a run of
+  the whole macro at each corner (the model bench's sleep run).
 
 ## Benches: the twelve wakes took the benches past 150 core-minutes (fixed)
 - Seen: with the wakes after a short sleep the wake bench cost 27.2
