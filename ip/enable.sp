@@ -7,7 +7,7 @@
 * reference's self-cascode nodes held at their rails, vbn and vbp taken to
 * the rails) needs about 2 ns. en from the pin sets a latch (sl high:
 * asleep) on any fall that flips its nand, and a timer (RT into CT) lets
-* it go only once sl has been high for about 3.5 ns; a long sleep has
+* it go only once sl has been high for some 3 to 5 ns; a long sleep has
 * already run the timer out, so then sl follows en with two gate delays.
 * An en low pulse of any length that the latch takes is a full sleep
 * reset of at least that time.
@@ -29,9 +29,10 @@ XNSL en ra VSS VSS VDD VDD sl sky130_fd_sc_hd__nand2_1
 * ra low (sl high and the timer not run out) holds sl high whatever en does
 XNRA sl tb VSS VSS VDD VDD ra sky130_fd_sc_hd__nand2_1
 * timer: tm follows sl through RT (about 35 kohm) into CT (0.1 pF); tb
-* falls when tm crosses its inverter's threshold: the core sleeps at least
-* about 3.5 ns (4.5 at ss_cold, the poly's high corner and cold), twice
-* what the reset takes, so a short sleep adds at most that to a wake
+* falls when tm crosses its inverter's threshold: from en's fall to eni's
+* rise at least 2.9 ns at ff_hot, 3.7 at tt, 5.6 at ss_cold (the model
+* bench's sleep run), over the about 2 ns that the reset takes; a short
+* sleep adds at most that to a wake
 XRT sl tm VSS sky130_fd_pr__res_high_po w=0.35 l=38
 XCT tm VSS sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XIT tm VSS VSS VDD VDD tb sky130_fd_sc_hd__inv_1

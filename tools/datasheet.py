@@ -475,8 +475,9 @@ def plot_wake(runs, out):
     return (
         "Wake time at tt (from en rising to the end of the last period more than 1% from the settled "
         "one; marks: the wake bench's three points, each at its first wake, from the operating point "
-        "asleep (a long sleep); line: t_settle, the worst of its twelve wakes, the three points each "
-        "after a long sleep and after 5, 20 and 60 ns of sleep) against Cbp, the decoupling of "
+        "asleep (a long sleep); line: t_settle, the worst of its 21 wakes, the three points each "
+        "after a long sleep, after 5, 20 and 60 ns of sleep and after en low pulses of 0.5, 1 and "
+        "1.5 ns) against Cbp, the decoupling of "
         "vbp to VDD, and against the replica loop's bandwidth, set by Cbn: the loop bench's least "
         "crossover frequency over V_CTRL 0.4 to 1.2 V on the same copy. "
         f"Cbp: {cbp_text}. Cbn: {cbn_text}. Dashed: 100 ns, row T4. "

@@ -18,8 +18,8 @@ to the loads' own bias, so frequency follows current); four symmetric-load
 cells with cascoded tails and a 3-bit MIM band bank on every node make the
 ring; a CML-to-CMOS converter gives `clk` and a kit flip-flop `clk_div2`.
 With `en` low the tails collapse and every bias current is cut; any fall
-of `en` keeps the core asleep for at least about 3.5 ns, so that its sleep
-reset completes; on wake a window of about 50 ns presets vbp and vbn. The ring is drawn (65.4 x
+of `en` keeps the core asleep for at least 2.9 to 5.6 ns (ff_hot to
+ss_cold), so that its sleep reset completes; on wake a window of about 50 ns presets vbp and vbn. The ring is drawn (65.4 x
 103.0 um, 6741 um2; the layout notes) and passes DRC and LVS; the other
 blocks are schematic. The sign-off verdict is SIGNOFF OPEN: the rows marked
 unmet below stand in the pending list with their figures.
@@ -35,7 +35,7 @@ table (section 2). The benches drive and load every pin as listed under
 | `VDD` | supply | 1.62 to 1.98 V | from the source through 1 ohm |
 | `VSS` | ground | | |
 | `vctrl` | analog in | V_CTRL, 0.4 to 1.2 V; the frequency rises with it; it meets only gates (the converter and its wake copy) | through 10 kohm |
-| `en` | digital in | high: running; low: asleep (tails collapsed, biases cut, divider reset); its rise starts the wake preset; any low pulse that flips the enable block's input keeps the core asleep at least about 3.5 ns (the least sleep, so that the sleep reset completes), and a rise within that time waits for it: the wake bench wakes the macro after en low for 0.5, 1 and 1.5 ns and for 5, 20 and 60 ns, each as from a long sleep; it loads its driver with one kit nand2 input | a sky130_fd_sc_hd__buf_2 |
+| `en` | digital in | high: running; low: asleep (tails collapsed, biases cut, divider reset); its rise starts the wake preset; any low pulse that flips the enable block's input keeps the core asleep at least 2.9 ns (ff_hot), 3.7 ns (tt) or 5.6 ns (ss_cold) from its fall (the least sleep, so that the sleep reset completes; the model bench's sleep run, `make model-params`, 2026-12-27), and a rise within that time waits for it: the wake bench wakes the macro after en low for 0.5, 1 and 1.5 ns and for 5, 20 and 60 ns as well as from a long sleep (row T4); it loads its driver with one kit nand2 input | a sky130_fd_sc_hd__buf_2 |
 | `b0` `b1` `b2` | digital in, static | band code b0 + 2 b1 + 4 b2; a high pin switches that unit of every node's bank in; code 0 the fastest, 7 the slowest | a sky130_fd_sc_hd__buf_2 each |
 | `outp` `outn` | analog out | ring stage 4, differential; its low level sits at vbp | unloaded but for the macro's own converter |
 | `clk` | digital out | the ring's frequency, CMOS; high while en is low | a sky130_fd_sc_hd__buf_4 input and 20 fF |

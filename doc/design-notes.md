@@ -552,7 +552,9 @@ note says what it is), and a note whose deck is not kept says so.
   ns and ss_cold 110.0 ns (each the first wake at 0.7 V, the row's open
   figure at ss_cold) and ff_hot 58.6 ns (the first wake at the setting).
   The real-number model takes the least sleep as TSLEEP, from a run of
-  the whole macro at each corner (the model bench's sleep run).
+  the whole macro at each corner (the model bench's sleep run): from
+  en's fall to eni's rise after a 0.5 ns pulse, 3.73 ns at tt, 5.61 at
+  ss_cold and 2.90 at ff_hot (`make model-params`, 2026-12-27).
 
 ## Benches: the twelve wakes took the benches past 150 core-minutes (fixed)
 - Seen: with the wakes after a short sleep the wake bench cost 27.2

@@ -4,9 +4,10 @@ The row stands unmet at ss_cold. Figures are from
 `signoff sim signoff/gatvo.toml wake --corner C` (2026-12-25 unless an
 attempt names another day): the worst of V_CTRL 0.7 V, the 400 MHz
 setting and 1.2 V, in the setting's band. Since 2026-12-27 the bench
-wakes each point four times, from the operating point asleep (a long
-sleep) and then after 5, 20 and 60 ns of sleep, each after a settled
-run; the row takes the worst of the twelve (the bench's header).
+wakes each point seven times, from the operating point asleep (a long
+sleep) and then after 5, 20 and 60 ns of sleep and after en low pulses
+of 0.5, 1 and 1.5 ns, each after a settled run; the row takes the worst
+of the 21 (the bench's header).
 
 ## Before any attempt
 - tt: the ring did not restart within 220 ns of en at 0.7 V (its settled
@@ -69,6 +70,18 @@ run; the row takes the worst of the twelve (the bench's header).
   1.2 V 84.2 at the first wake).
 - Left at ss_cold: the first wake at 0.7 V, as analysed below; a sleep
   no longer makes it worse.
+
+## The wake after an en low pulse (2026-12-27; not an attempt on ss_cold's figure)
+- Seen first (the bench's wakes after en low pulses, ip/ of 54d1942, tt):
+  167.1, 118.4 and 57.2 ns after pulses of 0.5, 1 and 1.5 ns at V_CTRL
+  0.7 V (settle_ok = 0), 154.6, 103.8 and 64.8 ns at the setting.
+- Change: a least sleep in the enable block (a latch set by en low, let
+  go by an RC timer after 3 to 5.5 ns), so that the sleep reset of
+  attempt 4 always completes. Design notes: "Wake after an en low pulse".
+- Gave (`signoff sim signoff/gatvo.toml wake --corner C`, 2026-12-27):
+  after the pulses at most 70.2 (tt), 92.0 (ss_cold) and 58.4 ns
+  (ff_hot) over the three points; the long sleep at ss_cold and 0.7 V,
+  110.0 ns in the same run, stays the row's worst.
 
 ## Analysis: why ss_cold misses
 - At ss_cold and V_CTRL 0.7 V the ring runs near 160 MHz on the offset
