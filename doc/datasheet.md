@@ -135,7 +135,7 @@ Tuning curves of bands 0, 1, 2, 3, 4, 5, 6, 7 at tt, ss_cold and ff_hot, each at
 <!-- generated figure: supply -->
 ![supply](supply.png)
 
-Frequency against VDD at the 400 MHz setting of each corner: band and V_CTRL trimmed at the corner's own VDD, then held while VDD takes five points from 1.62 to 1.98 V (the supply bench); Sv = (fmax - fmin)/fc, row T2. Source: extracted ring, the other blocks schematic. Runs: `signoff sim signoff/gatvo.toml supply --corner tt --out build/datasheet/supply.tt` (tt, 2026-12-26); `signoff sim signoff/gatvo.toml supply --corner ss_cold --out build/datasheet/supply.ss_cold` (ss_cold, 2026-12-26); `signoff sim signoff/gatvo.toml supply --corner ff_hot --out build/datasheet/supply.ff_hot` (ff_hot, 2026-12-26); design: ip/ of commit 07bd6ea 2026-12-26.
+Frequency against VDD at the 400 MHz setting of each corner: band and V_CTRL trimmed at the corner's own VDD, then held while VDD takes five points from 1.62 to 1.98 V (the supply bench); Sv = (fmax - fmin)/fc, row T2. Source: extracted ring, the other blocks schematic. Runs: `signoff sim signoff/gatvo.toml supply --corner tt --out build/datasheet/supply.tt` (tt, 2026-12-27); `signoff sim signoff/gatvo.toml supply --corner ss_cold --out build/datasheet/supply.ss_cold` (ss_cold, 2026-12-27); `signoff sim signoff/gatvo.toml supply --corner ff_hot --out build/datasheet/supply.ff_hot` (ff_hot, 2026-12-27); design: ip/ of commit 3829b67 2026-12-27.
 <!-- end generated figure: supply -->
 
 ### Period jitter against supply ripple (model)
@@ -151,7 +151,7 @@ Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and a
 <!-- generated figure: wake -->
 ![wake](wake.png)
 
-Wake time at tt (from en rising to the end of the last period more than 1% from the settled one; marks: the wake bench's three points, each at its first wake, from the operating point asleep (a long sleep); line: t_settle, the worst of its twelve wakes, the three points each after a long sleep and after 5, 20 and 60 ns of sleep) against Cbp, the decoupling of vbp to VDD, and against the replica loop's bandwidth, set by Cbn: the loop bench's least crossover frequency over V_CTRL 0.4 to 1.2 V on the same copy. Cbp: 1 pF 69.4 ns, 2 pF 76.0 ns, 4 pF 79.3 ns, 10 pF 100.4 ns. Cbn: 0.5 pF (crossover 25.5 MHz, PM 54.7 deg) 71.9 ns, 1 pF (crossover 20.9 MHz, PM 58.2 deg) 73.1 ns, 2 pF (crossover 15.4 MHz, PM 63.8 deg) 76.0 ns, 4 pF (crossover 10.0 MHz, PM 71.4 deg) 75.0 ns. Dashed: 100 ns, row T4. Source: the schematic (every block, the ring too), since a review copy holds no built layout; the design's own point is run on the schematic as well, so that all points compare (the extracted ring's wake at every corner is row T4 of the results). Runs: the design's own, `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt --out build/datasheet/bias.tt` (tt, 2026-12-27); the copies, each the design with the patch of its name from tests/cases/review/ (a deliberate trial copy, never part of the product), made by the Makefile's review-copy: `signoff sim signoff/gatvo.toml wake --schematic --corner tt` (2026-12-27) on dr10_cbp_1pf, dr10_cbp_4pf, dr10_cbp_10pf; `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt` (2026-12-27) on dr10_cbn_4pf, dr10_cbn_1pf, dr10_cbn_0p5pf; design: ip/ of commit 97b5f78 2026-12-27.
+Wake time at tt (from en rising to the end of the last period more than 1% from the settled one; marks: the wake bench's three points, each at its first wake, from the operating point asleep (a long sleep); line: t_settle, the worst of its 21 wakes, the three points each after a long sleep, after 5, 20 and 60 ns of sleep and after en low pulses of 0.5, 1 and 1.5 ns) against Cbp, the decoupling of vbp to VDD, and against the replica loop's bandwidth, set by Cbn: the loop bench's least crossover frequency over V_CTRL 0.4 to 1.2 V on the same copy. Cbp: 1 pF 70.4 ns, 2 pF 72.4 ns, 4 pF 79.4 ns, 10 pF 103.5 ns. Cbn: 0.5 pF (crossover 23.8 MHz, PM 57.1 deg) 72.4 ns, 1 pF (crossover 19.7 MHz, PM 60.3 deg) 73.4 ns, 2 pF (crossover 14.7 MHz, PM 65.4 deg) 72.4 ns, 4 pF (crossover 9.7 MHz, PM 72.4 deg) no t_settle (settle_ok = 0). Dashed: 100 ns, row T4. Source: the schematic (every block, the ring too), since a review copy holds no built layout; the design's own point is run on the schematic as well, so that all points compare (the extracted ring's wake at every corner is row T4 of the results). Runs: the design's own, `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt --out build/datasheet/bias.tt` (tt, 2026-12-27); the copies, each the design with the patch of its name from tests/cases/review/ (a deliberate trial copy, never part of the product), made by the Makefile's review-copy: `signoff sim signoff/gatvo.toml wake --schematic --corner tt` (2026-12-27) on dr10_cbp_1pf, dr10_cbp_4pf, dr10_cbp_10pf; `signoff sim signoff/gatvo.toml wake loop --schematic --corner tt` (2026-12-27) on dr10_cbn_4pf, dr10_cbn_1pf, dr10_cbn_0p5pf; design: ip/ of commit 3829b67 2026-12-27.
 <!-- end generated figure: wake -->
 
 The trade, from these runs (2026-12-27, tt, every block schematic):
