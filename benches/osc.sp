@@ -2,9 +2,14 @@ osc: the main function, the divided clock at the 400 MHz setting
 * Figures: fdiv_mhz (clk_div2 at the 400 MHz setting; rows function and
 * function_typical), with fring_mhz and fclk_mhz beside it; and at the
 * fastest setting (band 0, V_CTRL 1.2 V) ffast_ring_mhz, ffast_clk_mhz and
-* ffast_div_mhz (design review DR12). Each is counted over the same window
-* of 20 ring periods (from 75 ns, 40 ns at the fastest setting, once the
-* ring's amplitude has settled): 20 clk periods and 10 clk_div2
+* ffast_div_mhz (design review DR12). The fastest setting's run starts at
+* V_CTRL 0.7 V and steps to 1.2 V at 5 ns with the ring running (it grows
+* from the balanced start within about 3 ns), as the trim's runs step up
+* (from the balanced start at 1.2 V the ring can fall into its latched
+* state at ss_cold; design notes, the latched solution). Each is counted
+* over the same window of 20 ring periods (from 75 ns, once the ring's
+* amplitude and the bias after the step have settled; the fastest
+* setting's run lasts 110 ns): 20 clk periods and 10 clk_div2
 * periods from that window's start must end within 0.2% of its end, at
 * both settings, or fdiv_mhz is withheld (follow_ok = 0 is printed): a
 * converter or divider that drops edges at the fastest setting fails the
@@ -38,9 +43,9 @@ if trim_ok = 1
       alter vb0s dc = 0
       alter vb1s dc = 0
       alter vb2s dc = 0
-      alter @vctl[pwl] = [ 0 1.2 1 1.2 ]
-      let tw = 40n
-      tran 5p 90n 0 5p
+      alter @vctl[pwl] = [ 0 0.7 5n 0.7 5.2n 1.2 ]
+      let tw = 75n
+      tran 5p 110n 0 5p
     else
       let tw = 75n
       tran 25p 135n 0 25p

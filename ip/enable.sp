@@ -31,12 +31,12 @@ XNRA sl tb VSS VSS VDD VDD ra sky130_fd_sc_hd__nand2_1
 * timer: tm follows sl through RT (about 35 kohm) into CT (0.1 pF); tb
 * falls when tm crosses its inverter's threshold: from en's fall to eni's
 * rise at least 2.9 ns at ff_hot, 3.7 at tt, 5.6 at ss_cold (the model
-* bench's sleep run), over the about 2 ns that the reset takes; a short
+* bench's sleep run), over the roughly 2 ns that the reset takes; a short
 * sleep adds at most that to a wake
 XRT sl tm VSS sky130_fd_pr__res_high_po w=0.35 l=38
 XCT tm VSS sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XIT tm VSS VSS VDD VDD tb sky130_fd_sc_hd__inv_1
-* tm to VSS while awake (1/0.15: CT empty within about 0.3 ns), so the
+* tm to VSS while awake (1/0.15: CT empty within about 0.5 ns), so the
 * next sleep gets the whole timer however soon it comes
 XMRT tm eni VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * eni, enb: kit inverters (drive the switch gates of all blocks)

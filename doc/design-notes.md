@@ -637,6 +637,36 @@ note says what it is), and a note whose deck is not kept says so.
   and wake, whose starts must be from collapsed tails or VDD = 0 with no
   initial condition, keep the operating point.
 
+## Benches: the fastest setting's run started at 1.2 V from the balanced start (fixed)
+- Seen: the CI run of 2026-12-27 on 6765038 (the least sleep in, every
+  other figure as before) failed rows function and clock_follows_ring at
+  ss_cold: in osc's fastest-setting run (band 0, V_CTRL 1.2 V from t = 0,
+  the balanced start) clk had no edge, so the bench withheld fdiv_mhz.
+  The ring sat latched from the start (80 to 90 ns: stages 2 and 4 with
+  both outputs at 1.606 V, stage 3 with both at 0.634 V; eni never left
+  VDD). The same deck on the design before the least sleep had started.
+- Cause: the bench, not the least sleep. Of all the runs that start with
+  en high, this one alone started at a V_CTRL where the latched state
+  holds at ss_cold (the note above: every other run starts at 0.7 V or
+  below and steps up with the ring running). From the balanced start the
+  common-mode mode grows beside the oscillation, and the ring's own
+  noise decides which wins: that run alone with noise seeds 1 to 8
+  latched at one seed of eight on each design (seed 4 on this one, seed 7
+  on the one before; ngspice on copies of the ss_cold run deck,
+  2026-12-27, not kept). A CI run draws its noise after every run before
+  it in the deck, so any change to the circuit draws again.
+- Fix (bench): the fastest setting's run starts at 0.7 V and steps to
+  1.2 V at 5 ns, once the ring has grown (within about 3 ns), and its
+  window starts at 75 ns, 70 ns after the step (read 30 ns after the step
+  the ring ran 1 to 2% slow and clk's follow error at tt was 0.10%: the
+  bias was still settling); the run is 110 ns long, so that the tenth
+  clk_div2 period ends inside it at ss_cold. `signoff sim
+  signoff/gatvo.toml osc --corner C` (2026-12-27): the fastest ring
+  1033.25 (tt), 755.75 (ss_cold) and 1459.42 MHz (ff_hot), follow
+  errors 0.0061, 0.0195 and 0.0030%. The latch itself stands (pending,
+  ring-cm-latch); the gate bench's first run, which only times its second,
+  still starts at 1.2 V from the balanced start.
+
 ## Converter: too little offset current for the low end
 - Seen: in a whole run (`.ci/run` on a fresh clone, 2026-12-25, the
   converter with twice MB1's current as offset) tune read no step below
