@@ -12,7 +12,7 @@ extracted ring (its parallel fingers merged) with the other blocks as
 schematic; the entries give that run's figures, and name an earlier CI
 run (on ef569bd, b63ec15, a1e3f61 or 9071b93) where they quote one, and
 the later one (on 7500636, 2026-12-27, after the wake and converter
-changes, which README names) where they say so; ``make review`` and
+changes) where they say so; ``make review`` and
 ``make review-bias`` runs are on the schematic (a review copy holds no
 built layout).
 
@@ -385,6 +385,12 @@ Later findings
      - ``wake``, every corner: also after 5, 20, 60 ns asleep
      - preset RC emptied, reference nodes held in sleep: at most 71.3
        (tt), 56.2 (ff_hot), 89.3 (ss_cold) ns (CI, 2026-12-27)
+     - shown
+   * - W2
+     - an en low pulse under 1.5 ns missed T4
+     - ``wake``, every corner: also after en low 0.5, 1, 1.5 ns
+     - enable's least sleep: after them at most 70.2 (tt), 58.4
+       (ff_hot), 92.0 (ss_cold) ns (CI on 8e146d5)
      - shown
 
 The crossings (``make crossings``) are entered in doc/crossings.md. The

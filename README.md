@@ -17,7 +17,7 @@ each corner from block runs and compared with the extracted transistors;
 the control logic `gatvo_ctrl` (`rtl/gatvo_ctrl.sv`: en, ready and a
 glitch-free gated clock), with a self-checking bench around the model, an
 Icarus reset test and the kit's stock OpenROAD flow, whose routed netlist
-runs on transistors beside the macro in the wake and osc benches; and a
+runs on transistors beside the macro in a bench of its own (gate); and a
 datasheet (`doc/datasheet.md`). The verdict is SIGNOFF OPEN: the rows not
 met stand in `signoff/pending` with their figures and reasons.
 
@@ -72,7 +72,7 @@ The model: `model/gatvo_vco.sv`, its parameters `model/params/CORNER/`
 ## Results
 
 From the CI run of 2026-12-27: `.ci/run` (that is, `make test`) with an
-empty HOME on a fresh clone of commit 7500636, signoff 1.6c, 39.0 minutes
+empty HOME on a fresh clone of commit 8e146d5, signoff 1.6c, 35.8 minutes
 on this 8-core machine. This is signoff's
 `build/signoff/gatvo/spec/table.md` of that run, unedited. Every
 transistor row simulates the ring's extracted layout (Magic's extraction
@@ -87,61 +87,62 @@ with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| T1: frequency at V_CTRL = 0.7 V in the chosen band | at most 380 | 322.12 | MHz | ff_hot | 184.8 | 322.12 | met on the schematic |
-| T1: frequency at V_CTRL = 1.2 V in the chosen band | at least 420 | 741.11 | MHz | ss_cold | 741.11 | 824.74 | met on the schematic |
-| T1: least K_VCO between successive V_CTRL points from 0.7 to 1.2 V, chosen band (positive: at least the bench's 1 MHz/V resolution) | at least 1 | 823.07 | MHz/V | ss_cold | 823.07 | 955.15 | met on the schematic |
-| T1: least frequency rise between successive V_CTRL points from 0.4 to 1.2 V, chosen band | at least 0 | -0.13954 | MHz | ss_cold | -0.13954 | 2.6877 | missed on the schematic |
-| T2: (fmax - fmin)/fc over VDD 1.62 to 1.98 V at the 400 MHz setting | at most 3 | 2.8709 | % | ss_cold | 2.4284 | 2.8709 | met on the schematic |
-| T3: period-jitter sigma, 100 mV peak of 25 MHz supply ripple through a real source impedance, ten ripple periods | at most 25 | 155.38 | ps | ss_cold | 115.83 | 155.38 | missed on the schematic |
-| T3: adjacent-period jitter sigma, printed with no limit | no limit | 50.078 | ps | tt | 45.255 | 61.063 | measured on the schematic (stretch) |
-| T4: from enable to a period within 1% of its settled value | at most 100 | 106.95 | ns | ss_cold | 58.534 | 106.95 | missed on the schematic |
-| T5: duty cycle at the 400 MHz CMOS output, untrimmed, every mismatch sample at every corner | at least 45, at most 55 | 48.55 | % | ss_cold sample 4 | 48.55 | 51.4 | met on the schematic |
+| T1: frequency at V_CTRL = 0.7 V in the chosen band | at most 380 | 322.08 | MHz | ff_hot | 185.11 | 322.08 | met on the schematic |
+| T1: frequency at V_CTRL = 1.2 V in the chosen band | at least 420 | 741.2 | MHz | ss_cold | 741.2 | 824.86 | met on the schematic |
+| T1: least K_VCO between successive V_CTRL points from 0.7 to 1.2 V, chosen band (positive: at least the bench's 1 MHz/V resolution) | at least 1 | 821.63 | MHz/V | ss_cold | 821.63 | 904.45 | met on the schematic |
+| T1: least frequency rise between successive V_CTRL points from 0.4 to 1.2 V, chosen band | at least 0 | -0.11446 | MHz | ss_cold | -0.11446 | 2.7293 | missed on the schematic |
+| T2: (fmax - fmin)/fc over VDD 1.62 to 1.98 V at the 400 MHz setting | at most 3 | 2.8517 | % | ss_cold | 2.4436 | 2.8517 | met on the schematic |
+| T3: period-jitter sigma, 100 mV peak of 25 MHz supply ripple through a real source impedance, ten ripple periods | at most 25 | 155.42 | ps | ss_cold | 115.77 | 155.42 | missed on the schematic |
+| T3: adjacent-period jitter sigma, printed with no limit | no limit | 50.169 | ps | tt | 45.228 | 61.021 | measured on the schematic (stretch) |
+| T4: from enable to a period within 1% of its settled value | at most 100 | 110.02 | ns | ss_cold | 58.606 | 110.02 | missed on the schematic |
+| T5: duty cycle at the 400 MHz CMOS output, untrimmed, every mismatch sample at every corner | at least 45, at most 55 | 48.53 | % | ss_cold sample 4 | 48.53 | 51.39 | met on the schematic |
 | T6: supply current at the 400 MHz setting | at most 3.5 | 2.0145 | mA | tt | 2.0145 | 2.0145 | met on the schematic |
-| T7: supply current with en low | at most 2 | 0.48949 | uA | ff_hot | 0.48949 | 0.48949 | met on the schematic |
-| S1: phase noise at 1 MHz offset, an estimate from .noise densities and a charge-injection impulse sensitivity function | at most -100 | -97.591 | dBc/Hz | ff_hot | -98.932 | -97.591 | missed on the schematic (stretch) |
-| S2: magnitude of the temperature coefficient over -20 to 85 C at fixed band and V_CTRL | at most 600 | 3280.8 | ppm/C | tt | 2910.1 | 3280.8 | missed on the schematic (stretch) |
-| The whole macro at the 400 MHz setting: the divided clock | at least 198, at most 202 | 200.51 | MHz | tt | 200.51 | 200.51 | met on the schematic |
-| The whole macro at the 400 MHz setting, every corner: the divided clock | at least 198, at most 202 | 200.51 | MHz | tt | 200.17 | 200.51 | met on the schematic |
+| T7: supply current with en low | at most 2 | 0.48769 | uA | ff_hot | 0.48769 | 0.48769 | met on the schematic |
+| S1: phase noise at 1 MHz offset, an estimate from .noise densities and a charge-injection impulse sensitivity function | at most -100 | -97.572 | dBc/Hz | ff_hot | -98.952 | -97.572 | missed on the schematic (stretch) |
+| S2: magnitude of the temperature coefficient over -20 to 85 C at fixed band and V_CTRL | at most 600 | 3278.2 | ppm/C | tt | 2910.7 | 3278.2 | missed on the schematic (stretch) |
+| The whole macro at the 400 MHz setting: the divided clock | at least 198, at most 202 | 200.54 | MHz | tt | 200.54 | 200.54 | met on the schematic |
+| The whole macro at the 400 MHz setting, every corner: the divided clock | at least 198, at most 202 | 200.54 | MHz | tt | 200.19 | 200.54 | met on the schematic |
 | Least phase margin of the replica-bias loop over V_CTRL 0.4 to 1.2 V | at least 60 | 63.401 | deg | ff_hot | 63.401 | 67.676 | met on the schematic |
-| From collapsed tails and from a supply ramp, with no initial condition: least differential swing of the four stages 90 to 100 ns after start, over its settled value | at least 0.9 | 0.99448 |  | ff_hot | 0.99448 | 1.0001 | met on the schematic |
-| Largest frequency difference between the real-number model and the transistors at points held out of its fit | at most 2 | 0.8785 | % | ss_cold | 0.1969 | 0.8785 | met on the schematic |
+| From collapsed tails and from a supply ramp, with no initial condition: least differential swing of the four stages 90 to 100 ns after start, over its settled value | at least 0.9 | 0.99774 |  | tt | 0.99774 | 0.99971 | met on the schematic |
+| Largest frequency difference between the real-number model and the transistors at points held out of its fit | at most 2 | 0.8784 | % | ss_cold | 0.1968 | 0.8784 | met on the schematic |
 | Failed checks of the logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 0.0219 | ns | tt | 0.0219 | 0.0219 | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.139 | ns | tt | 0.139 | 0.139 | met |
 | Least ratio f(band) / f(band + 1) over the seven code steps, from the model fitted at the corner (V_CTRL 0.9 V, the corner's VDD): above 1, every band slower than the one before | at least 1 | 1.0445 |  | ff_hot | 1.0445 | 1.0596 | met on the schematic |
-| clk against the ring, and clk_div2 against half of it, over the same 20 ring periods, at the 400 MHz and the fastest setting: worst difference | at most 0.2 | 0.0097773 | % | ff_hot | 0.0025065 | 0.0097773 | met on the schematic |
-| Offset reference's current (its resistor's voltage) at the end of each start against a known-good run: worst difference | at most 2 | 0.022025 | % | ss_cold | 0.0043566 | 0.022025 | met on the schematic |
-| The logic on transistors at band 0, V_CTRL 1.2 V (the fastest ring, clk_div2 fastest): from en's rise at the macro pin to ready's rise. At least 100 ns: ready may come only once the macro's 100 ns wake (T4's limit) has certainly passed | at least 100 | 125.6 | ns | ff_hot | 125.6 | 260.03 | met on the schematic |
-| The same run: clk_out's shortest high or low time, from its first rise to its last fall (the gate opening and closing), over clk_div2's shortest high or low time in that window. At least 0.9: no runt reaches the user's flip-flops (the second review of the plan, case 1); the tenth is room for the gate's own edges against the clock's | at least 0.9 | 0.98311 |  | ss_cold | 0.98311 | 0.99148 | met on the schematic |
-| The same run: from clk_out's last fall to en's fall at the macro pin. Above 0: the logic drops the macro's en only once its gate has closed, so en's fall (the divider's reset) cannot cut clk_out short | at least 0 | 2.3024 | ns | ff_hot | 2.3024 | 4.419 | met on the schematic |
+| clk against the ring, and clk_div2 against half of it, over the same 20 ring periods, at the 400 MHz and the fastest setting: worst difference | at most 0.2 | 0.019498 | % | ss_cold | 0.0029651 | 0.019498 | met on the schematic |
+| Offset reference's current (its resistor's voltage) at the end of each start against a known-good run: worst difference | at most 2 | 0.022441 | % | ss_cold | 0.0045417 | 0.022441 | met on the schematic |
+| The logic on transistors at band 0, V_CTRL 1.2 V (the fastest ring, clk_div2 fastest): from en's rise at the macro pin to ready's rise. At least 100 ns: ready may come only once the macro's 100 ns wake (T4's limit) has certainly passed | at least 100 | 125.34 | ns | ff_hot | 125.34 | 260.86 | met on the schematic |
+| The same run: clk_out's shortest high or low time, from its first rise to its last fall (the gate opening and closing), over clk_div2's shortest high or low time in that window. At least 0.9: no runt reaches the user's flip-flops (the second review of the plan, case 1); the tenth is room for the gate's own edges against the clock's | at least 0.9 | 0.98342 |  | ss_cold | 0.98342 | 0.98889 | met on the schematic |
+| The same run: from clk_out's last fall to en's fall at the macro pin. Above 0: the logic drops the macro's en only once its gate has closed, so en's fall (the divider's reset) cannot cut clk_out short | at least 0 | 2.1241 | ns | ff_hot | 2.1241 | 4.1271 | met on the schematic |
 | Each mismatch sample at the 400 MHz setting, from the balanced start (the bench's lib/balanced.inc): 1 when the ring has started and grown to its settled swing (least whole-period differential swing from 75 ns at least 0.9 of the mean of the run's last four periods); every sample must start. No value where the trim found no setting | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | Each mismatch sample at the 400 MHz setting: the replica's low level less vbp, averaged over whole ring periods. At most 15 mV either way, 3% of a 0.5 V single-ended swing (VDD - vbp): room for the OTA's offset under mismatch and the loop's finite dc gain, which gave -5.6 to +8.7 mV over the 21 samples that started at the three corners (runs of 2026-12-25) | at least -15, at most 15 | -12.559 | mV | ff_hot sample 1 | -12.559 | 4.843 | met on the schematic |
-| Each mismatch sample at the 400 MHz setting: clk's duty less the ring's own differential duty, the error that the converter's crossing offset adds, in points of the period. At most 3 points either way: T5 allows 5, and the ring's own duty under mismatch took up to 1.4 of them (48.6 to 51.0% over the same 21 samples), so 3 for the converter leaves room; the converter gave -1.7 to +2.0 | at least -3, at most 3 | -1.703 | % | ss_cold sample 4 | -1.703 | 1.109 | met on the schematic |
+| Each mismatch sample at the 400 MHz setting: clk's duty less the ring's own differential duty, the error that the converter's crossing offset adds, in points of the period. At most 3 points either way: T5 allows 5, and the ring's own duty under mismatch took up to 1.4 of them (48.6 to 51.0% over the same 21 samples), so 3 for the converter leaves room; the converter gave -1.7 to +2.0 | at least -3, at most 3 | -1.719 | % | ss_cold sample 4 | -1.719 | 1.081 | met on the schematic |
 
 In short: the whole macro runs at 400 MHz at every corner (the divided
 clock at 200.2 to 200.5 MHz) and its converter and divider follow the
-ring up to its fastest setting (758 to 1461 MHz); the tuning range (T1's
-ends and K_VCO), supply sensitivity (T2, 2.43 to 2.87%), duty in every
-mismatch sample (T5, 48.6 to 51.4%), supply current (T6, 2.01 mA at
+ring up to its fastest setting (756 to 1459 MHz); the tuning range (T1's
+ends and K_VCO), supply sensitivity (T2, 2.44 to 2.85%), duty in every
+mismatch sample (T5, 48.5 to 51.4%), supply current (T6, 2.01 mA at
 band 2; at 400 MHz the current rises with the band code), power-down
 current (T7), the replica loop's phase margin and start-up are met,
 every mismatch sample starts, and the converter's added duty error is
-within 3 points in every sample (-1.70 to +1.11). The wake (T4) is met
-at tt (73.0 ns) and ff_hot (58.5 ns), the worst of a wake from a long
-sleep and wakes after 5, 20 and 60 ns of sleep at each of three V_CTRL
-points. The real-number model agrees with the transistors within 0.88%
-at points held out of its fit; the logic's bench and reset test are
-clean, its flow has no violation and +0.022 ns of setup slack, and on
-transistors it raises ready 126 to 260 ns after en and gates whole clock
-pulses. Not met: period jitter under 25 MHz ripple (T3, 116 to 155 ps
-against 25), wake at ss_cold (T4, 107.0 ns against 100, the wake from a
-long sleep at V_CTRL 0.7 V; after a short sleep at most 89.3 ns), and
-T1's monotonic rise at ss_cold between 0.40 and 0.45 V (-0.14 MHz, within
-the reading's spread); each has its attempts and analysis in
+within 3 points in every sample (-1.72 to +1.08). The wake (T4) is met
+at tt (74.9 ns) and ff_hot (58.6 ns), the worst of 21 wakes: at each of
+three V_CTRL points from a long sleep, after 5, 20 and 60 ns of sleep and
+after en low pulses of 0.5, 1 and 1.5 ns. The real-number model agrees
+with the transistors within 0.88% at points held out of its fit; the
+logic's bench and reset test are clean, its flow has no violation and
++0.022 ns of setup slack, and on transistors it raises ready 125 to
+261 ns after en and gates whole clock pulses. Not met: period jitter
+under 25 MHz ripple (T3, 116 to 155 ps against 25), wake at ss_cold (T4,
+110.0 ns against 100, the wake from a long sleep at V_CTRL 0.7 V; after a
+short sleep or an en low pulse at most 92.0 ns), and T1's monotonic rise
+at ss_cold between 0.40 and 0.45 V (-0.11 MHz, within the reading's
+spread); each has its attempts and analysis in
 `doc/attempts/`. The stretch rows S1 and S2 are missed (S1, -97.6 to
--98.9 dBc/Hz, is an estimate: design review R10 and the datasheet's
+-99.0 dBc/Hz, is an estimate: design review R10 and the datasheet's
 phase-noise section).
 The datasheet: `doc/datasheet.md`; design notes: `doc/design-notes.md`;
 the review table with every finding's run and state:
@@ -242,43 +243,41 @@ each, no more runs at once than cores; the flow's OpenROAD runs two
 threads), against the plan's estimate. The planted faults' runs, in
 their own copies, are not in it: the band-order fault reruns the model
 bench at every corner (about 10 more core-minutes), and the four faults
-took 514 s of the run's wall time.
+took 410 s of the run's wall time.
 
 | bench | runs | core-minutes | plan (core-minutes a run x runs) |
 |---|---|---|---|
-| duty | 30 | 36.7 | 1 x 30 = 30 |
-| flow | 1 | 1.3 | 5 x 1, with logic |
-| gate | 3 | 20.8 | (not in the plan) |
-| jitter | 3 | 5.4 | 3 x 3 = 9 |
-| logic | 1 | 0.3 | (with flow) |
-| loop | 3 | 0.4 | 0.3 x 3 = 0.9 |
-| model | 3 | 10.2 | 6 x 3 = 18 |
-| osc | 3 | 4.8 | 1 x 3 = 3 |
-| pd | 1 | 1.7 | 0.5 x 1 = 0.5 |
+| duty | 30 | 33.6 | 1 x 30 = 30 |
+| flow | 1 | 1.2 | 5 x 1, with logic |
+| gate | 3 | 19.8 | (not in the plan) |
+| jitter | 3 | 5.3 | 3 x 3 = 9 |
+| logic | 1 | 0.2 | (with flow) |
+| loop | 3 | 0.5 | 0.3 x 3 = 0.9 |
+| model | 3 | 10.0 | 6 x 3 = 18 |
+| osc | 3 | 5.6 | 1 x 3 = 3 |
+| pd | 1 | 1.8 | 0.5 x 1 = 0.5 |
 | pn | 3 | 3.4 | 4 x 3 = 12 |
 | power | 1 | 1.1 | 1 x 1 = 1 |
-| startup | 3 | 24.2 | 2 x 3 = 6 |
-| supply | 3 | 6.6 | 2 x 3 = 6 |
-| tc | 3 | 4.1 | 2 x 3 = 6 |
-| tune | 3 | 30.1 | 4 x 3 = 12 |
-| wake | 3 | 21.6 | 2 x 3 = 6 |
-| all | 67 | 172.8 | about 160 |
+| startup | 3 | 20.8 | 2 x 3 = 6 |
+| supply | 3 | 6.5 | 2 x 3 = 6 |
+| tc | 3 | 4.4 | 2 x 3 = 6 |
+| tune | 3 | 28.5 | 4 x 3 = 12 |
+| wake | 3 | 29.6 | 2 x 3 = 6 |
+| all | 67 | 172.4 | about 160 |
 
-The whole CI run took 39.0 minutes (aim: 30), and its benches 172.8
-core-minutes, over the aim of at most 150 (pending `ci-time`). That day
-every bench ran slower than in the CI run of 2026-12-26 on 690f577
-(122.3 core-minutes, 27.5 minutes): the gate bench, whose cost no change
-here moved (the same run at tt took 463 s on this design and 453 s on
-the design before the converter change, the two run side by side;
-osc 117 and 121 s), took 20.8 core-minutes against 14.3 then, and the
-other benches of a core-minute or more 1.15 to 1.42 times their earlier
-figures. The wake bench
-grew for its wakes after a short sleep, from 11.4 to 21.6 core-minutes
-(about 16.6 at the gate bench's ratio of 1.45; design notes, "Benches:
-the twelve wakes took the benches past 150 core-minutes"). Scaled by
-that ratio, this run would have taken about 119 core-minutes on the day
-of the run on 690f577. On a 2-core machine at this run's speed the
-benches alone would take about 86 minutes, and CI about 100 with the
-faults, the flow and the set-up, inside the 120 minutes that CI allows
-there (an estimate from this run's core-minutes; no 2-core run was
-made).
+The whole CI run took 35.8 minutes (aim: 30), and its benches 172.4
+core-minutes, over the aim of at most 150 (pending `ci-time`). Every
+bench ran slower than in the CI run of 2026-12-26 on 690f577
+(122.3 core-minutes, 27.5 minutes): the gate bench, whose cost the
+design hardly moves (the same run at tt took 463 s on the design before
+the least sleep and 453 s on the one before the converter change, the
+two run side by side), took 19.8 core-minutes against 14.3 then. The
+wake bench grew for its wakes after a short sleep and after an en low
+pulse, from 11.4 to 29.6 core-minutes (about 21.4 at the gate bench's
+ratio of 1.38; design notes, "Benches: the twelve wakes took the benches
+past 150 core-minutes"). Scaled by that ratio, this run would have taken
+about 124 core-minutes on the day of the run on 690f577. On a 2-core
+machine at this run's speed the benches alone would take about 86
+minutes, and CI about 100 with the faults, the flow and the set-up,
+inside the 120 minutes that CI allows there (an estimate from this run's
+core-minutes; no 2-core run was made).

@@ -56,14 +56,15 @@ vbp, vbn and vcas are inner nets (Cbp 2 pF to VDD, Cbn 2 pF to VSS).
 The 400 MHz setting is found by each bench's own trim: the band with the
 widest margin round 380 to 420 MHz, then V_CTRL. In the CI run below the
 bands were 2 (tt), 0 (ss_cold) and 7 (ff_hot) (the wake bench's own trim
-took band 1 at tt, whose margin round 380 to 420 MHz is near band 2's);
-at band 0 and V_CTRL 1.2 V the ring ran at 1034.2 (tt), 757.9 (ss_cold)
-and 1460.7 MHz (ff_hot), and clk and clk_div2 followed it (osc).
+took band 3 at tt, whose margin round 380 to 420 MHz is near band 2's);
+at band 0 and V_CTRL 1.2 V the ring ran at 1033.25 (tt), 755.75
+(ss_cold) and 1459.42 MHz (ff_hot), and clk and clk_div2 followed it
+(osc).
 
 ## Results
 
 Every figure is from the CI run of 2026-12-27: `.ci/run` (that is,
-`make test`) with an empty HOME on a fresh clone of commit 7500636,
+`make test`) with an empty HOME on a fresh clone of commit 8e146d5,
 signoff 1.6c (README, results: signoff's table of that run). Every
 transistor row of that run simulates the ring's extracted layout (its
 parallel fingers merged, `make pex`) with the other blocks as schematic (signoff's status column says
@@ -76,45 +77,46 @@ against the limit.
 
 | row | requirement | worst (where) | over the corners | source | state |
 |---|---|---|---|---|---|
-| T1 | f at V_CTRL 0.7 V in the chosen band at most 380 MHz | 322.12 MHz (ff_hot) | 184.8 to 322.12 MHz | extracted ring | met |
-| T1 | f at V_CTRL 1.2 V in the chosen band at least 420 MHz | 741.11 MHz (ss_cold) | 741.11 to 824.74 MHz | extracted ring | met |
-| T1 | least K_VCO over 0.7 to 1.2 V at least 1 MHz/V (the bench's resolution) | 823.07 MHz/V (ss_cold) | 823.07 to 955.15 MHz/V | extracted ring | met |
-| T1 | least rise between successive V_CTRL points over 0.4 to 1.2 V at least 0 | -0.13954 MHz (ss_cold) | -0.13954 to 2.6877 MHz | extracted ring | **unmet**: -0.14 MHz between 0.40 and 0.45 V at ss_cold, within the reading's spread |
-| T2 | supply sensitivity (fmax - fmin)/fc over 1.62 to 1.98 V at most 3% | 2.8709% (ss_cold) | 2.4284 to 2.8709% | extracted ring | met |
-| T3 | period-jitter sigma, 100 mV peak of 25 MHz ripple, at most 25 ps | 155.38 ps (ss_cold) | 115.83 to 155.38 ps | extracted ring | **unmet**: 155.38 ps |
-| T3 | adjacent-period jitter sigma, printed | | 45.255 to 61.063 ps | extracted ring | printed (no limit) |
-| T4 | enable to a period within 1% of its settled value at most 100 ns, the worst of a wake from a long sleep and wakes after 5, 20 and 60 ns of sleep | 106.95 ns (ss_cold) | 58.534 to 106.95 ns | extracted ring | **unmet**: 106.95 ns at ss_cold, the wake from a long sleep at V_CTRL 0.7 V (after a short sleep at most 89.3 ns) |
-| T5 | duty at clk, untrimmed, every mismatch sample, 45 to 55% | 48.55% (ss_cold, sample 4) | 48.55 to 51.4% | extracted ring, 10 mismatch samples a corner | met |
+| T1 | f at V_CTRL 0.7 V in the chosen band at most 380 MHz | 322.08 MHz (ff_hot) | 185.11 to 322.08 MHz | extracted ring | met |
+| T1 | f at V_CTRL 1.2 V in the chosen band at least 420 MHz | 741.2 MHz (ss_cold) | 741.2 to 824.86 MHz | extracted ring | met |
+| T1 | least K_VCO over 0.7 to 1.2 V at least 1 MHz/V (the bench's resolution) | 821.63 MHz/V (ss_cold) | 821.63 to 904.45 MHz/V | extracted ring | met |
+| T1 | least rise between successive V_CTRL points over 0.4 to 1.2 V at least 0 | -0.11446 MHz (ss_cold) | -0.11446 to 2.7293 MHz | extracted ring | **unmet**: -0.11 MHz between 0.40 and 0.45 V at ss_cold, within the reading's spread |
+| T2 | supply sensitivity (fmax - fmin)/fc over 1.62 to 1.98 V at most 3% | 2.8517% (ss_cold) | 2.4436 to 2.8517% | extracted ring | met |
+| T3 | period-jitter sigma, 100 mV peak of 25 MHz ripple, at most 25 ps | 155.42 ps (ss_cold) | 115.77 to 155.42 ps | extracted ring | **unmet**: 155.42 ps |
+| T3 | adjacent-period jitter sigma, printed | | 45.228 to 61.021 ps | extracted ring | printed (no limit) |
+| T4 | enable to a period within 1% of its settled value at most 100 ns, the worst of 21 wakes: from a long sleep, after 5, 20 and 60 ns of sleep and after en low pulses of 0.5, 1 and 1.5 ns | 110.02 ns (ss_cold) | 58.606 to 110.02 ns | extracted ring | **unmet**: 110.02 ns at ss_cold, the wake from a long sleep at V_CTRL 0.7 V (after a short sleep or an en low pulse at most 92.0 ns) |
+| T5 | duty at clk, untrimmed, every mismatch sample, 45 to 55% | 48.53% (ss_cold, sample 4) | 48.53 to 51.39% | extracted ring, 10 mismatch samples a corner | met |
 | T6 | supply current at 400 MHz at most 3.5 mA (tt) | 2.0145 mA (tt) | | extracted ring | met: 2.01 mA at band 2; at 400 MHz the current rises with the band code |
-| T7 | supply current with en low at most 2 uA (ff_hot) | 0.48949 uA (ff_hot) | | extracted ring | met |
-| S1 | phase noise at 1 MHz at most -100 dBc/Hz, an **estimate** from .noise densities, an impulse sensitivity function and the tail current's frequency modulation (stretch) | -97.591 dBc/Hz (ff_hot) | -98.932 to -97.591 dBc/Hz | extracted ring's bias and trim, a schematic copy of one cell for the densities | **unmet** (stretch): -97.6 dBc/Hz, an estimate, most of it the tail current's flicker noise ("Phase noise" below; design review R10) |
-| S2 | temperature coefficient at fixed band and V_CTRL, at most 600 ppm/C (stretch) | 3280.8 ppm/C (tt) | 2910.1 to 3280.8 ppm/C | extracted ring | **unmet** (stretch): 3281 ppm/C |
-| main function | clk_div2 at the 400 MHz setting, 198 to 202 MHz (tt) | 200.51 MHz (tt) | | extracted ring | met |
-| main function | the same at every corner | 200.51 MHz (tt) | 200.17 to 200.51 MHz | extracted ring | met |
+| T7 | supply current with en low at most 2 uA (ff_hot) | 0.48769 uA (ff_hot) | | extracted ring | met |
+| S1 | phase noise at 1 MHz at most -100 dBc/Hz, an **estimate** from .noise densities, an impulse sensitivity function and the tail current's frequency modulation (stretch) | -97.572 dBc/Hz (ff_hot) | -98.952 to -97.572 dBc/Hz | extracted ring's bias and trim, a schematic copy of one cell for the densities | **unmet** (stretch): -97.6 dBc/Hz, an estimate, most of it the tail current's flicker noise ("Phase noise" below; design review R10) |
+| S2 | temperature coefficient at fixed band and V_CTRL, at most 600 ppm/C (stretch) | 3278.2 ppm/C (tt) | 2910.7 to 3278.2 ppm/C | extracted ring | **unmet** (stretch): 3278 ppm/C |
+| main function | clk_div2 at the 400 MHz setting, 198 to 202 MHz (tt) | 200.54 MHz (tt) | | extracted ring | met |
+| main function | the same at every corner | 200.54 MHz (tt) | 200.19 to 200.54 MHz | extracted ring | met |
 | stability | least phase margin of the replica loop over V_CTRL 0.4 to 1.2 V, at least 60 deg | 63.401 deg (ff_hot) | 63.401 to 67.676 deg | extracted ring | met |
-| start-up | from collapsed tails and from a supply ramp: least swing 90 to 100 ns after start over its settled value, at least 0.9 | 0.99448 (ff_hot) | 0.99448 to 1.0001 | extracted ring | met |
-| model | model against transistors at held-out points, at most 2% | 0.8785% (ss_cold) | 0.1969 to 0.8785% | the model in Verilator, fitted at the corner from block runs, against the whole macro with the extracted ring | met |
+| start-up | from collapsed tails and from a supply ramp: least swing 90 to 100 ns after start over its settled value, at least 0.9 | 0.99774 (tt) | 0.99774 to 0.99971 | extracted ring | met |
+| model | model against transistors at held-out points, at most 2% | 0.8784% (ss_cold) | 0.1968 to 0.8784% | the model in Verilator, fitted at the corner from block runs, against the whole macro with the extracted ring | met |
 | project | the fitted model's band order: least f(band)/f(band + 1), at least 1 | 1.0445 (ff_hot) | 1.0445 to 1.0596 | the model, fitted to the extracted ring | met |
 | logic | failed checks of the logic's self-checking bench, at most 0 | 0 | | the RTL in Verilator around the model (tt parameters) | met |
 | logic | unknown outputs after reset in Icarus, at most 0 | 0 | | the RTL in Icarus | met |
 | flow | routing, DRC and antenna violations of the stock OpenROAD flow, at most 0 | 0 | | the routed logic | met |
 | flow | worst setup slack, slow and fast Liberty each alone, 5% derate, at least 0 ns | +0.0219 ns | | the routed logic, OpenSTA | met |
 | flow | worst hold slack, the same, at least 0 ns | +0.139 ns | | the routed logic, OpenSTA | met |
-| project | the logic on transistors at the fastest setting: en's rise to ready's rise, at least 100 ns | 125.6 ns (ff_hot) | 125.6 to 260.03 ns | extracted ring, the logic's routed netlist as kit cells | met |
-| project | the same run: clk_out's shortest half period over clk_div2's, at least 0.9 | 0.98311 (ss_cold) | 0.98311 to 0.99148 | extracted ring, the logic's routed netlist as kit cells | met |
-| project | the same run: clk_out's last fall to en's fall, above 0 ns | 2.3024 ns (ff_hot) | 2.3024 to 4.419 ns | extracted ring, the logic's routed netlist as kit cells | met |
-| project | clk against the ring and clk_div2 against half of it, 400 MHz and fastest setting, at most 0.2% | 0.0097773% (ff_hot) | 0.0025065 to 0.0097773% | extracted ring | met |
-| project | offset reference's current after each start against a known-good run, at most 2% | 0.022025% (ss_cold) | 0.0043566 to 0.022025% | extracted ring | met |
+| project | the logic on transistors at the fastest setting: en's rise to ready's rise, at least 100 ns | 125.34 ns (ff_hot) | 125.34 to 260.86 ns | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's shortest half period over clk_div2's, at least 0.9 | 0.98342 (ss_cold) | 0.98342 to 0.98889 | extracted ring, the logic's routed netlist as kit cells | met |
+| project | the same run: clk_out's last fall to en's fall, above 0 ns | 2.1241 ns (ff_hot) | 2.1241 to 4.1271 ns | extracted ring, the logic's routed netlist as kit cells | met |
+| project | clk against the ring and clk_div2 against half of it, 400 MHz and fastest setting, at most 0.2% | 0.019498% (ss_cold) | 0.0029651 to 0.019498% | extracted ring | met |
+| project | offset reference's current after each start against a known-good run, at most 2% | 0.022441% (ss_cold) | 0.0045417 to 0.022441% | extracted ring | met |
 | project | every mismatch sample starts from the balanced state (1) | 1 (tt, sample 1) | 1 in every sample | extracted ring, 10 mismatch samples a corner | met |
 | project | replica's low level less vbp, each mismatch sample, within 15 mV | -12.559 mV (ff_hot, sample 1) | -12.559 to 4.843 mV | extracted ring, 10 mismatch samples a corner | met |
-| project | converter's added duty error, each mismatch sample, within 3 points | -1.703 (ss_cold, sample 4) | -1.703 to 1.109 | extracted ring, 10 mismatch samples a corner | met (an earlier converter missed it in some draws: design notes, the converter's duty error under mismatch) |
+| project | converter's added duty error, each mismatch sample, within 3 points | -1.719 (ss_cold, sample 4) | -1.719 to 1.081 | extracted ring, 10 mismatch samples a corner | met (an earlier converter missed it in some draws: design notes, the converter's duty error under mismatch) |
 
 In short: the macro runs at 400 MHz at every corner; tuning range,
 supply sensitivity, duty, supply and power-down current, the loop's
 phase margin and start-up are met, and the wake at tt and ff_hot, after
-a long sleep and after 5, 20 and 60 ns of sleep; the model agrees with
-the transistors within 0.88%; the logic's bench, reset test and flow are
-clean, and on transistors it raises ready 126 ns or more after en and
+a long sleep, after 5, 20 and 60 ns of sleep and after en low pulses of
+0.5, 1 and 1.5 ns; the model agrees with the transistors within 0.88%;
+the logic's bench, reset test and flow are clean, and on transistors it
+raises ready 125 ns or more after en and
 gates whole clock pulses. Period jitter under 25 MHz ripple (T3), wake
 at ss_cold (T4) and T1's least rise at ss_cold are not met; the stretch
 rows S1 and S2 are missed. The pending list holds each with its reason,
@@ -143,7 +145,7 @@ Frequency against VDD at the 400 MHz setting of each corner: band and V_CTRL tri
 <!-- generated figure: jitter -->
 ![jitter](jitter_ripple.png)
 
-Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 155.38 ps at ss_cold and least 115.83 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-27 (`.ci/run` on commit 7500636; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-27; the file does not name its corner).
+Period-jitter sigma against the supply ripple's peak amplitude (at 25 MHz) and against its frequency (at 100 mV), from the real-number model (14 of the 14 rows of its file lie on these two lines). Triangles: the transistors' jitter bench at 100 mV, 25 MHz over the three corners, worst 155.42 ps at ss_cold and least 115.77 ps, with the ring's extracted layout and the other blocks schematic, from the CI run of 2026-12-27 (`.ci/run` on commit 8e146d5; README, results). Dashed: 25 ps, row T3. Source: the model; the triangles, the extracted ring. Runs: the model's sweep, `make model-params model-sweep (the model bench at each corner, then python3 -m gatvo.model_sweep --corner tt --band 2)`: build/datasheet/model_ripple.csv (2026-12-27; the file does not name its corner).
 <!-- end generated figure: jitter -->
 
 ### Wake against Vbp decoupling and the replica loop's bandwidth
@@ -156,17 +158,27 @@ Wake time at tt (from en rising to the end of the last period more than 1% from 
 
 The trade, from these runs (2026-12-27, tt, every block schematic):
 Vbp's decoupling sets the wake; the loop's bandwidth hardly does. The
-worst of the twelve wakes is in every run the first wake at V_CTRL
-0.7 V; it rises from 69.4 ns at Cbp 1 pF through 76.0 (the design's
-2 pF) and 79.3 (4 pF) to 100.4 ns at 10 pF, about 3.4 ns a picofarad,
-past the 100 ns of T4. Over Cbn 4 to 0.5 pF the loop's least crossover
-goes from 10.0 to 25.5 MHz, and the wake only from 75.0 to 71.9 ns,
-while the loop's phase margin falls from 71.4 to 54.7 deg, under the
-60 deg that the sign-off asks from 1 pF down (58.2 deg). The crossover
+worst of the 21 wakes is the first wake at V_CTRL 0.7 V from Cbp 2 pF up
+(at 1 pF a wake after an en low pulse at the setting, 0.4 ns over that
+first wake's 70.0 ns); it rises from 70.4 ns at Cbp 1 pF through 72.4
+(the design's 2 pF) and 79.4 (4 pF) to 103.5 ns at 10 pF, about 3.7 ns a
+picofarad, past the 100 ns of T4. Over Cbn 2 to 0.5 pF the loop's least
+crossover goes from 14.7 to 23.8 MHz and the wake stays at 72.4 to 73.4
+ns, while the loop's phase margin falls from 65.4 to 57.1 deg, under the
+60 deg that the sign-off asks at 0.5 pF (60.3 deg at 1 pF). At 4 pF
+(crossover 9.7 MHz, phase margin 72.4 deg) the bench printed no
+t_settle: two wakes after en low pulses at 1.2 V (0.5 and 1.5 ns) read
+137.5 and 139.1 ns, so fewer than 20 settled periods followed them,
+where the one after 1 ns read 69.9 ns and the first wake 65.3 ns. The
+same deck run again in plain ngspice outside signoff (one thread,
+2026-12-27; its figures differ a little from signoff's, 75.4 ns against
+74.8 for the first wake at 0.7 V) read 68.8 and 69.5 ns for those two
+wakes and 75.4 ns at worst, and no period after 80 ns more than 0.53%
+off in the three wakes after a pulse at 1.2 V: so single late periods of
+the first run crossed the 1% line, not analysed further. The crossover
 moves 2.5 times for 8 times the Cbn, so other capacitance on vbn (the
-tails' gates, its wire) shares that pole (not run apart). The points at
-the setting and at 1.2 V move by at most 2.4 ns with Cbn. The design
-keeps Cbp and Cbn at 2 pF; its wake at ss_cold, 106.95 ns on the
+tails' gates, its wire) shares that pole (not run apart). The design
+keeps Cbp and Cbn at 2 pF; its wake at ss_cold, 110.02 ns on the
 extracted ring, misses T4 (the results), and these curves are at tt
 only.
 
@@ -199,7 +211,7 @@ macro's own vbp, vbn and vcas with V_CTRL held at the trimmed setting (N =
 
 The bench header lists what is assumed (the bias nets quiet, no folding
 near f0's harmonics, f proportional to Itail). From the CI run of
-2026-12-27 on 7500636 that README names (`signoff sim signoff/gatvo.toml
+2026-12-27 on 8e146d5 that README names (`signoff sim signoff/gatvo.toml
 pn --corner C` runs the same deck):
 
 | figure | tt | ss_cold | ff_hot |
@@ -212,8 +224,8 @@ pn --corner C` runs the same deck):
 | white | -107.0 dBc/Hz | -105.6 | -106.5 |
 | tail flicker | -100.2 dBc/Hz | -100.7 | -99.2 |
 | tail thermal | -106.7 dBc/Hz | -109.5 | -105.3 |
-| cell flicker (bound) | -122.5 dBc/Hz | -113.2 | -117.9 |
-| pn_1mhz_dbc_hz (the sum) | -98.61 dBc/Hz | -98.93 | -97.59 |
+| cell flicker (bound) | -123.4 dBc/Hz | -113.8 | -116.2 |
+| pn_1mhz_dbc_hz (the sum) | -98.61 dBc/Hz | -98.95 | -97.57 |
 
 What this shows:
 
@@ -226,9 +238,9 @@ What this shows:
   -110 dBc/Hz that the design review (R10) puts as a 400 MHz ring's
   thermal bound at this power.
 - The pair's flicker term is an upper bound: the frequency shifts it
-  reads (0.001 to 0.14% of f for +-10 uA) are near the reading's own
+  reads (0.01 to 0.18% of f for +-10 uA) are near the reading's own
   spread, and at ff_hot +10 and -10 uA read nearly the same frequency
-  (400.804 and 400.823 MHz).
+  (400.864 and 400.818 MHz).
 - Not in the estimate: the noise of the bias nets (the replica loop's,
   the converter's and V_CTRL's), shared by all four stages and so not
   averaged down by N (pending `pn-estimate`).
@@ -254,11 +266,11 @@ gates, on a 46 x 46 um die; its routed netlist is `ip/gatvo_ctrl.sp`.
 
 | port | direction | what | timing |
 |---|---|---|---|
-| `clk_div2` | in | the macro's divided clock; runs only while `en` is high | constrained at 1.35 ns, the settled clock at its fastest (half of the fastest ring at band 0, V_CTRL 1.2 V, ff_hot: 1476.3 MHz in the CI run of 2026-12-26, 1460.7 MHz in the CI run above); in a wake clk and clk_div2 run faster for a few periods before they settle |
+| `clk_div2` | in | the macro's divided clock; runs only while `en` is high | constrained at 1.35 ns, the settled clock at its fastest (half of the fastest ring at band 0, V_CTRL 1.2 V, ff_hot: 1476.3 MHz in the CI run of 2026-12-26, 1459.4 MHz in the CI run above, whose osc steps up to 1.2 V with the ring running); in a wake clk and clk_div2 run faster for a few periods before they settle |
 | `rst_n` | in | power-on reset, asynchronous, active low; holds `en` low whatever `run` is | asynchronous |
 | `run` | in | 1: the SoC wants the clock; 0: sleep request | asynchronous; sets `en` at once; its fall is taken through two synchroniser stages |
 | `en` | out | to the macro's `en` pin | rises with `run` (no clock); falls 3 to 4 `clk_div2` periods after `run` falls, after `ready`; at the first `clk_div2` edge when `run` falls within three edges of `en`'s rise |
-| `ready` | out | 1 once 100 ns have certainly passed since `en` rose | rises at the 86th `clk_div2` rising edge after `en` (100 ns at a clock 15% above the fastest settled ring, with margin for mismatch and ripple; the count holds 100 ns with the wake's fast periods in it: on transistors at band 0, V_CTRL 1.2 V, `ready` rose 125.6 to 260.0 ns after `en` at the three corners, the gate bench in the CI run above; about 430 ns at the 400 MHz setting); falls one edge after `clk_out`'s last pulse |
+| `ready` | out | 1 once 100 ns have certainly passed since `en` rose | rises at the 86th `clk_div2` rising edge after `en` (100 ns at a clock 15% above the fastest settled ring, with margin for mismatch and ripple; the count holds 100 ns with the wake's fast periods in it: on transistors at band 0, V_CTRL 1.2 V, `ready` rose 125.3 to 260.9 ns after `en` at the three corners, the gate bench in the CI run above; about 430 ns at the 400 MHz setting); falls one edge after `clk_out`'s last pulse |
 | `clk_out` | out | `clk_div2`, gated glitch-free | runs only while `ready` is high; every pulse as long as `clk_div2`'s own |
 
 | figure | value | run |

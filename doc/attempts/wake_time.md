@@ -99,5 +99,11 @@ of the 21 (the bench's header).
   vbp from a sampled value; both are blocks of their own, not built. Best
   figure: 106.95 ns at ss_cold, V_CTRL 0.7 V, the wake from a long sleep
   (attempt 4 with the converter change of the same day: the CI run of
-  2026-12-27 that README names; after 5, 20 and 60 ns of sleep at most
-  89.3 ns there).
+  2026-12-27 on 7500636; after 5, 20 and 60 ns of sleep at most 89.3 ns
+  there). The CI run on 8e146d5 that README names, with the least sleep,
+  read 110.02 ns for the same wake (after a short sleep or an en low
+  pulse at most 92.0 ns); the least sleep adds only two gate delays to
+  that wake's path from en, so the 3 ns between the two runs is taken
+  for the spread of runs whose noise draw differs (design notes, the
+  twelve wakes: single wakes moved up to 7.3 ns with the time step
+  alone; no seed sweep of this wake was run).
