@@ -66,6 +66,7 @@ let tfa = 0
 let tlow = 0
 let tdr = 0
 let tdf = 0
+let miss = 0
 if trim_ok = 1
   while p < 3
     let vcp = 0.7
@@ -148,22 +149,25 @@ if trim_ok = 1
       * does not count)
       let tdr = rv[w]
       let tdf = fv[w]
+      let miss = 0
       let wen = 0
       meas tran wen when v(en)=half rise=1 td=$&tdr
       let ten = wen
       if ten = 0 | ten > tdr + 1n
-        let okall = 0
-        echo "en_pin_missed_point$&p = $&w"
+        let miss = 1
       end
       if w > 1
         let wen = 0
         meas tran wen when v(en)=half fall=1 td=$&tdf
         let tfa = wen
         if tfa = 0 | tfa > tdr + 1n
-          let okall = 0
-          echo "en_pin_missed_point$&p = $&w"
+          let miss = 1
         end
         let tlow = (ten - tfa)*1e9
+      end
+      if miss = 1
+        let okall = 0
+        echo "en_pin_missed_point$&p = $&w"
       end
       let tend = trun
       if w < 7
@@ -208,9 +212,6 @@ if trim_ok = 1
         let ts = (tw[last] - ten)*1e9
       else
         let ts = (tw[1] - ten)*1e9
-      end
-      if ten = 0
-        let okall = 0
       end
       if w = 1
         echo "settle_ns_point$&p = $&ts"

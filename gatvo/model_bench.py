@@ -23,7 +23,8 @@ Block runs (the fit, 34 analyses):
          from the run's last 16 periods (the wake bench, with a settled
          period from a run of its own, stays the figure for T4)
   sleep  the whole macro awake at the same point, en low for 0.5 ns at
-         5 ns (0.1 ns edges): TSLEEP, the time from en's fall to the core's
+         5 ns, from the start of its fall to the end of its rise (0.1 ns
+         edges, 0.4 ns between its half-VDD crossings): TSLEEP, the time from en's fall to the core's
          enable (eni) rising again, the least sleep that the enable block
          holds after a short en low pulse
 The model's equations (model/gatvo_vco.sv) are fitted in order: the
@@ -87,7 +88,8 @@ WAKE_EN_S = 2e-9
 WAKE_RUN_S = 250e-9
 WAKE_TAIL = 16
 # The sleep run: the whole macro awake, en low SLEEP_PULSE_S from
-# SLEEP_FALL_S (0.1 ns edges, shorter than the least sleep), SLEEP_RUN_S long.
+# SLEEP_FALL_S, edge starts to edge ends (0.1 ns edges; far shorter than
+# the least sleep), SLEEP_RUN_S long.
 SLEEP_FALL_S = 5e-9
 SLEEP_PULSE_S = 0.5e-9
 SLEEP_RUN_S = 15e-9
@@ -458,8 +460,9 @@ def run_wake(R, vdd0, band, v):
 
 
 def run_sleep(R, vdd0, band, v):
-    """The whole macro awake at band and V_CTRL v, en low for SLEEP_PULSE_S:
-    the time from en's fall to eni's rise (both through VDD/2), s."""
+    """The whole macro awake at band and V_CTRL v, en low for SLEEP_PULSE_S
+    (from the start of its fall to the end of its rise): the time from
+    en's fall to eni's rise (both through VDD/2), s."""
     tf, tp = SLEEP_FALL_S, SLEEP_PULSE_S
     ven = (f"PWL(0 {vdd0} {tf:.4g} {vdd0} {tf + 0.1e-9:.4g} 0 {tf + tp - 0.1e-9:.4g} 0 "
            f"{tf + tp:.4g} {vdd0})")

@@ -47,13 +47,13 @@ met stand in `signoff/pending` with their figures and reasons.
                                           | tracking inverter chain -> clk;        |
                                           | dfrbp_1 /2 -> clk_div2                 |
                                           +----------------------------------------+
-   en ----> enable: a latch holds the core asleep (eni, enb) at least 3 to
-            5.5 ns after any en fall; collapses the tails (vbn to VSS) and
+   en ----> enable: a latch holds the core asleep (eni, enb) for a least
+            sleep after any en fall; collapses the tails (vbn to VSS) and
             holds the loads off (vbp to VDD) in sleep; on wake an RC window
             pre (about 50 ns) switches in the v2i's preset copies and the
             OTA's boost current; sleep empties the RC and holds the offset
             reference's inner nodes at their rails, so a short sleep or an
-            en low pulse wakes as a long sleep
+            en low pulse wakes from the state of a long sleep
 
  beside the macro (sky130_fd_sc_hd, routed by the stock OpenROAD flow):
    run, rst_n --> gatvo_ctrl --> en (at once on run; after the gate closes on sleep)

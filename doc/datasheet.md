@@ -19,7 +19,8 @@ cells with cascoded tails and a 3-bit MIM band bank on every node make the
 ring; a CML-to-CMOS converter gives `clk` and a kit flip-flop `clk_div2`.
 With `en` low the tails collapse and every bias current is cut; any fall
 of `en` keeps the core asleep for at least 2.9 to 5.6 ns (ff_hot to
-ss_cold), so that its sleep reset completes; on wake a window of about 50 ns presets vbp and vbn. The ring is drawn (65.4 x
+ss_cold; the model bench's sleep run, `make model-params`, 2026-12-27),
+so that its sleep reset completes; on wake a window of about 50 ns presets vbp and vbn. The ring is drawn (65.4 x
 103.0 um, 6741 um2; the layout notes) and passes DRC and LVS; the other
 blocks are schematic. The sign-off verdict is SIGNOFF OPEN: the rows marked
 unmet below stand in the pending list with their figures.
